@@ -1,0 +1,76 @@
+vesh trim: OTA currents over the four trim codes, and supply current with EN low
+.include ../netlist/bootstrap_switch.spice
+.include ../netlist/sampler.spice
+.include ../netlist/ota.spice
+.include ../netlist/cmfb.spice
+.include ../netlist/bias_gen.spice
+.include ../netlist/clock_gen.spice
+.include ../netlist/ota_core.spice
+.include ../netlist/vesh_th.spice
+
+* VDD starts at vstart, zero in the transient and full in the final operating point
+.param vstart=0
+
+* IREF from a supply of its own, so that VDD carries only what vesh draws
+vdd VDD 0 pwl(0 {vstart} 1n {vdd})
+vrefsupply REFSUPPLY 0 {vdd}
+iref REFSUPPLY IREF 50u
+cref IREF 0 1p
+
+* EN low to 100 ns, then codes 10, 00, 01 and 11, 250 ns each
+ven EN 0 pwl(0 0 100n 0 100.05n {vdd})
+vtrim1 TRIM1 0 pwl(0 {vstart} 1n {vdd} 350n {vdd} 350.05n 0 850n 0 850.05n {vdd})
+vtrim0 TRIM0 0 pwl(0 0 600n 0 600.05n {vdd})
+
+* zero input, 40 MS/s once enabled
+vsp SP 0 0.6
+vsn SN 0 0.6
+rsp SP INP 50
+rsn SN INN 50
+vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+rck CK CLK 50
+xloadp OUTP 0 cap_cmim w=18.2u l=18.2u
+xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
+xdut INP INN OUTP OUTN CLK EN IREF TRIM1 TRIM0 VDD 0 vesh_th
+
+.option method=gear reltol=1e-4
+.save i(vdd) v(vdd) @n.xdut.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xsinkp.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xota.xloadp.nsg13_lv_pmos[ids]
+
+.control
+tran 50p 1100n 0 100p
+
+* mean currents over the last two cycles of each code
+let tail = -@n.xdut.xcore.xota.xtail.nsg13_lv_pmos[ids]
+let sink = @n.xdut.xcore.xota.xsinkp.nsg13_lv_nmos[ids]
+let load = -@n.xdut.xcore.xota.xloadp.nsg13_lv_pmos[ids]
+set worst = 0
+foreach device tail sink load
+  meas tran at10 avg $device from=300n to=350n
+  meas tran at00 avg $device from=550n to=600n
+  meas tran at01 avg $device from=800n to=850n
+  meas tran at11 avg $device from=1050n to=1100n
+  let e00 = 100*abs(at00/(0.75*at10) - 1)
+  let e01 = 100*abs(at01/(0.875*at10) - 1)
+  let e11 = 100*abs(at11/(1.125*at10) - 1)
+  let ua10 = 1e6*at10
+  echo "$device: $&ua10 uA at code 10, ratio errors $&e00 % (00), $&e01 % (01), $&e11 % (11)"
+  foreach error $&e00 $&e01 $&e11
+    if $error > $worst
+      set worst = $error
+    end
+  end
+end
+let ratio_error_pct = $worst
+echo "ratio_error_pct = $&ratio_error_pct"
+
+* static supply current with EN low, from an operating point at full supply, because
+* the decoupling capacitors are still charging through subthreshold devices at 100 ns
+let supply = v(vdd)[length(time) - 1]
+alterparam vstart = $&supply
+reset
+op
+let disabled_ua = -1e6*i(vdd)
+echo "disabled_ua = $&disabled_ua"
+.endc
+.end

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of vesh was read, before any design work, against the specification by reviewers who had no part in it. Each worked concrete cases by hand (headroom, range, stability and start-up at the worst corner, the CPU time of the longest run) and reported only faults that a case could show. Two device facts behind R3 and R6 were then checked on the PDK models with ngspice. Every finding was fixed in the plan before the first circuit. The table gives the failing case, its severity, the fix and the test or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In a hold-state ``.op`` the top plates, the CMFB control node and the CMFB capacitor plates only see capacitors and off switches, so gmin sets them. The output common mode can rail and gain, phase margin and noise are then those of an amplifier that is not operating.
+     - serious
+     - Every small-signal bench first runs a short transient to a settled state, ties each floating node through 1 GH to a source at its settled voltage and prints ``op_error_mv``, which fails above 5 mV.
+     - ``op_error_mv`` in ota_ac, loop, cm_loop, boost_loop and noise
+   * - R2
+     - The common-mode loop never passes through TP and TN, so a break at the OTA inputs finds no common-mode crossover. In track the load falls to about 0.7 pF a side.
+     - serious
+     - The cm_loop bench breaks the loop at the CMFB control node in both hold and track and reports the worse margin.
+     - row cm_phase_margin
+   * - R3
+     - PH2 transmission gates have about 0.57 V of gate drive at mid-scale at ss_cold, so a 1 to 2 kohm switch puts a pole at 400 to 800 MHz, 14 to 27 degrees inside the loop, and its resistance moves with the signal.
+     - serious
+     - The PH2 switches are bootstrapped NMOS devices with Ron of at most 250 ohm over 0.37 to 0.77 V at ss_cold.
+     - switch testbench (``make switch``) at ss_cold, row phase_margin at ss_cold
+   * - R4
+     - With the plan's own feedback factor, gm and load the crossover is 240 MHz at typical and about 300 MHz at ff_cold. Two poles at 2.5 times the crossover give 46 degrees, and an NMOS cascode with L of 1 um puts the folding pole near 1.5 times the crossover.
+     - serious
+     - The phase budget is a sum at the worst corner (folding pole at 5 times the crossover, PH2 switch pole at 10 times, doublets, Cgd zero and wiring), which leaves 63 degrees. The NMOS folding cascodes keep L at 0.5 um or less.
+     - row phase_margin at ff_cold and ss_cold
+   * - R5
+     - A folding sink equal to the tail leaves one cascode branch with no current while a full-scale hold edge steers the pair, so the folding node rises and the pair leaves saturation.
+     - serious
+     - Sinks carry 1.33 times the tail (320 uA against 240 uA) and loads 200 uA. TRIM scales tail, sinks and loads together.
+     - ``min_branch_ua`` in the settle testbench, which must stay above zero
+   * - R6
+     - A plain folded cascode reaches only 45 to 55 dB, because the NMOS gm/gds at the sinks' and cascodes' VDS of 0.2 to 0.3 V is 15 to 24 and the folding node carries the sink and the pair in parallel. Tables at 0.3 and 0.6 V alone overstate the sinks.
+     - serious
+     - Both cascodes are gain-boosted from the first cut, each booster with at least 25 dB and its loop held to 45 degrees. The gm/ID tables are also swept at VDS of 0.15 and 0.2 V.
+     - rows ota_gain, boost_phase_margin and startup
+   * - R7
+     - Gain compression, slew-limited settling and charge-injection residue land in the third-harmonic bin in phase, so adding them in power understates the spur. At ss_hot with 60 dB of gain the sum reaches -62 to -64 dBc.
+     - serious
+     - Spurs are budgeted by amplitude at ss_hot (compression -74 dBc, settling -80, injection -82, tracking -76 in quadrature), which sums to -67.7 dBc. Gain may fall by at most 3 dB at 0.2 V per side.
+     - row sfdr at every corner, ``gain_swing_db`` in ota_ac
+   * - R8
+     - With 250 uV of model noise each of 32 bins holds about 60 uV, which moves a -68 dBc spur by 1.5 to 2 dB rms and makes a 3 dB agreement limit close to a coin toss.
+     - serious
+     - The model's 64-sample SFDR runs with noise off. Noise enters only the 4096-sample SNDR.
+     - row model_agreement, and a model test that two noise seeds give the same 64-sample SFDR (not built yet)
+   * - R9
+     - At the fast corner and 85 C the noise sum is 278 uV against 280 uV. A resistive DC path at the top plates would add another 2kT/Cs.
+     - serious
+     - The budget is 215 uV for the hold part and 245 uV in all. The DC path in the noise testbench is an inductor, and the testbench prints each term.
+     - row noise at every corner, ``ktc_uv`` and ``hold_uv`` in the noise testbench
+   * - R10
+     - If EN low opened the reference branch, 50 uA would charge the 1 pF IREF pin past VDD in about 25 ns. In silicon a diode clamps it into VDD, and in ngspice the run fails to converge.
+     - serious
+     - EN low shunts IREF to VSS and switches the VCMO divider off.
+     - startup testbench holding EN low for 100 ns first and printing ``iref_peak_v``, which must stay below VDD
+   * - M1
+     - VCMO at VDD/2 gives a swing of 0.37 to 0.77 V at 1.14 V and moves the hold input common mode by about 26 mV.
+     - minor
+     - Budgets use VDD/2. The input common-mode range is measured once and stated in the datasheet.
+     - datasheet (not built yet)
+   * - M2
+     - A bootstrapped gate cannot stay within VDD of the substrate.
+     - minor
+     - The rule is restated as gate-to-channel, gate-to-drain and drain-to-source voltages of at most VDD in steady state, with any transient above VDD + 10 % shorter than 0.3 ns a cycle.
+     - switch testbench (``make switch``)
+   * - M3
+     - CLK to PH2 is about 0.75 ns at ss_hot against 0.7 ns.
+     - minor
+     - The limit is 0.8 ns with PH2 derived from PH1E, which the settling budget absorbs.
+     - clock testbench (``make clock``) at ss_hot
+   * - M4
+     - The effective load at ss_hot is about 1.05 pF with slow capacitors and output junctions, a time constant of 0.88 ns.
+     - minor
+     - The budget carries corner capacitor values, and the PLUS plate of each cap_cmim goes to TP.
+     - row settling at ss_hot
+   * - M5
+     - A whole CI run is about 55 CPU minutes, 35 minutes on 2 cores.
+     - minor
+     - Tight tolerances are kept to the sfdr and model testbenches, and the CPU time of the first sfdr run is recorded.
+     - README (CPU time of the sfdr run at tt)
+   * - M6
+     - Row 6 had no budget.
+     - minor
+     - At ss_hot it is 60.4 dB with 245 uV of noise and -67.7 dBc of spurs.
+     - row sndr_model (not built yet)
+   * - M7
+     - The PH1 output reset at mid-rail has weak drive too.
+     - minor
+     - It must leave under 1 mV of output difference at the end of track at ss_cold.
+     - sampler check at ss_cold
+   * - M8
+     - Rows hold at TRIM 10 only.
+     - minor
+     - The datasheet states which codes are guaranteed.
+     - trim testbench, datasheet (not built yet)
+
+Checked with no fault: PMOS pair headroom at 1.14 V and -20 C, the top plate's dip at track start, droop over the 50 ns hold at 85 C, slew rate, power before the noise knob, CMFB start-up from uncharged capacitors and the mismatch rows.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Nothing in track auto-zeroes the OTA, so its flicker noise appears in full in each held sample. Integrating from 1 MHz leaves out the band below, about 90 uV if the flicker corner sits at 10 MHz.
+     - serious
+     - The noise testbench integrates the hold noise from 1 kHz and prints the part below 1 MHz on its own (``lf_uv``).
+     - row noise
+   * - S2
+     - With zero input and an OTA that never starts, the reset and the equal sampling capacitors give a first held sample of 0 V, so the start-up time looks short. With other inputs one sample that crosses the right value by chance also counts.
+     - serious
+     - The startup testbench applies a steady full-scale differential input and reports the first sample from which every later one stays within 2 LSB. It fails if there is none.
+     - row startup
+   * - S3
+     - Every testbench holds TRIM at 10 and EN high, so a trim branch that never turns on, or a booster left on in power-down, passes every row.
+     - serious
+     - A trim testbench steps the four codes and EN low and checks the tail, sink and load currents against their ratios and the disabled supply current.
+     - project rows trim_ratio and disabled_current

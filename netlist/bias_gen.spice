@@ -1,0 +1,62 @@
+* OTA bias generator
+.subckt bias_gen IREF EN TRIM1 TRIM0 VCMT VCMO VBP VBPC VBNC VBN VREFP VREFN VDD VSS
+
+* enable inverter
+XINVP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XINVN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* reference diode, eight 6.25 uA units, L 4u so that the trim units match it at a higher drain voltage
+XREF IREF IREF VSS VSS sg13_lv_nmos w=16u l=4u ng=8
+* shunt IREF to ground while disabled
+XSHUNT IREF ENB VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* trim bank, 6 units fixed, 2 on TRIM1, 1 on TRIM0
+XTRF TRF IREF VSS VSS sg13_lv_nmos w=12u l=4u ng=6
+XTR1 TR1 IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+XTR0 TR0 IREF VSS VSS sg13_lv_nmos w=2u l=4u
+XSWF VBP EN TRF VSS sg13_lv_nmos w=6u l=0.13u
+XSW1 VBP TRIM1 TR1 VSS sg13_lv_nmos w=2u l=0.13u
+XSW0 VBP TRIM0 TR0 VSS sg13_lv_nmos w=1u l=0.13u
+
+* PMOS reference at the tail and load density (1.5 A/m at L 0.5u, 4 % wider to offset the higher drain voltage of the tail), 50 uA
+XPREF PD1 VBP VDD VDD sg13_lv_pmos w=34.4u l=0.5u ng=3
+XPREFC VBP VBPC PD1 VDD sg13_lv_pmos w=22u l=0.2u ng=2
+
+* NMOS reference at the sink density (3.3 A/m at L 1u), 50 uA, with its drain held near the sinks' 0.21 V
+XPM2 PD2 VBP VDD VDD sg13_lv_pmos w=34.4u l=0.5u ng=3
+XPM2C VBN VBPC PD2 VDD sg13_lv_pmos w=22u l=0.2u ng=2
+XNREF ND2 VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=2
+XNREFC VBN VBNC ND2 VSS sg13_lv_nmos w=8.3u l=0.3u
+
+* cascode gate voltages
+* VBPC is fed straight from IREF, because a feed from VBN would close a loop through
+* the PMOS reference cascode that can rest with every current off.
+* 12.5 uA into a long narrow diode puts VBNC near 0.64 V
+XPM3 VBNC VBP VDD VDD sg13_lv_pmos w=8.25u l=0.5u
+XNBC VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u
+* 12.5 uA into a long narrow diode puts VBPC near 0.75 V below VDD
+XNM3 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u
+
+* VCMT replica, a quarter of one input device at its density (30 uA), below a 0.25 V drop in 8.3 kohm
+XNM4 VCMT VBN VSS VSS sg13_lv_nmos w=7.6u l=1u
+XREP VCMT VCMT RS RS sg13_lv_pmos w=18u l=0.2u ng=2
+XRHD VDD RS VSS rppd w=1u l=32u
+* 4 pF holds VCMT while the top plates connect at track start
+XCMT VCMT VSS cap_cmim w=51.6u l=51.6u
+
+* reference divider, 60 kohm and 20 uA, taps near 0.84, 0.5 and 0.17 of VDD, switched off with EN
+XDSWP DT ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XR1 DT VREFP VSS rppd w=0.5u l=18.2u
+XR2 VREFP VCMO VSS rppd w=0.5u l=39.4u
+XR3 VCMO VREFN VSS rppd w=0.5u l=37.9u
+XR4 VREFN DB VSS rppd w=0.5u l=19.7u
+XDSWN DB EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCCMO VCMO VSS cap_cmim w=25.8u l=25.8u
+XCRFP VREFP VSS cap_cmim w=18.3u l=18.3u
+XCRFN VREFN VSS cap_cmim w=18.3u l=18.3u
+
+* hold the bias off while disabled
+XPOFF VBP EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends bias_gen
