@@ -96,6 +96,7 @@ foreach state 0 1
   alterparam gfp_off = 0
   alterparam gfn_off = 0
   reset
+  option rshunt=1e12
 
   * settle with the clock running, ending in the state under test
   tran 20p 1030n 0 100p
@@ -135,6 +136,9 @@ foreach state 0 1
   reset
 
   * operating point against the settled transient
+  * Shunts of 1 Gohm let it converge at ss_hot, and at 1000 times the OTA's output
+  * resistance they leave the loop gain unchanged.
+  option rshunt=1e9
   op
   let err = 0
   let d = abs(v(outp) - $t_outp)
@@ -156,6 +160,7 @@ foreach state 0 1
   * voltage injection
   alterparam vinj = 1
   reset
+  option rshunt=1e9
   ac dec 40 1e3 1e10
   let tv = -v(cmfbx)/v(cmfby)
   set tv_plot = $curplot
@@ -164,6 +169,7 @@ foreach state 0 1
   alterparam vinj = 0
   alterparam iinj = 1
   reset
+  option rshunt=1e9
   ac dec 40 1e3 1e10
   let iy = -i(vbreak)
   let ti = (1 - iy)/iy

@@ -65,10 +65,14 @@ let ratio_error_pct = $worst
 echo "ratio_error_pct = $&ratio_error_pct"
 
 * static supply current with EN low, from an operating point at full supply, because
-* the decoupling capacitors are still charging through subthreshold devices at 100 ns
+* the decoupling capacitors are still charging through subthreshold devices at 100 ns.
+* The operating point needs 1 Gohm shunts, and gmin stepping from the start, to converge
+* with the bias off. The shunts' own current adds to the figure, so it reads high by at
+* most a few hundred nA.
 let supply = v(vdd)[length(time) - 1]
 alterparam vstart = $&supply
 reset
+option rshunt=1e9 noopiter
 op
 let disabled_ua = -1e6*i(vdd)
 echo "disabled_ua = $&disabled_ua"

@@ -39,7 +39,7 @@ First review
      - A folding sink equal to the tail leaves one cascode branch with no current while a full-scale hold edge steers the pair, so the folding node rises and the pair leaves saturation.
      - serious
      - Sinks carry 1.33 times the tail (320 uA against 240 uA) and loads 200 uA. TRIM scales tail, sinks and loads together.
-     - ``min_branch_ua`` in the settle testbench, which must stay above zero
+     - ``min_branch_ua`` in the settle testbench, held above 10 uA by the project row cascode_branch_current
    * - R6
      - A plain folded cascode reaches only 45 to 55 dB, because the NMOS gm/gds at the sinks' and cascodes' VDS of 0.2 to 0.3 V is 15 to 24 and the folding node carries the sink and the pair in parallel. Tables at 0.3 and 0.6 V alone overstate the sinks.
      - serious
@@ -49,7 +49,7 @@ First review
      - Gain compression, slew-limited settling and charge-injection residue land in the third-harmonic bin in phase, so adding them in power understates the spur. At ss_hot with 60 dB of gain the sum reaches -62 to -64 dBc.
      - serious
      - Spurs are budgeted by amplitude at ss_hot (compression -74 dBc, settling -80, injection -82, tracking -76 in quadrature), which sums to -67.7 dBc. Gain may fall by at most 3 dB at 0.2 V per side.
-     - row sfdr at every corner, ``gain_swing_db`` in ota_ac
+     - row sfdr at every corner, ``gain_swing_db`` in ota_ac and the project row gain_drop_at_swing
    * - R8
      - With 250 uV of model noise each of 32 bins holds about 60 uV, which moves a -68 dBc spur by 1.5 to 2 dB rms and makes a 3 dB agreement limit close to a coin toss.
      - serious

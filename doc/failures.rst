@@ -26,11 +26,44 @@ The first bias generator rested at ss_cold with every current off, because VBPC 
 CPU time of the sfdr testbench
 ------------------------------
 
-The first sfdr run at tt, with reltol 1e-5, abstol 1e-13, vntol 1e-7 and a 20 ps step limit, took 455 s of CPU time, over the 6 minutes allowed for it. With reltol 1e-4 and the same step limit it took 291 s and gave 91.6 dB against 90.6 dB, which is within the accuracy that a 63 dB limit needs. Dropping the step limit made the run slower (547 s), so it stays.
+The first sfdr run at tt, with reltol 1e-5, abstol 1e-13, vntol 1e-7 and a 20 ps step limit, took 455 s of CPU time. A run over 6 minutes counts as a design problem to be solved before the corners. With reltol 1e-4 and the same step limit it took 291 s and gave 91.6 dB against 90.6 dB, which is within the accuracy that a 63 dB limit needs. Dropping the step limit made the run slower (547 s), so it stays.
 
 Held-sample noise above 280 uV
 ------------------------------
 
-The noise testbench reads 384 uV at tt and 85 C against the limit of 280 uV, with 105 uV of kT/C and 369 uV of hold noise (``signoff sim signoff/vesh.toml noise --corner tt``). A breakdown of the output noise at 30 MHz gave 42 % from the devices of the two NMOS-cascode boosters, 21 % from the loads, 16 % from the input pair, 16 % from the sinks and 4 % from the CMFB sinks. The boosters' input devices run at 6 uA, so their noise voltage at the folding node, times the sink's output conductance, rivals the input pair's noise current.
+The noise testbench first read 384 uV at tt and 85 C against the limit of 280 uV, with 105 uV of kT/C and 369 uV of hold noise (``signoff sim signoff/vesh.toml noise --corner tt``). The per-generator table that ngspice prints with a summary count on ``.noise`` put 42 % of the output noise in the two NMOS-cascode boosters, but attempt 2 showed that table to be wrong for these OSDI devices, so it is no longer used.
 
-Attempt 1. The NMOS-cascode boosters were scaled to three times their current and width and 0.4 pF of cap_cmim was added on each output. The booster loop then crossed at 632 MHz with 38.8 degrees, so 60 fF of cap_cmim was added on each booster output, which restored 59.9 degrees at 307 MHz. Before that capacitor was added the noise read 313 uV (295 uV of hold noise) at tt and 85 C, and settling at ss_hot was 0.027 mV. The transient start of the loop and noise testbenches then stopped with "timestep too small" at tt, so the change was not taken into the design. The row stays pending.
+Attempt 1. The NMOS-cascode boosters were scaled to three times their current and width and 0.4 pF of cap_cmim was added on each output. The booster loop then crossed at 632 MHz with 38.8 degrees, so 60 fF of cap_cmim was added on each booster output, which restored 59.9 degrees at 307 MHz. Before that capacitor was added the noise read 313 uV (295 uV of hold noise) at tt and 85 C, and settling at ss_hot was 0.027 mV. The transient start of the loop and noise testbenches then stopped with "timestep too small" at tt, before the 1 Tohm shunts described below were added, so the change was not taken into the design.
+
+Widening the folding and load cascodes for the output swing (see below) added about 0.15 pF of drain capacitance on each output and brought the noise to 311 uV at tt and 85 C.
+
+Attempt 2. The NMOS-cascode boosters alone were scaled to three times their current and width. The noise moved from 311.3 uV to 310.4 uV at tt and 85 C, so the boosters are a small part of it, and the change was taken out again.
+
+Attempt 3. A 0.4 pF cap_cmim on each OTA output narrows the hold-state noise bandwidth. At 85 C the noise reads 276.0 uV at tt, 276.8 uV at ss_hot and ss_cold and 285.3 uV at ff_cold, where the loop is fastest and the kT/C term is 111 uV. Settling at ss_hot rose from 0.0015 mV to 0.091 mV against 0.39 mV. The capacitors stay in the design, and the row stays pending at ff_cold.
+
+At a fixed load the output noise scales with (1 + (gm_sink + gm_load)/gm_pair)/(beta C_L). With sinks at 1.33 times the tail the sinks and loads carry 520 uA a side against 120 uA in each input device, so the bracket is about 4.25, and the bandwidth that settling can still spare is nearly used up. The next step is to lower the gm/ID of the sinks and loads, using the headroom that the wider cascodes freed.
+
+Transient start at the corners
+------------------------------
+
+The first whole ``signoff run`` stopped with "timestep too small" in the first nanoseconds at several corners (loop at ss_hot, cm_loop at ss_cold, ota_ac at ff_cold, trim at ss_cold). While the supply ramps, the sampling plates, the CMFB capacitors and the switched gates float with no DC path, and the solver loses them. The configuration now sets ``rshunt=1e12``, a 1 Tohm path from every node to ground, which gives them a DC level, adds under 1 uV of noise above 1 kHz and has a time constant of 1 s on 1 pF. The noise testbench also needed 100 ohm resistors in series with its ideal phase sources, so that a phase edge no longer charges a gate in zero time.
+
+Power-down current without an operating point
+---------------------------------------------
+
+The trim testbench reads the supply current with EN low from an operating point at full supply. After the OTA was resized this operating point failed at tt ("Transient op failed, timestep too small"), because with the bias off most nodes hang on subthreshold leakage alone. The operating point now runs with 1 Gohm shunts and starts from gmin stepping (``noopiter``), which converges at every corner, with the planted trim fault too. Their own current flows from the supply too, so the 0.17 uA that it reads at tt is an upper bound.
+
+Trim ratio of the sinks
+-----------------------
+
+The trim testbench read a 3.1 % error in the fixed sink's current at code 00 at tt, against 3 % allowed. The boosters hold the sinks' drains at VREFN at every code, but the NMOS reference's drain followed VBNC, which came from a diode whose current scales with the code, and fell from 0.20 V to 0.17 V at code 00. VBNC is now built as one cascode VGS above VREFN (a diode at the cascode's density with its source on VREFN, whose current a copy of the reference takes back out), so the reference's drain follows VREFN. The worst ratio error fell to 1.6 % (the tail at code 00), and the sink's to 1.1 %.
+
+Output common mode at ff_cold
+-----------------------------
+
+The startup testbench found no held sample with the output common mode within 10 mV of VCMO at ff_cold (-20 mV). The switched-capacitor CMFB sets the output common-mode error equal to VCMFB minus VBN, so every mismatch between the sinks and the tail and loads shows up there. Three errors added up. The NMOS reference (15 um in two fingers) ran 8 % under the density of the sinks' 9.7 um fingers in weak inversion, its drain sat 11 mV below the sinks' (the trim fault above), and the tail was sized from the tables at 0.3 V of drain voltage where it sits at 0.22 V, so it ran 4 % under its 240 uA. The NMOS reference is now one 9.7 um finger of a sink at 32 uA, and the tail is resized from the tables at 0.2 V.
+
+Gain loss at the output swing
+-----------------------------
+
+The first full run read a gain loss of 4.0 dB at ss_hot and 3.1 dB at ss_cold with the outputs 0.2 V from the common mode, against 3 dB allowed. At 1.14 V and 85 C the folding cascode sat at 0.16 V of drain voltage against a saturation voltage of 0.17 V at the low output, and the load cascode at 0.18 V against 0.19 V at the high output. Both cascodes were resized from the tables at a higher gm/ID (18 for the NMOS and 16 for the PMOS cascode, at 0.15 V), and the loss at ss_hot fell to 1.5 dB. The VBNC branch of the bias generator was also cascoded like the NMOS reference branch, because its uncascoded mirror ran 7 % high at ss_hot, and the difference, flowing into VREFN, lifted the sinks' drain voltage by 19 mV.

@@ -18,22 +18,29 @@ XSWF VBP EN TRF VSS sg13_lv_nmos w=6u l=0.13u
 XSW1 VBP TRIM1 TR1 VSS sg13_lv_nmos w=2u l=0.13u
 XSW0 VBP TRIM0 TR0 VSS sg13_lv_nmos w=1u l=0.13u
 
-* PMOS reference at the tail and load density (1.5 A/m at L 0.5u, 4 % wider to offset the higher drain voltage of the tail), 50 uA
-XPREF PD1 VBP VDD VDD sg13_lv_pmos w=34.4u l=0.5u ng=3
+* PMOS reference at the tail and load density (1.46 A/m at L 0.5u), 50 uA
+XPREF PD1 VBP VDD VDD sg13_lv_pmos w=34.25u l=0.5u ng=3
 XPREFC VBP VBPC PD1 VDD sg13_lv_pmos w=22u l=0.2u ng=2
 
-* NMOS reference at the sink density (3.3 A/m at L 1u), 50 uA, with its drain held near the sinks' 0.21 V
-XPM2 PD2 VBP VDD VDD sg13_lv_pmos w=34.4u l=0.5u ng=3
-XPM2C VBN VBPC PD2 VDD sg13_lv_pmos w=22u l=0.2u ng=2
-XNREF ND2 VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=2
-XNREFC VBN VBNC ND2 VSS sg13_lv_nmos w=8.3u l=0.3u
+* NMOS reference, one finger of a sink (9.7u at L 1u), 32 uA
+* A single 9.7u finger matches the sinks' fingers. The first reference, 15u in two fingers,
+* ran 8 % under the sinks' density in weak inversion and left VCMFB 22 mV under VBN.
+XPM2 PD2 VBP VDD VDD sg13_lv_pmos w=22u l=0.5u ng=2
+XPM2C VBN VBPC PD2 VDD sg13_lv_pmos w=14.1u l=0.2u ng=2
+XNREF ND2 VBN VSS VSS sg13_lv_nmos w=9.7u l=1u
+XNREFC VBN VBNC ND2 VSS sg13_lv_nmos w=10.6u l=0.5u ng=2
 
 * cascode gate voltages
 * VBPC is fed straight from IREF, because a feed from VBN would close a loop through
 * the PMOS reference cascode that can rest with every current off.
-* 12.5 uA into a long narrow diode puts VBNC near 0.64 V
-XPM3 VBNC VBP VDD VDD sg13_lv_pmos w=8.25u l=0.5u
-XNBC VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u
+* VBNC sits one cascode VGS above VREFN, so that the NMOS reference's drain stays at the
+* sinks' drain voltage (VREFN under the boosters) at every trim code. XNBC copies XNREFC
+* at its source voltage, and XNBS, a copy of XNREF, takes its 32 uA back out of VREFN.
+* XPM3 is cascoded like XPM2, so that the two currents match and VREFN stays on its tap.
+XPM3 PD3 VBP VDD VDD sg13_lv_pmos w=22u l=0.5u ng=2
+XPM3C VBNC VBPC PD3 VDD sg13_lv_pmos w=14.1u l=0.2u ng=2
+XNBC VBNC VBNC VREFN VSS sg13_lv_nmos w=10.6u l=0.5u ng=2
+XNBS VREFN VBN VSS VSS sg13_lv_nmos w=9.7u l=1u
 * 12.5 uA into a long narrow diode puts VBPC near 0.75 V below VDD
 XNM3 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u

@@ -2,8 +2,8 @@
 .subckt ota INP INN OUTP OUTN VCMFB VBP VBPC VBNC VBN VREFP VREFN VDD VSS
 
 * tail and input pair
-* tail, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 154.94u, 240 uA
-XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=154.94u l=0.5u ng=16
+* tail, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 164.38u, 240 uA
+XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=164.38u l=0.5u ng=16
 * input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 71.89u, 120 uA
 XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
 XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
@@ -18,14 +18,14 @@ XSINKCP XP VCMFB VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
 XSINKCN XN VCMFB VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
 
 * folding cascodes
-* NMOS cascode, gm/ID 14, ID/W 7.53 A/m, L 0.2u, W 26.55u, 200 uA
-XNCASP OUTP GNP XP VSS sg13_lv_nmos w=26.55u l=0.2u ng=3
-XNCASN OUTN GNN XN VSS sg13_lv_nmos w=26.55u l=0.2u ng=3
+* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 64.31u, 200 uA
+XNCASP OUTP GNP XP VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
+XNCASN OUTN GNN XN VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
 
 * load cascodes and loads
-* PMOS cascode, gm/ID 12, ID/W 3.39 A/m, L 0.2u, W 59.03u, 200 uA
-XPCASP OUTP GPP YP VDD sg13_lv_pmos w=59.03u l=0.2u ng=6
-XPCASN OUTN GPN YN VDD sg13_lv_pmos w=59.03u l=0.2u ng=6
+* PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 156.84u, 200 uA
+XPCASP OUTP GPP YP VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
+XPCASN OUTN GPN YN VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
 * load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 136.99u, 200 uA
 XLOADP YP VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
 XLOADN YN VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
@@ -99,6 +99,11 @@ XSTRAPNP BNOP GNP VSS rsil w=1u l=0.5u
 XSTRAPNN BNON GNN VSS rsil w=1u l=0.5u
 XSTRAPPP BPOP GPP VSS rsil w=1u l=0.5u
 XSTRAPPN BPON GPN VSS rsil w=1u l=0.5u
+
+* output capacitors, 0.4 pF a side
+* They narrow the hold-state noise bandwidth, which the settling time can spare.
+XCOP OUTP VSS cap_cmim w=16.3u l=16.3u
+XCON OUTN VSS cap_cmim w=16.3u l=16.3u
 
 * wire load estimates
 CWTAIL TAIL VSS 5f

@@ -12,8 +12,8 @@ Xtopn TN PH1E VCMT VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ as Xtopp
 
 * output reset
 * Both devices have only about 0.57 V of drive at mid-rail at ss_cold.
-Xresetn OUTP PH1 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=6    $ with Xresetp about 3 kohm, so 0.8 V decays below 1 mV within the track phase
-Xresetp OUTP PH1B OUTN VDD sg13_lv_pmos w=12u l=0.13u ng=6   $ as Xresetn
+Xresetn OUTP PH1 OUTN VSS sg13_lv_nmos w=24u l=0.13u ng=12   $ with Xresetp about 1.5 kohm, so 0.8 V on 1.1 pF a side decays below 1 mV within the track phase
+Xresetp OUTP PH1B OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=12  $ as Xresetn
 
 * wire load estimates
 * The cap_cmim model has no plate parasitic, so about 5 % of Cs is added on each bottom plate.
