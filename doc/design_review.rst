@@ -137,3 +137,5 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - serious
      - A trim testbench steps the four codes and EN low and checks the tail, sink and load currents against their ratios and the disabled supply current.
      - project rows trim_ratio and disabled_current
+
+Each case held for the plan. The figures below come from the schematic in the whole run of 25 December 2026. The part of the hold noise between 1 kHz and 1 MHz (S1) reads 56.5 uV at tt and 85 C and 75.3 uV at ff_cold and 85 C, and it is part of the noise row, which stays pending at ff_cold. With a steady full-scale input (S2) the first sample from which every later one stays valid comes 222.5 ns after EN rises at tt and 347.5 ns at ss_cold. The trim testbench (S3) reads at most 2.53 % of ratio error, at ss_cold, and at most 0.19 uA with EN low, at ss_hot. A planted fault that drives the TRIM0 switch from TRIM1 moves the ratio error to about 26 % and fails the trim_ratio row at every corner.

@@ -39,7 +39,7 @@ Widening the folding and load cascodes for the output swing (see below) added ab
 
 Attempt 2. The NMOS-cascode boosters alone were scaled to three times their current and width. The noise moved from 311.3 uV to 310.4 uV at tt and 85 C, so the boosters are a small part of it, and the change was taken out again.
 
-Attempt 3. A 0.4 pF cap_cmim on each OTA output narrows the hold-state noise bandwidth. At 85 C the noise reads 276.0 uV at tt, 276.8 uV at ss_hot and ss_cold and 285.3 uV at ff_cold, where the loop is fastest and the kT/C term is 111 uV. Settling at ss_hot rose from 0.0015 mV to 0.091 mV against 0.39 mV. The capacitors stay in the design, and the row stays pending at ff_cold.
+Attempt 3. A 0.4 pF cap_cmim on each OTA output narrows the hold-state noise bandwidth. At 85 C the noise reads 276.0 uV at tt, 276.8 uV at ss_hot and ss_cold and 285.3 uV at ff_cold, where the loop is fastest and the kT/C term is 111 uV. Settling at ss_hot rose from 0.0015 mV to 0.091 mV against 0.39 mV. The wider output reset that the capacitors then needed (see below) moved these figures to 275.2, 276.0 and 284.4 uV in the whole run. The capacitors stay in the design, and the row stays pending at ff_cold.
 
 At a fixed load the output noise scales with (1 + (gm_sink + gm_load)/gm_pair)/(beta C_L). With sinks at 1.33 times the tail the sinks and loads carry 520 uA a side against 120 uA in each input device, so the bracket is about 4.25, and the bandwidth that settling can still spare is nearly used up. The next step is to lower the gm/ID of the sinks and loads, using the headroom that the wider cascodes freed.
 
@@ -67,3 +67,8 @@ Gain loss at the output swing
 -----------------------------
 
 The first full run read a gain loss of 4.0 dB at ss_hot and 3.1 dB at ss_cold with the outputs 0.2 V from the common mode, against 3 dB allowed. At 1.14 V and 85 C the folding cascode sat at 0.16 V of drain voltage against a saturation voltage of 0.17 V at the low output, and the load cascode at 0.18 V against 0.19 V at the high output. Both cascodes were resized from the tables at a higher gm/ID (18 for the NMOS and 16 for the PMOS cascode, at 0.15 V), and the loss at ss_hot fell to 1.5 dB. The VBNC branch of the bias generator was also cascoded like the NMOS reference branch, because its uncascoded mirror ran 7 % high at ss_hot, and the difference, flowing into VREFN, lifted the sinks' drain voltage by 19 mV.
+
+Output reset with the output capacitors
+---------------------------------------
+
+With 0.4 pF more on each output the PH1 reset left 2.56 mV of output difference at the end of track at ss_cold, against 1 mV allowed, because its two 12 um devices have only about 0.57 V of gate drive at mid-rail there. Both devices were doubled to 24 um, and the residue fell to 0.22 mV.
