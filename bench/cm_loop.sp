@@ -96,6 +96,7 @@ foreach state 0 1
   alterparam gfp_off = 0
   alterparam gfn_off = 0
   reset
+  * restore the configuration's 1 Tohm shunts after the 1 Gohm of the last state's AC runs
   option rshunt=1e12
 
   * settle with the clock running, ending in the state under test
@@ -136,8 +137,8 @@ foreach state 0 1
   reset
 
   * operating point against the settled transient
-  * Shunts of 1 Gohm let it converge at ss_hot, and at 1000 times the OTA's output
-  * resistance they leave the loop gain unchanged.
+  * Shunts of 1 Gohm let it converge at ss_hot. They lie far above every impedance of the
+  * loop near its crossover, so the margin is unchanged.
   option rshunt=1e9
   op
   let err = 0
