@@ -96,8 +96,6 @@ foreach state 0 1
   alterparam gfp_off = 0
   alterparam gfn_off = 0
   reset
-  * restore the configuration's 1 Tohm shunts after the 1 Gohm of the last state's AC runs
-  option rshunt=1e12
 
   * settle with the clock running, ending in the state under test
   tran 20p 1030n 0 100p
@@ -138,7 +136,8 @@ foreach state 0 1
 
   * operating point against the settled transient
   * Shunts of 1 Gohm let it converge at ss_hot. They lie far above every impedance of the
-  * loop near its crossover, so the margin is unchanged.
+  * loop near its crossover, so the margin is unchanged. Each reset restores the
+  * configuration's 1 Tohm, so every analysis below sets them again.
   option rshunt=1e9
   op
   let err = 0

@@ -51,12 +51,12 @@ The first whole ``signoff run`` stopped with "timestep too small" in the first n
 Power-down current without an operating point
 ---------------------------------------------
 
-The trim testbench reads the supply current with EN low from an operating point at full supply. After the OTA was resized this operating point failed at tt ("Transient op failed, timestep too small"), because with the bias off most nodes hang on subthreshold leakage alone. The operating point now runs with 1 Gohm shunts and starts from gmin stepping (``noopiter``), which converges at every corner, with the planted trim fault too. Their own current flows from the supply too, so the 0.17 uA that it reads at tt is an upper bound.
+The trim testbench reads the supply current with EN low from an operating point at full supply. After the OTA was resized this operating point failed at tt ("Transient op failed, timestep too small"), because with the bias off most nodes hang on subthreshold leakage alone. The operating point now runs with 1 Gohm shunts and starts from gmin stepping (``noopiter``), which converges at every corner, with the planted trim fault too. The shunts' own current flows from the supply as well, so the 0.17 uA that it reads at tt is an upper bound.
 
 Trim ratio of the sinks
 -----------------------
 
-The trim testbench read a 3.1 % error in the fixed sink's current at code 00 at tt, against 3 % allowed. The boosters hold the sinks' drains at VREFN at every code, but the NMOS reference's drain followed VBNC, which came from a diode whose current scales with the code, and fell from 0.20 V to 0.17 V at code 00. VBNC is now built as one cascode VGS above VREFN (a diode at the cascode's density with its source on VREFN, whose current a copy of the reference takes back out), so the reference's drain follows VREFN. The worst ratio error fell to 1.6 % (the tail at code 00), and the sink's to 1.1 %.
+The trim testbench read a 3.1 % error in the fixed sink's current at code 00 at tt, against 3 % allowed. The boosters hold the sinks' drains at VREFN at every code, but the NMOS reference's drain followed VBNC, which came from a diode whose current scales with the code, and fell from 0.20 V to 0.17 V at code 00. VBNC is now built as one cascode VGS above VREFN (a diode at the cascode's density with its source on VREFN, whose current a copy of the reference takes back out), so the reference's drain follows VREFN. The worst ratio error at tt fell to 1.6 % (the tail at code 00), and the sink's to 1.1 %.
 
 Output common mode at ff_cold
 -----------------------------
