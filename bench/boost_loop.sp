@@ -1,6 +1,4 @@
 boost_loop: gain-boost loop margins
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/ota_core.spice
 .include ../netlist/bias_gen.spice
 
@@ -51,14 +49,14 @@ LCM XCORE.VCMFB cmset {lbig}
 ECMSET cmset 0 vol='v(vbn) - v(vcmo) + 0.5*(v(outp) + v(outn)) + cm_offset'
 
 * injections at each gate strap, across it (voltage) and into the cascode gate (current)
-IVNP XCORE.XOTA.BNOP XCORE.XOTA.GNP dc 0 ac {vinj_np}
-IINP 0 XCORE.XOTA.GNP dc 0 ac {iinj_np}
-IVNN XCORE.XOTA.BNON XCORE.XOTA.GNN dc 0 ac {vinj_nn}
-IINN 0 XCORE.XOTA.GNN dc 0 ac {iinj_nn}
-IVPP XCORE.XOTA.BPOP XCORE.XOTA.GPP dc 0 ac {vinj_pp}
-IIPP 0 XCORE.XOTA.GPP dc 0 ac {iinj_pp}
-IVPN XCORE.XOTA.BPON XCORE.XOTA.GPN dc 0 ac {vinj_pn}
-IIPN 0 XCORE.XOTA.GPN dc 0 ac {iinj_pn}
+IVNP XCORE.BNOP XCORE.GNP dc 0 ac {vinj_np}
+IINP 0 XCORE.GNP dc 0 ac {iinj_np}
+IVNN XCORE.BNON XCORE.GNN dc 0 ac {vinj_nn}
+IINN 0 XCORE.GNN dc 0 ac {iinj_nn}
+IVPP XCORE.BPOP XCORE.GPP dc 0 ac {vinj_pp}
+IIPP 0 XCORE.GPP dc 0 ac {iinj_pp}
+IVPN XCORE.BPON XCORE.GPN dc 0 ac {vinj_pn}
+IIPN 0 XCORE.GPN dc 0 ac {iinj_pn}
 
 * replica of the strap, whose impedance turns the injected current into a series voltage
 XSTRAPREF rstrap 0 0 rsil w=1u l=0.5u
@@ -84,10 +82,10 @@ end
 let t_outp = v(outp)[n]
 let t_outn = v(outn)[n]
 let t_cmfb = v(xcore.vcmfb)[n]
-let t_xp = v(xcore.xota.xp)[n]
-let t_yp = v(xcore.xota.yp)[n]
-let t_gnp = v(xcore.xota.gnp)[n]
-let t_gpp = v(xcore.xota.gpp)[n]
+let t_xp = v(xcore.xp)[n]
+let t_yp = v(xcore.yp)[n]
+let t_gnp = v(xcore.gnp)[n]
+let t_gpp = v(xcore.gpp)[n]
 let t_vcmt = v(vcmt)[n]
 let t_vcmo = v(vcmo)[n]
 let t_vbn = v(vbn)[n]
@@ -110,13 +108,13 @@ let d = abs(v(outn) - tran1.t_outn)
 let err = (d gt err) * d + (d le err) * err
 let d = abs(v(xcore.vcmfb) - tran1.t_cmfb)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.xp) - tran1.t_xp)
+let d = abs(v(xcore.xp) - tran1.t_xp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.yp) - tran1.t_yp)
+let d = abs(v(xcore.yp) - tran1.t_yp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.gnp) - tran1.t_gnp)
+let d = abs(v(xcore.gnp) - tran1.t_gnp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.gpp) - tran1.t_gpp)
+let d = abs(v(xcore.gpp) - tran1.t_gpp)
 let err = (d gt err) * d + (d le err) * err
 let op_error_mv = 1000 * err
 print op_error_mv
@@ -132,12 +130,12 @@ alterparam vinj_np = 1
 reset
 ac dec 40 1k 100g
 set prev = $curplot
-let tv = -(v(xcore.xota.gnp) - v(rstrap)) / v(xcore.xota.gnp)
+let tv = -(v(xcore.gnp) - v(rstrap)) / v(xcore.gnp)
 alterparam vinj_np = 0
 alterparam iinj_np = 1
 reset
 ac dec 40 1k 100g
-let iy = (v(xcore.xota.bnop) - v(xcore.xota.gnp)) / v(rstrap)
+let iy = (v(xcore.bnop) - v(xcore.gnp)) / v(rstrap)
 let ti = -iy / (iy + 1)
 let tv = {$prev}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
@@ -156,12 +154,12 @@ alterparam vinj_nn = 1
 reset
 ac dec 40 1k 100g
 set prev = $curplot
-let tv = -(v(xcore.xota.gnn) - v(rstrap)) / v(xcore.xota.gnn)
+let tv = -(v(xcore.gnn) - v(rstrap)) / v(xcore.gnn)
 alterparam vinj_nn = 0
 alterparam iinj_nn = 1
 reset
 ac dec 40 1k 100g
-let iy = (v(xcore.xota.bnon) - v(xcore.xota.gnn)) / v(rstrap)
+let iy = (v(xcore.bnon) - v(xcore.gnn)) / v(rstrap)
 let ti = -iy / (iy + 1)
 let tv = {$prev}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
@@ -180,12 +178,12 @@ alterparam vinj_pp = 1
 reset
 ac dec 40 1k 100g
 set prev = $curplot
-let tv = -(v(xcore.xota.gpp) - v(rstrap)) / v(xcore.xota.gpp)
+let tv = -(v(xcore.gpp) - v(rstrap)) / v(xcore.gpp)
 alterparam vinj_pp = 0
 alterparam iinj_pp = 1
 reset
 ac dec 40 1k 100g
-let iy = (v(xcore.xota.bpop) - v(xcore.xota.gpp)) / v(rstrap)
+let iy = (v(xcore.bpop) - v(xcore.gpp)) / v(rstrap)
 let ti = -iy / (iy + 1)
 let tv = {$prev}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
@@ -204,12 +202,12 @@ alterparam vinj_pn = 1
 reset
 ac dec 40 1k 100g
 set prev = $curplot
-let tv = -(v(xcore.xota.gpn) - v(rstrap)) / v(xcore.xota.gpn)
+let tv = -(v(xcore.gpn) - v(rstrap)) / v(xcore.gpn)
 alterparam vinj_pn = 0
 alterparam iinj_pn = 1
 reset
 ac dec 40 1k 100g
-let iy = (v(xcore.xota.bpon) - v(xcore.xota.gpn)) / v(rstrap)
+let iy = (v(xcore.bpon) - v(xcore.gpn)) / v(rstrap)
 let ti = -iy / (iy + 1)
 let tv = {$prev}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)

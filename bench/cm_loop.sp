@@ -1,8 +1,6 @@
 vesh cm_loop: common-mode loop gain, broken at the CMFB control node, in hold and in track
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 
 * state 0 ends the transient in hold, state 1 in track

@@ -1,8 +1,6 @@
 vesh function: held staircase at 40 MS/s
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice

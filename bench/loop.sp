@@ -1,8 +1,6 @@
 vesh loop: hold-state differential loop gain, broken at the OTA inputs
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/ota_core.spice
 

@@ -1,8 +1,6 @@
 vesh noise: held-sample noise at 85 C, estimated from hold-state .noise plus kT/C
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/ota_core.spice
 
@@ -121,7 +119,7 @@ echo "op_error_mv = $&op_error_mv"
 
 * sampling capacitor, OTA input capacitance and temperature at this corner
 let cs = @c.xsamp.xcsp.c1[capacitance]
-let cin = @n.xcore.xota.xpairn.nsg13_lv_pmos[cgg] + @n.xcore.xota.xpairn.nsg13_lv_pmos[cgsol] + @n.xcore.xota.xpairn.nsg13_lv_pmos[cgdol]
+let cin = @n.xcore.xpairn.nsg13_lv_pmos[cgg] + @n.xcore.xpairn.nsg13_lv_pmos[cgsol] + @n.xcore.xpairn.nsg13_lv_pmos[cgdol]
 let kelvin = @rtemp[temp] + 273.15
 let beta = cs/(cs + cin)
 echo "Cs $&cs F, OTA input $&cin F, feedback factor $&beta, $&kelvin K"

@@ -1,6 +1,4 @@
 ota_ac: open-loop gain of the OTA core
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/ota_core.spice
 .include ../netlist/bias_gen.spice
 
@@ -69,10 +67,10 @@ end
 let t_outp = v(outp)[n]
 let t_outn = v(outn)[n]
 let t_cmfb = v(xcore.vcmfb)[n]
-let t_xp = v(xcore.xota.xp)[n]
-let t_yp = v(xcore.xota.yp)[n]
-let t_gnp = v(xcore.xota.gnp)[n]
-let t_gpp = v(xcore.xota.gpp)[n]
+let t_xp = v(xcore.xp)[n]
+let t_yp = v(xcore.yp)[n]
+let t_gnp = v(xcore.gnp)[n]
+let t_gpp = v(xcore.gpp)[n]
 let t_vcmt = v(vcmt)[n]
 let t_vcmo = v(vcmo)[n]
 let t_vbn = v(vbn)[n]
@@ -95,13 +93,13 @@ let d = abs(v(outn) - tran1.t_outn)
 let err = (d gt err) * d + (d le err) * err
 let d = abs(v(xcore.vcmfb) - tran1.t_cmfb)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.xp) - tran1.t_xp)
+let d = abs(v(xcore.xp) - tran1.t_xp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.yp) - tran1.t_yp)
+let d = abs(v(xcore.yp) - tran1.t_yp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.gnp) - tran1.t_gnp)
+let d = abs(v(xcore.gnp) - tran1.t_gnp)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.xota.gpp) - tran1.t_gpp)
+let d = abs(v(xcore.gpp) - tran1.t_gpp)
 let err = (d gt err) * d + (d le err) * err
 let op_error_mv = 1000 * err
 print op_error_mv

@@ -1,8 +1,6 @@
 vesh settle: full-scale steps with 50 ns holds
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
@@ -21,7 +19,7 @@ vsp SP 0 pwl(0 {cm-0.2} 198n {cm-0.2} 198.5n {cm+0.2} 262.6n {cm+0.2} 263.1n {cm
 vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 262.6n {cm-0.2} 263.1n {cm+0.2})
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) @n.xdut.xcore.xota.xncasp.nsg13_lv_nmos[ids] @n.xdut.xcore.xota.xncasn.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) @n.xdut.xcore.xncasp.nsg13_lv_nmos[ids] @n.xdut.xcore.xncasn.nsg13_lv_nmos[ids]
 
 .control
 tran 20p 327n 0 50p
@@ -39,8 +37,8 @@ echo "step A final $&a_final error $&error_a, step B final $&b_final error $&err
 echo "error_mv = $&error_mv"
 
 * least folding-cascode current over both steps
-let branch_p = @n.xdut.xcore.xota.xncasp.nsg13_lv_nmos[ids]
-let branch_n = @n.xdut.xcore.xota.xncasn.nsg13_lv_nmos[ids]
+let branch_p = @n.xdut.xcore.xncasp.nsg13_lv_nmos[ids]
+let branch_n = @n.xdut.xcore.xncasn.nsg13_lv_nmos[ids]
 meas tran min_pa min branch_p from=212n to=232n
 meas tran min_na min branch_n from=212n to=232n
 meas tran min_pb min branch_p from=275n to=296n

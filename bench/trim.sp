@@ -1,8 +1,6 @@
 vesh trim: OTA currents over the four trim codes, and supply current with EN low
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
@@ -34,16 +32,16 @@ xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
 xdut INP INN OUTP OUTN CLK EN IREF TRIM1 TRIM0 VDD 0 vesh_th
 
 .option method=gear reltol=1e-4
-.save i(vdd) v(vdd) @n.xdut.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xsinkp.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xota.xloadp.nsg13_lv_pmos[ids]
+.save i(vdd) v(vdd) @n.xdut.xcore.xtail.nsg13_lv_pmos[ids] @n.xdut.xcore.xsinkp.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xloadp.nsg13_lv_pmos[ids]
 
 .control
 tran 50p 1100n 0 100p
 
 * mean currents over the last two cycles of each code
-let tail = -@n.xdut.xcore.xota.xtail.nsg13_lv_pmos[ids]
-let sink = @n.xdut.xcore.xota.xsinkp.nsg13_lv_nmos[ids]
-let load = -@n.xdut.xcore.xota.xloadp.nsg13_lv_pmos[ids]
+let tail = -@n.xdut.xcore.xtail.nsg13_lv_pmos[ids]
+let sink = @n.xdut.xcore.xsinkp.nsg13_lv_nmos[ids]
+let load = -@n.xdut.xcore.xloadp.nsg13_lv_pmos[ids]
 set worst = 0
 foreach device tail sink load
   meas tran at10 avg $device from=300n to=350n

@@ -1,5 +1,145 @@
 * OTA core with CMFB
 .subckt ota_core INP INN OUTP OUTN VCMO PH1 PH1B PH2 PH2B VBP VBPC VBNC VBN VREFP VREFN VDD VSS
-XOTA INP INN OUTP OUTN VCMFB VBP VBPC VBNC VBN VREFP VREFN VDD VSS ota
-XCMFB OUTP OUTN VCMFB VCMO VBN PH1 PH1B PH2 PH2B VDD VSS cmfb
+* tail and input pair
+* tail, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 164.38u, 240 uA
+XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=164.38u l=0.5u ng=16
+* input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 71.89u, 120 uA
+XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
+XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
+
+* folding sinks
+* fixed sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 48.5u, 160 uA
+XSINKP XP VBN VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+XSINKN XN VBN VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+* CMFB sink, half of the sink so that the output common mode stays within 10 mV of VCMO at ff_cold
+* gm/ID 12, ID/W 3.30 A/m, L 1u, W 48.5u, 160 uA
+XSINKCP XP VCMFBG VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+
+* folding cascodes
+* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 64.31u, 200 uA
+XNCASP OUTP GNP XP VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
+XNCASN OUTN GNN XN VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
+
+* load cascodes and loads
+* PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 156.84u, 200 uA
+XPCASP OUTP GPP YP VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
+XPCASN OUTN GPN YN VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
+* load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 136.99u, 200 uA
+XLOADP YP VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
+XLOADN YN VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
+
+* NMOS cascode booster, side P
+* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
+XBNTAILP BNSP VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u
+* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
+XBNPAIRIP BNFIP XP BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u
+XBNPAIRRP BNFRP VREFN BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u
+* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
+XBNSINKIP BNFIP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
+XBNSINKRP BNFRP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
+* booster cascode, gm/ID 16, ID/W 3.97 A/m, L 0.3u, W 1.51u, 6 uA
+XBNCASIP BNOP VBNC BNFIP VSS sg13_lv_nmos w=1.51u l=0.3u
+XBNCASRP BNDP VBNC BNFRP VSS sg13_lv_nmos w=1.51u l=0.3u
+* booster mirror, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 3.67u, 6 uA
+XBNMIRRP BNDP BNDP VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+XBNMIROP BNOP BNDP VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+
+* NMOS cascode booster, side N
+* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
+XBNTAILN BNSN VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u
+* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
+XBNPAIRIN BNFIN XN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u
+XBNPAIRRN BNFRN VREFN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u
+* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
+XBNSINKIN BNFIN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
+XBNSINKRN BNFRN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
+* booster cascode, gm/ID 16, ID/W 3.97 A/m, L 0.3u, W 1.51u, 6 uA
+XBNCASIN BNON VBNC BNFIN VSS sg13_lv_nmos w=1.51u l=0.3u
+XBNCASRN BNDN VBNC BNFRN VSS sg13_lv_nmos w=1.51u l=0.3u
+* booster mirror, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 3.67u, 6 uA
+XBNMIRRN BNDN BNDN VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+XBNMIRON BNON BNDN VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+
+* PMOS cascode booster, side P
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
+XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
+* booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
+XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=3u l=0.3u
+XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=3u l=0.3u
+* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
+XBPSRCIP BPFIP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
+XBPSRCRP BPFRP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
+* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
+XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=3.71u l=0.3u
+XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=3.71u l=0.3u
+* booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
+XBPMIRRP BPDP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
+XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
+
+* PMOS cascode booster, side N
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
+XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
+* booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
+XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=3u l=0.3u
+XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=3u l=0.3u
+* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
+XBPSRCIN BPFIN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
+XBPSRCRN BPFRN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
+* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
+XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=3.71u l=0.3u
+XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=3.71u l=0.3u
+* booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
+XBPMIRRN BPDN BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u
+XBPMIRON BPON BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u
+
+* gate straps, where the booster loops and the common-mode loop are broken for measurement
+XSTRAPNP BNOP GNP VSS rsil w=1u l=0.5u
+XSTRAPNN BNON GNN VSS rsil w=1u l=0.5u
+XSTRAPPP BPOP GPP VSS rsil w=1u l=0.5u
+XSTRAPPN BPON GPN VSS rsil w=1u l=0.5u
+XSTRAPCM VCMFB VCMFBG VSS rsil w=1u l=0.5u
+
+* output capacitors, 0.4 pF a side
+* They narrow the hold-state noise bandwidth, which the settling time can spare.
+XCOP OUTP VSS cap_cmim w=16.3u l=16.3u
+XCON OUTN VSS cap_cmim w=16.3u l=16.3u
+
+* switched-capacitor CMFB
+* sense capacitors, four 25 fF units a side
+XCSP1 VCMFB OUTP cap_cmim w=4.08u l=4.08u
+XCSP2 VCMFB OUTP cap_cmim w=4.08u l=4.08u
+XCSP3 VCMFB OUTP cap_cmim w=4.08u l=4.08u
+XCSP4 VCMFB OUTP cap_cmim w=4.08u l=4.08u
+XCSN1 VCMFB OUTN cap_cmim w=4.08u l=4.08u
+XCSN2 VCMFB OUTN cap_cmim w=4.08u l=4.08u
+XCSN3 VCMFB OUTN cap_cmim w=4.08u l=4.08u
+XCSN4 VCMFB OUTN cap_cmim w=4.08u l=4.08u
+
+* refresh capacitors, four units a side
+* Equal to the sense capacitors, so a common-mode error halves every cycle and the loop settles from power-up in about ten cycles.
+XCRP1 RCP ROP cap_cmim w=4.08u l=4.08u
+XCRP2 RCP ROP cap_cmim w=4.08u l=4.08u
+XCRP3 RCP ROP cap_cmim w=4.08u l=4.08u
+XCRP4 RCP ROP cap_cmim w=4.08u l=4.08u
+XCRN1 RCN RON cap_cmim w=4.08u l=4.08u
+XCRN2 RCN RON cap_cmim w=4.08u l=4.08u
+XCRN3 RCN RON cap_cmim w=4.08u l=4.08u
+XCRN4 RCN RON cap_cmim w=4.08u l=4.08u
+
+* charge to VCMO and VBN in hold
+XSOPN ROP PH2 VCMO VSS sg13_lv_nmos w=0.5u l=0.13u
+XSOPP ROP PH2B VCMO VDD sg13_lv_pmos w=1u l=0.13u
+XSONN RON PH2 VCMO VSS sg13_lv_nmos w=0.5u l=0.13u
+XSONP RON PH2B VCMO VDD sg13_lv_pmos w=1u l=0.13u
+XSCP RCP PH2 VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XSCN RCN PH2 VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* share with the sense capacitors in track
+XTOPN ROP PH1 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u
+XTOPP ROP PH1B OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XTONN RON PH1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u
+XTONP RON PH1B OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XTCP RCP PH1 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u
+XTCN RCN PH1 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ota_core
