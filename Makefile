@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest signoff test switch clock corners clean
+.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings clean
 
 all: typical
 
@@ -30,6 +30,23 @@ sizes: tables
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# OTA core layout from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/ota_core.gds
+
+build/gds/ota_core.gds: layout/ota_core.tcl
+	mkdir -p build/gds build/layout_work
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null
+	test -s $@
+
+# own latch-up and wide-line spacing checks on the drawn core
+rules: layout
+	$(PYTHON) -m vesh.rules build/gds/ota_core.gds --cell ota_core
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py
+
 # every configuration, whole
 signoff:
 	@for config in $(CONFIGS); do \
@@ -37,7 +54,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: tables pytest signoff
+test: tables pytest layout rules signoff
 
 # block testbenches outside the rows
 switch:
@@ -45,6 +62,17 @@ switch:
 
 clock:
 	@for corner in $(CORNERS); do signoff sim bench/blocks.toml clock --corner $$corner || exit 1; done
+
+# crossings outside CI: passives against transistors, and ff at the low supply hot
+CROSSINGS := ff_hot_low ss_cold_fastpass ff_cold_slowpass
+CROSSING_BENCHES := switch clock ota_ac cm_loop boost_loop trim startup function
+
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim bench/blocks.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
 
 * folding cascodes
 * NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 64.31u, 200 uA
-XNCASP OUTP GNP XP VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
-XNCASN OUTN GNN XN VSS sg13_lv_nmos w=64.31u l=0.2u ng=7
+XNCASP OUTP GNP XP VSS sg13_lv_nmos w=64.31u l=0.2u ng=8
+XNCASN OUTN GNN XN VSS sg13_lv_nmos w=64.31u l=0.2u ng=8
 
 * load cascodes and loads
 * PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 156.84u, 200 uA
@@ -31,10 +31,10 @@ XLOADN YN VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
 
 * NMOS cascode booster, side P
 * booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
-XBNTAILP BNSP VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u
+XBNTAILP BNSP VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u ng=2
 * booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
-XBNPAIRIP BNFIP XP BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u
-XBNPAIRRP BNFRP VREFN BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u
+XBNPAIRIP BNFIP XP BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u ng=2
+XBNPAIRRP BNFRP VREFN BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u ng=2
 * booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
 XBNSINKIP BNFIP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
 XBNSINKRP BNFRP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
@@ -47,10 +47,10 @@ XBNMIROP BNOP BNDP VDD VDD sg13_lv_pmos w=3.67u l=0.5u
 
 * NMOS cascode booster, side N
 * booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
-XBNTAILN BNSN VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u
+XBNTAILN BNSN VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u ng=2
 * booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
-XBNPAIRIN BNFIN XN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u
-XBNPAIRRN BNFRN VREFN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u
+XBNPAIRIN BNFIN XN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u ng=2
+XBNPAIRRN BNFRN VREFN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u ng=2
 * booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
 XBNSINKIN BNFIN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
 XBNSINKRN BNFRN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
@@ -65,14 +65,14 @@ XBNMIRON BNON BNDN VDD VDD sg13_lv_pmos w=3.67u l=0.5u
 * booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
 XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
 * booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
-XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=3u l=0.3u
-XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=3u l=0.3u
+XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=3u l=0.3u ng=2
+XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=3u l=0.3u ng=2
 * booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
 XBPSRCIP BPFIP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
 XBPSRCRP BPFRP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
 * booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
-XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=3.71u l=0.3u
-XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=3.71u l=0.3u
+XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
+XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
 * booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
 XBPMIRRP BPDP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
 XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
@@ -81,14 +81,14 @@ XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
 * booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
 XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
 * booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
-XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=3u l=0.3u
-XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=3u l=0.3u
+XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=3u l=0.3u ng=2
+XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=3u l=0.3u ng=2
 * booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
 XBPSRCIN BPFIN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
 XBPSRCRN BPFRN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
 * booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
-XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=3.71u l=0.3u
-XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=3.71u l=0.3u
+XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
+XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
 * booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
 XBPMIRRN BPDN BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u
 XBPMIRON BPON BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u

@@ -1,0 +1,154 @@
+ota_core_ac: open-loop gain of the OTA core alone
+.include ../netlist/ota_core.spice
+
+.param vset=0 cm_offset=0 lbig=1g cbig=1p vstart=0 istart=0 rfb=10
+
+* supply and bias currents, ramped up from zero in the transient
+VDD vdd 0 pwl(0 {vstart} 10n {vdd})
+
+* bias from ideal currents into the bias generator's reference devices at trim code 10
+IVBP vbp 0 pwl(0 {50u*istart} 10n 50u)
+XPREF pd1 vbp vdd vdd sg13_lv_pmos w=34.25u l=0.5u ng=3
+XPREFC vbp vbpc pd1 vdd sg13_lv_pmos w=22u l=0.2u ng=2
+IVBPC vbpc 0 pwl(0 {12.5u*istart} 10n 12.5u)
+XPBC vbpc vbpc vdd vdd sg13_lv_pmos w=3.5u l=2u
+IVBN vdd vbn pwl(0 {32u*istart} 10n 32u)
+XNREF nd2 vbn 0 0 sg13_lv_nmos w=9.7u l=1u
+XNREFC vbn vbnc nd2 0 sg13_lv_nmos w=10.6u l=0.5u ng=2
+IVBNC vdd vbnc pwl(0 {32u*istart} 10n 32u)
+XNBC vbnc vbnc vrefn 0 sg13_lv_nmos w=10.6u l=0.5u ng=2
+
+* input common mode from the bias generator's replica of an input device
+XNM4 vcmt vbn 0 0 sg13_lv_nmos w=7.6u l=1u
+XREP vcmt vcmt rs rs sg13_lv_pmos w=18u l=0.2u ng=2
+XRHD vdd rs 0 rppd w=1u l=32u
+
+* divider taps of the bias generator as ideal fractions of VDD
+EREFP vrefp 0 vdd 0 0.8420
+ECMO vcmo 0 vdd 0 0.5
+EREFN vrefn 0 vdd 0 0.1710
+
+XCORE inp inn outp outn vcmo ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vrefp vrefn vdd 0 ota_core
+
+* two-phase clock at 40 MHz, in hold at time zero
+VPH1 ph1 0 pulse(0 {vdd} 12.5n 50p 50p 12.2n 25n)
+VPH1B ph1b 0 pulse({vdd} 0 12.5n 50p 50p 12.2n 25n)
+VPH2 ph2 0 pulse({vdd} 0 12.3n 50p 50p 12.6n 25n)
+VPH2B ph2b 0 pulse(0 {vdd} 12.3n 50p 50p 12.6n 25n)
+
+* output loads
+XCLP outp 0 cap_cmim w=18.26u l=18.26u
+XCLN outn 0 cap_cmim w=18.26u l=18.26u
+CLP outp 0 0.15p
+CLN outn 0 0.15p
+
+* DC feedback to the inputs at VCMT, open above a few microhertz. The coupling
+* capacitors stay small and the resistors low in the transient, so that the inputs
+* follow VCMT while the supply ramps.
+EFBP fbp 0 vol='v(vcmt) - 0.5*(v(outp) - v(outn) - vset)'
+EFBN fbn 0 vol='v(vcmt) + 0.5*(v(outp) - v(outn) - vset)'
+LFBP fbp inp {lbig}
+LFBN fbn inn {lbig}
+RFBP fbp inp {rfb}
+RFBN fbn inn {rfb}
+VACP acp 0 dc 0 ac 0.5
+VACN acn 0 dc 0 ac -0.5
+CACP acp inp {cbig}
+CACN acn inn {cbig}
+
+* CMFB control node has no DC path in hold. Its source follows the output common mode
+* as the refresh capacitors do, plus the offset that the settled transient shows, because
+* a fixed voltage would need microvolt accuracy against the common-mode gain.
+LCM XCORE.VCMFB cmset {lbig}
+ECMSET cmset 0 vol='v(vbn) - v(vcmo) + 0.5*(v(outp) + v(outn)) + cm_offset'
+
+.control
+set noaskquit
+option reltol=1e-4 method=gear
+set tran_ok = 0
+
+* power up and settle the CMFB with the clock running, ending in hold. Starting
+* from zero avoids the first time step after a gmin-stepped operating point,
+* which stalls at some corners.
+tran 20p 1012n 0 100p
+let n = length(time) - 1
+if time[n] ge 1011e-9
+  set tran_ok = 1
+end
+if $tran_ok eq 0
+  echo "error: the settling transient stopped early"
+  quit 1
+end
+let t_outp = v(outp)[n]
+let t_outn = v(outn)[n]
+let t_cmfb = v(xcore.vcmfb)[n]
+let t_xp = v(xcore.xp)[n]
+let t_yp = v(xcore.yp)[n]
+let t_gnp = v(xcore.gnp)[n]
+let t_gpp = v(xcore.gpp)[n]
+let t_vcmt = v(vcmt)[n]
+let t_vcmo = v(vcmo)[n]
+let t_vbn = v(vbn)[n]
+let offset = t_cmfb - t_vbn + t_vcmo - 0.5 * (t_outp + t_outn)
+echo "settled: VCMFB $&t_cmfb V, outputs $&t_outp V and $&t_outn V, VCMT $&t_vcmt V, VCMO $&t_vcmo V"
+alterparam cm_offset = $&offset
+alterparam cbig = 1
+alterparam rfb = 1e15
+let vsup = v(vdd)[n]
+alterparam vstart = $&vsup
+alterparam istart = 1
+reset
+
+* compare the AC operating point with the settled transient
+op
+let err = 0
+let d = abs(v(outp) - tran1.t_outp)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(outn) - tran1.t_outn)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(xcore.vcmfb) - tran1.t_cmfb)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(xcore.xp) - tran1.t_xp)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(xcore.yp) - tran1.t_yp)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(xcore.gnp) - tran1.t_gnp)
+let err = (d gt err) * d + (d le err) * err
+let d = abs(v(xcore.gpp) - tran1.t_gpp)
+let err = (d gt err) * d + (d le err) * err
+let op_error_mv = 1000 * err
+print op_error_mv
+if op_error_mv gt 5
+  echo "error: the AC operating point is off the settled transient by more than 5 mV"
+  quit 1
+end
+let supply_ua = -1e6 * i(vdd)
+print supply_ua
+
+* gain at output common mode
+ac dec 20 1 10g
+let gdb = db(v(outp) - v(outn))
+meas ac gain_db find gdb at=1
+meas ac ugf when gdb=0
+let ugf_mhz = ugf / 1e6
+print ugf_mhz
+
+* gain with the outputs 0.2 V apart from the common mode
+alterparam vset = 0.4
+reset
+ac dec 20 1 10
+let g1 = db(v(outp) - v(outn))
+meas ac gain_hi find g1 at=1
+set gain_hi = "$&gain_hi"
+alterparam vset = -0.4
+reset
+ac dec 20 1 10
+let g2 = db(v(outp) - v(outn))
+meas ac gain_lo find g2 at=1
+let gain_hi = $gain_hi
+let gain_swing_db = (gain_hi lt gain_lo) * gain_hi + (gain_hi ge gain_lo) * gain_lo
+print gain_swing_db
+let gain_drop_db = ac1.gain_db - gain_swing_db
+print gain_drop_db
+.endc
+.end
