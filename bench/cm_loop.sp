@@ -1,85 +1,35 @@
-vesh cm_loop: common-mode loop gain, broken at the CMFB control node, in hold and in track
+vesh cm_loop: common-mode loop gain, broken at the CMFB strap, in hold and in track
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
 .include ../netlist/bias_gen.spice
+.include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
+.include hold_fixture.inc
 
-* state 0 ends the transient in hold, state 1 in track
-.param state=0 vstart=0 istart=0 vinj=0 iinj=0
-.param tp_off=0 tn_off=0 cm_off=0 gip_off=0 gin_off=0 gfp_off=0 gfn_off=0
+.param vinj=0 iinj=0 gip_off=0 gin_off=0
 
-* supply, reference and trim 10, ramped up from zero in the transient
-vdd VDD 0 pwl(0 {vstart} 10n {vdd})
-ven EN 0 pwl(0 {vstart} 10n {vdd})
-vtrim1 TRIM1 0 pwl(0 {vstart} 10n {vdd})
-vtrim0 TRIM0 0 0
-iref VDD IREF pwl(0 {istart} 10n 50u)
-cref IREF 0 1p
+* DC paths for the input switches' gates, which float in track, made as in the fixture
+ltiegip xdut.xsip.g TIEGIP 1G
+ltiegin xdut.xsin.g TIEGIN 1G
+etiegip TIEGIP 0 vol='v(xdut.xsip.bb) + gip_off'
+etiegin TIEGIN 0 vol='v(xdut.xsin.bb) + gin_off'
 
-* input at common mode through 100 ohm differential, ramped with the supply
-vsp SP 0 pwl(0 {0.6*vstart/vdd} 10n 0.6)
-vsn SN 0 pwl(0 {0.6*vstart/vdd} 10n 0.6)
-rsp SP INP 50
-rsn SN INN 50
+* top plates on the OTA inputs, as in vesh_th
+vjoinp OTAN TP 0
+vjoinn OTAP TN 0
 
-* forty cycles at 40 MS/s from ideal phases, ending in the state under test, which is also
-* the level at time zero and so the AC operating point. Each phase ramps with the supply to
-* its level at time zero. The clock generator stays out
-* because its latch has no reliable operating point at full supply, and 100 ohm stands for
-* its drivers' output resistance.
-vph1 PH1DRV PH1RAMP pulse(0 {(1-2*state)*vdd} {12.5n+state*12.25n} 50p 50p {12.2n+state*0.55n} 25n 40)
-rph1drv PH1DRV PH1 100
-vph1ramp PH1RAMP 0 pwl(0 {state*vstart} 10n {state*vdd})
-vph1b PH1BDRV PH1BRAMP pulse(0 {(2*state-1)*vdd} {12.5n+state*12.25n} 50p 50p {12.2n+state*0.55n} 25n 40)
-rph1bdrv PH1BDRV PH1B 100
-vph1bramp PH1BRAMP 0 pwl(0 {(1-state)*vstart} 10n {(1-state)*vdd})
-vph1e PH1EDRV PH1ERAMP pulse(0 {(1-2*state)*vdd} {12.5n+state*12.05n} 50p 50p {12.0n+state*0.95n} 25n 40)
-rph1edrv PH1EDRV PH1E 100
-vph1eramp PH1ERAMP 0 pwl(0 {state*vstart} 10n {state*vdd})
-vph2 PH2DRV PH2RAMP pulse(0 {(2*state-1)*vdd} {12.3n+state*12.65n} 50p 50p {12.6n-state*0.25n} 25n 40)
-rph2drv PH2DRV PH2 100
-vph2ramp PH2RAMP 0 pwl(0 {(1-state)*vstart} 10n {(1-state)*vdd})
-vph2b PH2BDRV PH2BRAMP pulse(0 {(1-2*state)*vdd} {12.3n+state*12.65n} 50p 50p {12.6n-state*0.25n} 25n 40)
-rph2bdrv PH2BDRV PH2B 100
-vph2bramp PH2BRAMP 0 pwl(0 {state*vstart} 10n {state*vdd})
+* injections at the strap from VCMFB to the sinks' gates VCMFBG, across it (voltage) and into the gates (current)
+ivcm xdut.xcore.vcmfb xdut.xcore.vcmfbg dc 0 ac {vinj}
+iicm 0 xdut.xcore.vcmfbg dc 0 ac {iinj}
 
-* vesh_th wiring without the clock generator, ota_core wiring with VCMFB cut
-XSIP INP XP PH1 PH1B VDD 0 bootstrap_switch
-XSIN INN XN PH1 PH1B VDD 0 bootstrap_switch
-XSFP OUTP XP PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-XSFN OUTN XN PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-XSAMP XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD 0 sampler
-XOTA TN TP OUTP OUTN CMFBY VBP VBPC VBNC VBN VREFP VREFN VDD 0 ota
-XCMFB OUTP OUTN CMFBX VCMO VBN PH1 PH1B PH2 PH2B VDD 0 cmfb
-XBIAS IREF EN TRIM1 TRIM0 VCMT VCMO VBP VBPC VBNC VBN VREFP VREFN VDD 0 bias_gen
-xloadp OUTP 0 cap_cmim w=18.2u l=18.2u
-xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
-
-* break, OTA side first: voltage injection, then current injection
-vbreak CMFBY CMFBX dc 0 ac {vinj}
-ibreak 0 CMFBX dc 0 ac {iinj}
-
-* DC paths for the nodes that float in either state, open at every frequency of interest.
-* Each follows the node across its capacitor plus the settled difference, as stored charge does.
-ltiep TP TIEP 1G
-ltien TN TIEN 1G
-ltiecm CMFBX TIECM 1G
-ltiegip XSIP.G TIEGIP 1G
-ltiegin XSIN.G TIEGIN 1G
-ltiegfp XSFP.G TIEGFP 1G
-ltiegfn XSFN.G TIEGFN 1G
-etiep TIEP 0 vol='v(xp) + tp_off'
-etien TIEN 0 vol='v(xn) + tn_off'
-etiecm TIECM 0 vol='0.5*(v(outp) + v(outn)) + cm_off'
-etiegip TIEGIP 0 vol='v(xsip.bb) + gip_off'
-etiegin TIEGIN 0 vol='v(xsin.bb) + gin_off'
-etiegfp TIEGFP 0 vol='v(xsfp.bb) + gfp_off'
-etiegfn TIEGFN 0 vol='v(xsfn.bb) + gfn_off'
+* replica of the strap, whose impedance turns the injected current into a series voltage
+xstrapref RSTRAP 0 0 rsil w=1u l=0.5u
+istrapref 0 RSTRAP dc 0 ac 1
 
 .control
 option reltol=1e-4 method=gear
 set worst_pm = 1000
 set worst_op = 0
-let run = 0
 foreach state 0 1
   alterparam state = $state
   alterparam vstart = 0
@@ -110,15 +60,17 @@ foreach state 0 1
   set t_tp = "$&settled"
   let settled = v(tn)[n]
   set t_tn = "$&settled"
-  let settled = v(cmfbx)[n]
+  let settled = v(xdut.xcore.vcmfb)[n]
   set t_cmfb = "$&settled"
-  let offset_tp = v(tp)[n] - v(xp)[n]
-  let offset_tn = v(tn)[n] - v(xn)[n]
-  let offset_cm = v(cmfbx)[n] - 0.5*(v(outp)[n] + v(outn)[n])
-  let offset_gip = v(xsip.g)[n] - v(xsip.bb)[n]
-  let offset_gin = v(xsin.g)[n] - v(xsin.bb)[n]
-  let offset_gfp = v(xsfp.g)[n] - v(xsfp.bb)[n]
-  let offset_gfn = v(xsfn.g)[n] - v(xsfn.bb)[n]
+  let settled = v(xdut.xcore.vcmfbg)[n]
+  set t_cmfbg = "$&settled"
+  let offset_tp = v(tp)[n] - v(xdut.xp)[n]
+  let offset_tn = v(tn)[n] - v(xdut.xn)[n]
+  let offset_cm = v(xdut.xcore.vcmfb)[n] - v(xdut.vbn)[n] + v(xdut.vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
+  let offset_gip = v(xdut.xsip.g)[n] - v(xdut.xsip.bb)[n]
+  let offset_gin = v(xdut.xsin.g)[n] - v(xdut.xsin.bb)[n]
+  let offset_gfp = v(xdut.xsfp.g)[n] - v(xdut.xsfp.bb)[n]
+  let offset_gfn = v(xdut.xsfn.g)[n] - v(xdut.xsfn.bb)[n]
   let supply = v(vdd)[n]
   echo "state $state settled: outputs $t_outp $t_outn, top plates $t_tp $t_tn, VCMFB $t_cmfb"
   alterparam tp_off = $&offset_tp
@@ -147,7 +99,9 @@ foreach state 0 1
   let err = (d gt err) * d + (d le err) * err
   let d = abs(v(tn) - $t_tn)
   let err = (d gt err) * d + (d le err) * err
-  let d = abs(v(cmfbx) - $t_cmfb)
+  let d = abs(v(xdut.xcore.vcmfb) - $t_cmfb)
+  let err = (d gt err) * d + (d le err) * err
+  let d = abs(v(xdut.xcore.vcmfbg) - $t_cmfbg)
   let err = (d gt err) * d + (d le err) * err
   echo "state $state operating point error $&err V"
   set op_state = "$&err"
@@ -155,12 +109,12 @@ foreach state 0 1
     set worst_op = $op_state
   end
 
-  * voltage injection
+  * series voltage injection
   alterparam vinj = 1
   reset
   option rshunt=1e9
   ac dec 40 1e3 1e10
-  let tv = -v(cmfbx)/v(cmfby)
+  let tv = -(v(xdut.xcore.vcmfbg) - v(rstrap))/v(xdut.xcore.vcmfbg)
   set tv_plot = $curplot
 
   * current injection
@@ -169,8 +123,10 @@ foreach state 0 1
   reset
   option rshunt=1e9
   ac dec 40 1e3 1e10
-  let iy = -i(vbreak)
-  let ti = (1 - iy)/iy
+  let iy = (v(xdut.xcore.vcmfb) - v(xdut.xcore.vcmfbg))/v(rstrap)
+  let ti = -iy/(iy + 1)
+
+  * loop gain by double injection
   let loop_gain = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
   let loop_db = db(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)

@@ -4,6 +4,7 @@ vesh function: held staircase at 40 MS/s
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
 .include ../netlist/vesh_th.spice
 .include th_fixture.inc
 
@@ -26,7 +27,8 @@ vsn SN 0 pwl(0 {cm+0.175}
 .save v(outp) v(outn) v(inp) v(inn)
 
 .control
-tran 20p 300n 0 50p
+* start from zero, where the supply ramp begins, without an operating point
+tran 20p 300n 0 50p uic
 
 * held output against the level, 10 ns after each hold edge
 let vd = v(outp) - v(outn)

@@ -3,64 +3,23 @@ vesh noise: held-sample noise at 85 C, estimated from hold-state .noise plus kT/
 .include ../netlist/sampler.spice
 .include ../netlist/bias_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
+.include hold_fixture.inc
 
-.param vstart=0 istart=0
-.param tp_off=0 tn_off=0 cm_off=0 gp_off=0 gn_off=0
+.param vforce=0 cforce=1e-18 iplate=0
 
-* supply, reference and trim 10, ramped up from zero in the transient
-vdd VDD 0 pwl(0 {vstart} 10n {vdd})
-ven EN 0 pwl(0 {vstart} 10n {vdd})
-vtrim1 TRIM1 0 pwl(0 {vstart} 10n {vdd})
-vtrim0 TRIM0 0 0
-iref VDD IREF pwl(0 {istart} 10n 50u)
-cref IREF 0 1p
+* top plates on the OTA inputs, as in vesh_th
+vjoinp OTAN TP 0
+vjoinn OTAP TN 0
 
-* input at common mode through 100 ohm differential, ramped with the supply
-vsp SP 0 pwl(0 {0.6*vstart/vdd} 10n 0.6) ac 1
-vsn SN 0 pwl(0 {0.6*vstart/vdd} 10n 0.6)
-rsp SP INP 50
-rsn SN INN 50
-
-* forty cycles at 40 MS/s from ideal phases, then hold, which is also the level at time zero.
-* Phases high in hold ramp with the supply.
-* The clock generator stays out because its latch has no reliable operating point at full supply,
-* and 100 ohm stands for its drivers' output resistance.
-vph1 PH1DRV 0 pulse(0 {vdd} 12.5n 50p 50p 12.2n 25n 40)
-rph1drv PH1DRV PH1 100
-vph1b PH1BDRV PH1BRAMP pulse(0 {-vdd} 12.5n 50p 50p 12.2n 25n 40)
-rph1bdrv PH1BDRV PH1B 100
-vph1bramp PH1BRAMP 0 pwl(0 {vstart} 10n {vdd})
-vph1e PH1EDRV 0 pulse(0 {vdd} 12.5n 50p 50p 12.0n 25n 40)
-rph1edrv PH1EDRV PH1E 100
-vph2 PH2DRV PH2RAMP pulse(0 {-vdd} 12.3n 50p 50p 12.6n 25n 40)
-rph2drv PH2DRV PH2 100
-vph2ramp PH2RAMP 0 pwl(0 {vstart} 10n {vdd})
-vph2b PH2BDRV 0 pulse(0 {vdd} 12.3n 50p 50p 12.6n 25n 40)
-rph2bdrv PH2BDRV PH2B 100
-
-* vesh_th wiring without the clock generator
-XSIP INP XP PH1 PH1B VDD 0 bootstrap_switch
-XSIN INN XN PH1 PH1B VDD 0 bootstrap_switch
-XSFP OUTP XP PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-XSFN OUTN XN PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-XSAMP XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD 0 sampler
-XCORE TN TP OUTP OUTN VCMO PH1 PH1B PH2 PH2B VBP VBPC VBNC VBN VREFP VREFN VDD 0 ota_core
-XBIAS IREF EN TRIM1 TRIM0 VCMT VCMO VBP VBPC VBNC VBN VREFP VREFN VDD 0 bias_gen
-xloadp OUTP 0 cap_cmim w=18.2u l=18.2u
-xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
-
-* DC paths for the nodes that float in hold, noiseless and open at every frequency of interest.
-* Each follows the node across its capacitor plus the settled difference, as stored charge does.
-ltiep TP TIEP 1G
-ltien TN TIEN 1G
-ltiecm XCORE.VCMFB TIECM 1G
-ltiegp XSFP.G TIEGP 1G
-ltiegn XSFN.G TIEGN 1G
-etiep TIEP 0 vol='v(xp) + tp_off'
-etien TIEN 0 vol='v(xn) + tn_off'
-etiecm TIECM 0 vol='v(vbn) - v(vcmo) + 0.5*(v(outp) + v(outn)) + cm_off'
-etiegp TIEGP 0 vol='v(xsfp.bb) + gp_off'
-etiegn TIEGN 0 vol='v(xsfn.bb) + gn_off'
+* output drive and top-plate injection for the feedback factor, open at DC
+* A 1 F coupling capacitor forces the outputs at AC while the operating point stays the settled one.
+vforcep FORCEP 0 dc 0 ac {vforce}
+vforcen FORCEN 0 dc 0 ac {-vforce}
+cforcep FORCEP OUTP {cforce}
+cforcen FORCEN OUTN {cforce}
+iplatep 0 TP dc 0 ac {iplate}
+iplaten 0 TN dc 0 ac {-iplate}
 
 * die temperature probe
 rtemp TPROBE 0 1k
@@ -84,19 +43,19 @@ let settled = v(tp)[n]
 set t_tp = "$&settled"
 let settled = v(tn)[n]
 set t_tn = "$&settled"
-let settled = v(xcore.vcmfb)[n]
+let settled = v(xdut.xcore.vcmfb)[n]
 set t_cmfb = "$&settled"
-let offset_tp = v(tp)[n] - v(xp)[n]
-let offset_tn = v(tn)[n] - v(xn)[n]
-let offset_cm = v(xcore.vcmfb)[n] - v(vbn)[n] + v(vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
-let offset_gp = v(xsfp.g)[n] - v(xsfp.bb)[n]
-let offset_gn = v(xsfn.g)[n] - v(xsfn.bb)[n]
+let offset_tp = v(tp)[n] - v(xdut.xp)[n]
+let offset_tn = v(tn)[n] - v(xdut.xn)[n]
+let offset_cm = v(xdut.xcore.vcmfb)[n] - v(xdut.vbn)[n] + v(xdut.vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
+let offset_gfp = v(xdut.xsfp.g)[n] - v(xdut.xsfp.bb)[n]
+let offset_gfn = v(xdut.xsfn.g)[n] - v(xdut.xsfn.bb)[n]
 let supply = v(vdd)[n]
 alterparam tp_off = $&offset_tp
 alterparam tn_off = $&offset_tn
 alterparam cm_off = $&offset_cm
-alterparam gp_off = $&offset_gp
-alterparam gn_off = $&offset_gn
+alterparam gfp_off = $&offset_gfp
+alterparam gfn_off = $&offset_gfn
 alterparam vstart = $&supply
 alterparam istart = 50u
 reset
@@ -112,23 +71,43 @@ let d = abs(v(tp) - $t_tp)
 let err = (d gt err) * d + (d le err) * err
 let d = abs(v(tn) - $t_tn)
 let err = (d gt err) * d + (d le err) * err
-let d = abs(v(xcore.vcmfb) - $t_cmfb)
+let d = abs(v(xdut.xcore.vcmfb) - $t_cmfb)
 let err = (d gt err) * d + (d le err) * err
 let op_error_mv = 1000*err
 echo "op_error_mv = $&op_error_mv"
-
-* sampling capacitor, OTA input capacitance and temperature at this corner
-let cs = @c.xsamp.xcsp.c1[capacitance]
-let cin = @n.xcore.xpairn.nsg13_lv_pmos[cgg] + @n.xcore.xpairn.nsg13_lv_pmos[cgsol] + @n.xcore.xpairn.nsg13_lv_pmos[cgdol]
 let kelvin = @rtemp[temp] + 273.15
-let beta = cs/(cs + cin)
-echo "Cs $&cs F, OTA input $&cin F, feedback factor $&beta, $&kelvin K"
+set kelvin_value = "$&kelvin"
+
+* feedback factor, top plates against the driven outputs at 1 MHz
+alterparam cforce = 1
+alterparam vforce = 0.5
+reset
+ac lin 1 1e6 1e6
+let beta = real((v(tp) - v(tn))/(v(outp) - v(outn)))
+set beta_value = "$&beta"
+
+* whole top-plate capacitance, from a current injected with the outputs held
+alterparam vforce = 0
+alterparam iplate = 1
+reset
+ac lin 1 1e6 1e6
+let plate = mag(v(tp) - v(tn))
+let ctotal = 2/(2*pi*1e6*plate)
+
+* sampling capacitor, the feedback factor's share of the top plate
+let beta = $beta_value
+let cs = beta*ctotal
+echo "feedback factor $&beta, top plate $&ctotal F, Cs $&cs F, $kelvin_value K"
 
 * sampled noise on both capacitors
-let ktc = sqrt(2*1.380649e-23*kelvin/(beta*cs))
+let ktc = sqrt(2*1.380649e-23*$kelvin_value/(beta*cs))
 set ktc_value = "$&ktc"
 
 * hold noise at the output, below and above 1 MHz
+alterparam iplate = 0
+alterparam cforce = 1e-18
+alterparam input_ac = 1
+reset
 noise v(outp,outn) vsp dec 20 1e3 1e6
 let low = onoise_total
 set low_value = "$&low"

@@ -4,6 +4,7 @@ vesh offset: held output with zero input
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
 .include ../netlist/vesh_th.spice
 .include th_fixture.inc
 

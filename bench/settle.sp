@@ -4,6 +4,7 @@ vesh settle: full-scale steps with 50 ns holds
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
 .include ../netlist/vesh_th.spice
 .include th_fixture.inc
 
@@ -19,10 +20,24 @@ vsp SP 0 pwl(0 {cm-0.2} 198n {cm-0.2} 198.5n {cm+0.2} 262.6n {cm+0.2} 263.1n {cm
 vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 262.6n {cm-0.2} 263.1n {cm+0.2})
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) @n.xdut.xcore.xncasp.nsg13_lv_nmos[ids] @n.xdut.xcore.xncasn.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) @n.xreplicap.nsg13_lv_nmos[ids] @n.xreplican.nsg13_lv_nmos[ids]
+
+* replicas of the folding cascodes XNCASP and XNCASN at their terminal voltages
+* Extraction renumbers the core's devices, so the branch currents come from these copies, whose
+* sizes must follow netlist/ota_core.spice. Their channel currents are probed, because the
+* currents through the driving sources add tens of microamperes of charging current on a hold edge.
+breplicapd REPLICAPD 0 v=v(outp)
+breplicapg REPLICAPG 0 v=v(xdut.xswitched.xcore.gnp)
+breplicaps REPLICAPS 0 v=v(xdut.xswitched.xcore.xp)
+xreplicap REPLICAPD REPLICAPG REPLICAPS 0 sg13_lv_nmos w=64.31u l=0.2u ng=8
+breplicand REPLICAND 0 v=v(outn)
+breplicang REPLICANG 0 v=v(xdut.xswitched.xcore.gnn)
+breplicans REPLICANS 0 v=v(xdut.xswitched.xcore.xn)
+xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=64.31u l=0.2u ng=8
 
 .control
-tran 20p 327n 0 50p
+* start from zero, where the supply ramp begins, without an operating point
+tran 20p 327n 0 50p uic
 
 * held value 10 ns after each hold edge against the value at 50 ns
 let vd = v(outp) - v(outn)
@@ -37,8 +52,8 @@ echo "step A final $&a_final error $&error_a, step B final $&b_final error $&err
 echo "error_mv = $&error_mv"
 
 * least folding-cascode current over both steps
-let branch_p = @n.xdut.xcore.xncasp.nsg13_lv_nmos[ids]
-let branch_n = @n.xdut.xcore.xncasn.nsg13_lv_nmos[ids]
+let branch_p = @n.xreplicap.nsg13_lv_nmos[ids]
+let branch_n = @n.xreplican.nsg13_lv_nmos[ids]
 meas tran min_pa min branch_p from=212n to=232n
 meas tran min_na min branch_n from=212n to=232n
 meas tran min_pb min branch_p from=275n to=296n

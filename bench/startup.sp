@@ -4,6 +4,7 @@ vesh startup: EN rising with the clock running and the CMFB uncharged
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
 .include ../netlist/vesh_th.spice
 .include th_fixture.inc
 
@@ -18,10 +19,11 @@ vsp SP 0 {cm+0.2}
 vsn SN 0 {cm-0.2}
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(iref) v(vdd) v(xdut.vcmo)
+.save v(outp) v(outn) v(iref) v(vdd) v(xdut.xswitched.vcmo)
 
 .control
-tran 20p 1200n 0 50p
+* start from zero, where the supply ramp begins, without an operating point
+tran 20p 1200n 0 50p uic
 
 * IREF pin while disabled
 meas tran iref_peak_v max v(iref) from=0 to=100n
@@ -32,7 +34,7 @@ echo "iref_headroom_v = $&iref_headroom_v"
 
 * first held sample after which every sample stays within 2 LSB and 10 mV of VCMO
 let vd = v(outp) - v(outn)
-let cm_error = 0.5*(v(outp) + v(outn)) - v(xdut.vcmo)
+let cm_error = 0.5*(v(outp) + v(outn)) - v(xdut.xswitched.vcmo)
 let first_valid = -1
 let k = 47
 let settled = 1

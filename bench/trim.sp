@@ -4,6 +4,7 @@ vesh trim: OTA currents over the four trim codes, and supply current with EN low
 .include ../netlist/bias_gen.spice
 .include ../netlist/clock_gen.spice
 .include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
 .include ../netlist/vesh_th.spice
 
 * VDD starts at vstart, zero in the transient and full in the final operating point
@@ -32,16 +33,29 @@ xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
 xdut INP INN OUTP OUTN CLK EN IREF TRIM1 TRIM0 VDD 0 vesh_th
 
 .option method=gear reltol=1e-4
-.save i(vdd) v(vdd) @n.xdut.xcore.xtail.nsg13_lv_pmos[ids] @n.xdut.xcore.xsinkp.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xloadp.nsg13_lv_pmos[ids]
+.save i(vdd) v(vdd) @n.xreplicatail.nsg13_lv_pmos[ids] @n.xreplicasink.nsg13_lv_nmos[ids]
++ @n.xreplicaload.nsg13_lv_pmos[ids]
+
+* replicas of the tail XTAIL, the sink XSINKP and the load XLOADP at their terminal voltages
+* Extraction renumbers the core's devices, so the currents come from these copies, whose sizes
+* must follow netlist/ota_core.spice. They draw nothing from VDD, so i(vdd) stays vesh's own.
+breplicavdd REPLICAVDD 0 v=v(vdd)
+breplicavbp REPLICAVBP 0 v=v(xdut.xswitched.vbp)
+breplicavbn REPLICAVBN 0 v=v(xdut.xswitched.vbn)
+breplicatail REPLICATAIL 0 v=v(xdut.xswitched.xcore.tail)
+xreplicatail REPLICATAIL REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=164.38u l=0.5u ng=16
+breplicasink REPLICASINK 0 v=v(xdut.xswitched.xcore.xp)
+xreplicasink REPLICASINK REPLICAVBN 0 0 sg13_lv_nmos w=48.5u l=1u ng=5
+breplicaload REPLICALOAD 0 v=v(xdut.xswitched.xcore.yp)
+xreplicaload REPLICALOAD REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=136.99u l=0.5u ng=14
 
 .control
 tran 50p 1100n 0 100p
 
 * mean currents over the last two cycles of each code
-let tail = -@n.xdut.xcore.xtail.nsg13_lv_pmos[ids]
-let sink = @n.xdut.xcore.xsinkp.nsg13_lv_nmos[ids]
-let load = -@n.xdut.xcore.xloadp.nsg13_lv_pmos[ids]
+let tail = -@n.xreplicatail.nsg13_lv_pmos[ids]
+let sink = @n.xreplicasink.nsg13_lv_nmos[ids]
+let load = -@n.xreplicaload.nsg13_lv_pmos[ids]
 set worst = 0
 foreach device tail sink load
   meas tran at10 avg $device from=300n to=350n
