@@ -249,7 +249,15 @@ proc lunique {items} {
 
 # Two-row cell: a PMOS row over an NMOS row, the gates facing a middle channel
 # and the stripes reaching out to channels above and below. Devices are
-# {key nf stripes gate well}; pins run to the right edge; span widens the tracks.
+# {key nf stripes gate well}; pins run to the right edge; span widens the tracks
+# of a net, or of a net in one channel when keyed region,net.
+proc reaches {span region net} {
+    set xs {}
+    foreach key [list $net $region,$net] {
+        if {[dict exists $span $key]} {lappend xs {*}[dict get $span $key]}
+    }
+    return $xs
+}
 proc rowcell {name pdevs ndevs pins {span {}} {trunkxs {}}} {
     # trunkxs: net and x of trunks fixed by the caller, in the cell's own x
     begin $name
@@ -391,18 +399,18 @@ proc rowcell {name pdevs ndevs pins {span {}} {trunkxs {}}} {
         lassign $wells($net) x0 x1
         fill nwell [expr {$x0 - 0.51}] [expr {$ygp + 0.1}] [expr {$x1 + 0.51}] [expr {$yntap + 0.6}]
         tap n $net $x0 $x1 $yntap
-        reach $net $yntap $x0 $x1 [concat $span [expr {[info exists pinregion($net)] ? $width : {}}]]
+        reach $net $yntap $x0 $x1 [concat [reaches $span ntap $net] [expr {[info exists pinregion($net)] ? $width : {}}]]
         set extent(ntap,$net) 1
     }
     tap p VSS 0.3 [expr {$width - 0.3}] 0
-    reach VSS 0 0.3 [expr {$width - 0.3}] [concat $span [expr {"VSS" in $pins ? $width : {}}]]
+    reach VSS 0 0.3 [expr {$width - 0.3}] [concat [reaches $span ptap VSS] [expr {"VSS" in $pins ? $width : {}}]]
     set extent(ptap,VSS) 1
 
     # tracks; a pin takes its middle track, else its top or bottom one, to the right edge
     foreach key [lsort [array names y]] {
         lassign [split $key ,] region net
         if {[info exists extent($key)]} continue
-        set xs $span
+        set xs [reaches $span $region $net]
         if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
         if {[info exists xs_($key)]} {lappend xs {*}$xs_($key)}
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
@@ -725,40 +733,65 @@ foreach {info cell base step names} [list \
     }
 }
 
-# CMFB switches under the sinks; their lines run the full width so that
-# the side columns, main trunks and capacitor risers drop onto them
+# CMFB switches and capacitors of side P left of the axis, side N their mirror
+# image. No line of one side runs beside the other side's lines or plates, so
+# every wiring capacitance of a P net has its equal on the mirrored N net.
 set outer [expr {$boostx + max([dict get $boostn width], [dict get $boostp width])}]
-set switchx -6.0
 set capp [expr {[width capunit] + 1.52}]
+set outplate [expr {[width capout] / 2 + 0.6}]
+set outx [expr {$outer - $outplate - 0.6}]
+
+# Capacitor columns from the axis out, sense units next to the axis and
+# outermost, refresh units between, so that both groups share one centre
+set kinds {sense refresh refresh sense}
+set columns {}
+for {set k 0} {$k < 4} {incr k} {lappend columns [expr {($k + 0.5) * $capp}]}
+
+# Switch cell of side P, its own x measured from switchx. Lines of the shared
+# nets reach the axis, where they meet the mirrored cell's, and the side columns;
+# the side's own lines reach only its capacitors and its output capacitor.
+set switchx -8.0
+proc local {x} {expr {$x - $::switchx}}
+set lines [dict create \
+    bot,OUT [list [local [expr {-$outx - $outplate + 2.5}]]] \
+    VCMFB [list [local -$sidex(VCMFB)] [local 0]] \
+    VBN [list [local -$sidex(VBN)]] \
+    VDD [list [local -$sidex(VDD)] [local 0]] \
+    VSS [list [local -$sidex(VSS)] [local 0]]]
+foreach dx {-5.5 -1.5 2.5} {dict lappend lines VSS [local [expr {-$outx + $dx}]]}
+foreach net {PH1 PH2 PH1B PH2B} {dict set lines $net [list [local 0]]}
+foreach kind $kinds cx $columns {
+    if {$kind eq "sense"} {set topnet VCMFB; set bottomnet OUT} else {set topnet RC; set bottomnet RO}
+    dict lappend lines bot,$bottomnet [local [expr {-$cx - 1.4}]]
+    dict lappend lines $topnet [local -$cx]
+}
+set trunkxs [list OUT [local -6.3] RO [local [expr {-[lindex $columns 1] - 1.4}]] VCMO [local 0]]
 set saved $::shapes
 set saveddrawn $::drawn
 set switches [rowcell ota_cmfb_switch {
-    {switchp 1 {ROP VCMO} PH2B VDD}
-    {switchp 1 {RON VCMO} PH2B VDD}
-    {switchp 1 {ROP OUTP} PH1B VDD}
-    {switchp 1 {RON OUTN} PH1B VDD}
+    {switchp 1 {OUT RO} PH1B VDD}
+    {switchp 1 {VCMO RO} PH2B VDD}
 } {
-    {switchn 1 {ROP VCMO} PH2}
-    {switchn 1 {RON VCMO} PH2}
-    {switchn 1 {RCP VBN} PH2}
-    {switchn 1 {RCN VBN} PH2}
-    {switchn 1 {ROP OUTP} PH1}
-    {switchn 1 {RON OUTN} PH1}
-    {switchn 1 {RCP VCMFB} PH1}
-    {switchn 1 {RCN VCMFB} PH1}
-} {} [list [expr {-$outer - $switchx}] [expr {$outer - $switchx}]] \
-    [list OUTP [expr {-6.3 - $switchx}] OUTN [expr {6.3 - $switchx}] \
-        ROP [expr {-2 * $capp - $switchx}] RON [expr {2 * $capp - $switchx}] VCMO [expr {-$switchx}]]]
+    {switchn 1 {OUT RO} PH1}
+    {switchn 1 {VCMO RO} PH2}
+    {switchn 1 {VBN RC} PH2}
+    {switchn 1 {VCMFB RC} PH1}
+} {} $lines $trunkxs]
 set ::cell ota_core
 set ::shapes $saved
 set ::drawn $saveddrawn
 load ota_core
+if {$switchx + [dict get $switches width] > -1.0} {error "the CMFB switches of side P reach the axis"}
 set yswitch [expr {[dict get $rowy sinkbot] - 1.0 - [dict get $switches height]}]
-place ota_cmfb_switch $switchx $yswitch
-import $switches $switchx $yswitch 0 {}
+foreach s {P N} {
+    set flip [expr {$s eq "N"}]
+    set x0 [expr {-$dir($s) * $switchx}]
+    place ota_cmfb_switch $x0 $yswitch [expr {$flip ? "h" : 0}]
+    import $switches $x0 $yswitch $flip [list RO RO$s RC RC$s OUT OUT$s]
+}
 
-# Sense and refresh capacitors: eight columns of two units, every group
-# centred on the array's middle. Top plates join per column on TopMetal1.
+# Sense and refresh capacitors, two units a column. Top plates join per
+# column on TopMetal1; bottom plates rise on the column's outer side.
 proc cell_cmim {key} {
     set w [lindex $::size($key) 1]
     magic::gencell_makecell sg13g2::cap_cmim {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $w l $w]]
@@ -769,35 +802,33 @@ set yland [expr {$yswitch - 1.2}]
 set cy0 [expr {$yland - [width capunit] / 2 - 1.4}]
 set cy1 [expr {$cy0 - $capp}]
 set plate [expr {[width capunit] / 2 + 0.6}]
-set tops {VCMFB RCP RCN VCMFB VCMFB RCN RCP VCMFB}
-set bottoms {{OUTP OUTN} {ROP ROP} {RON RON} {OUTN OUTP} {OUTN OUTP} {RON RON} {ROP ROP} {OUTP OUTN}}
+set edge [expr {[width capunit] / 2 - 0.2}]
 set risers {}
-for {set j 0} {$j < 8} {incr j} {
-    set cx [expr {($j - 3.5) * $capp}]
-    foreach cy [list $cy0 $cy1] net [lindex $bottoms $j] {
-        place $unitcell $cx $cy
-        land m5 $net [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
+foreach s {P N} {
+    set t $dir($s)
+    foreach kind $kinds column $columns {
+        set cx [expr {$t * $column}]
+        if {$kind eq "sense"} {set topnet VCMFB; set bottomnet OUT$s} else {set topnet RC$s; set bottomnet RO$s}
+        foreach cy [list $cy0 $cy1] {
+            place $unitcell $cx $cy [expr {$s eq "N" ? "h" : 0}]
+            land m5 $bottomnet [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
+        }
+        lappend risers $bottomnet [expr {$cx + $t * 1.4}] [expr {$cy1 - 2.0}]
+        lappend risers $topnet $cx [expr {$yland - 0.4}]
+        fill m6 [expr {$cx - $edge}] [expr {$cy1 - $edge}] [expr {$cx + $edge}] [expr {$yland + 0.7}]
+        rect m5 $topnet [expr {$cx - 0.5}] [expr {$yland - 0.5}] [expr {$cx + 0.5}] [expr {$yland + 0.5}]
+        fill via5 [expr {$cx - 0.31}] [expr {$yland - 0.31}] [expr {$cx + 0.31}] [expr {$yland + 0.31}]
     }
-    set offset -1.4
-    foreach net [lunique [lindex $bottoms $j]] {
-        lappend risers $net [expr {$cx + $offset}] [expr {$cy1 - 2.0}]
-        set offset 1.4
-    }
-    lappend risers [lindex $tops $j] $cx [expr {$yland - 0.4}]
-    set edge [expr {[width capunit] / 2 - 0.2}]
-    fill m6 [expr {$cx - $edge}] [expr {$cy1 - $edge}] [expr {$cx + $edge}] [expr {$yland + 0.7}]
-    rect m5 [lindex $tops $j] [expr {$cx - 0.5}] [expr {$yland - 0.5}] [expr {$cx + 0.5}] [expr {$yland + 0.5}]
-    fill via5 [expr {$cx - 0.31}] [expr {$yland - 0.31}] [expr {$cx + 0.31}] [expr {$yland + 0.31}]
 }
 
 # Output capacitors under the booster columns, bottom plates on VSS
 set outcell [cell_cmim capout]
 load ota_core
-set plate [expr {[width capout] / 2 + 0.6}]
+set plate $outplate
 set cy [expr {$yland - $plate - 0.8}]
 foreach s {P N} {
-    set cx [expr {$dir($s) * ($outer - $plate - 0.6)}]
-    place $outcell $cx $cy
+    set cx [expr {$dir($s) * $outx}]
+    place $outcell $cx $cy [expr {$s eq "N" ? "h" : 0}]
     land m5 VSS [expr {$cx - $plate}] [expr {$cy - $plate}] [expr {$cx + $plate}] [expr {$cy + $plate}]
     set xo [expr {$cx + $dir($s) * ($plate - 2.5)}]
     fill m6 [expr {$xo - 1.5}] [expr {$cy + $plate - 2.5}] [expr {$xo + 1.5}] [expr {$yland + 0.7}]
