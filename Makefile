@@ -64,15 +64,11 @@ clock:
 	@for corner in $(CORNERS); do signoff sim bench/blocks.toml clock --corner $$corner || exit 1; done
 
 # crossings outside CI: passives against transistors, and ff at the low supply hot
-CROSSINGS := ff_hot_low ss_cold_fastpass ff_cold_slowpass
+CROSSINGS := ff_hot_low,ss_cold_fastpass,ff_cold_slowpass
 CROSSING_BENCHES := switch clock ota_ac cm_loop boost_loop trim startup function
 
 crossings: layout
-	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim bench/blocks.toml $$bench --corner $$corner || exit 1; \
-		done; \
-	done
+	signoff sim bench/blocks.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings
 
 clean:
 	rm -rf build

@@ -139,3 +139,38 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - project rows trim_ratio and disabled_current
 
 Each case held for the plan. The figures below come from the schematic in the whole run of 25 December 2026. The part of the hold noise between 1 kHz and 1 MHz (S1) reads 56.5 uV at tt and 85 C and 75.3 uV at ff_cold and 85 C, and it is part of the noise row, which stays pending at ff_cold. With a steady full-scale input (S2) the first sample from which every later one stays valid comes 222.5 ns after EN rises at tt and 347.5 ns at ss_cold. The trim testbench (S3) reads at most 2.53 % of ratio error, at ss_cold, and at most 0.19 uA with EN low, at ss_hot. A planted fault that drives the TRIM0 switch from TRIM1 moves the ratio error to about 26 % and fails the trim_ratio row at every corner.
+
+Review of the first landing
+---------------------------
+
+The netlists, testbenches, configuration and pending list of the first landing were read and its whole run was repeated on a clean clone. The circuit behaved as planned. The findings concern the testbenches meeting the drawn core, whose extracted netlist renumbers devices and keeps only the net names labelled in the layout's top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - settle and settle50 read the folding-cascode currents, trim the tail, sink and load currents, through device probes inside the OTA, and noise computed the feedback factor from the input pair's gate capacitance. None of these survives extraction, so the rows would fail once the core is drawn.
+     - serious
+     - Each current is read from a copy of the device in the testbench, whose terminals follow the probed node voltages of the core. The noise testbench measures the feedback factor in an AC run, from the top plates against the outputs, and the top plates' total capacitance from a current injected there.
+     - rows cascode_branch_current, trim_ratio and noise on the extracted core, and the planted trim fault
+   * - L2
+     - loop and noise wired the switches, sampler, core and bias by hand as vesh_th does, so a change to vesh_th would leave them measuring the old circuit. The hold-state fixture was repeated in four testbenches.
+     - moderate
+     - netlist/switched_core.spice holds every block of the track-and-hold except the clock generator, with the top plates and the OTA inputs as separate ports. vesh_th and the small-signal testbenches instantiate it, and loop alone breaks the join. bench/hold_fixture.inc holds the hold-state fixture.
+     - rows phase_margin, cm_phase_margin and noise
+   * - L3
+     - function, settle, settle50 and startup reached their first time point through ngspice's fallback after a failed operating point.
+     - minor
+     - They start from zero with ``uic``, as the supply ramps from zero.
+     - the whole run, which notes no fallback
+   * - L4
+     - cm_loop instantiated the OTA and the CMFB apart to cut the CMFB control node, so on the drawn core it would still simulate their schematics. ota_ac, loop and boost_loop tie and inject at nets inside the core by name.
+     - serious
+     - The core has a strap between the CMFB capacitors' node VCMFB and the CMFB sinks' gates VCMFBG, and cm_loop breaks the loop there with a voltage and a current injection, as boost_loop does at the booster straps. Every net of the core is labelled in the layout's top cell.
+     - rows cm_phase_margin, boost_phase_margin, phase_margin and ota_gain on the extracted core

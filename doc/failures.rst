@@ -72,3 +72,18 @@ Output reset with the output capacitors
 ---------------------------------------
 
 With 0.4 pF more on each output the PH1 reset left 2.56 mV of output difference at the end of track at ss_cold, against 1 mV allowed, because its two 12 um devices have only about 0.57 V of gate drive at mid-rail there. Both devices were doubled to 24 um, and the residue fell to 0.22 mV.
+
+OTA gain row with an undrawn bias generator
+-------------------------------------------
+
+The first run of the OTA core's own configuration failed its ota_gain row with "bias_gen has no layout yet; met on the schematic", because the open-loop testbench of the whole track-and-hold biases the core from bias_gen, which is not drawn. A row of an analog configuration counts only when every block of its testbench is extracted. The core's own testbench (bench/ota_core_ac.sp) now biases it from ideal currents into copies of the bias generator's reference devices at trim code 10, with VREFP, VCMO and VREFN as ideal fractions of VDD, and reads 78.6 dB at tt on the extracted core. The testbench of the whole track-and-hold keeps bias_gen.
+
+Common-mode error from the CMFB wiring
+--------------------------------------
+
+The first whole run on the extracted core found no valid sample at ss_cold in the startup testbench: with a steady 0.4 V differential output, the output common mode settled 39 mV above VCMO, against 10 mV allowed, while VCMFB sat within 2 mV of VBN. The first layout coupled VCMFB to OUTN with 18.9 fF but to OUTP with 4.3 fF, RCN and RON to OUTP with 15 fF and 18 fF, and RCP to RON with 15 fF, all against 25 fF capacitor units. Such asymmetric wiring capacitance turns the differential output into a common-mode error through the CMFB capacitors, which the schematic cannot show.
+
+Simulation time on the extracted core
+-------------------------------------
+
+The extracted core has 198 transistors, one for each drawn finger, against 70 in the schematic, and its wiring adds 470 capacitors. Each time point of the sfdr testbench took 2.2 times as long as on the schematic, and the whole run took 27 minutes for its rows alone, nine sfdr runs of 12 minutes each among them. On the extracted core at tt the sfdr figure read 88.31 dB with a 20 ps step limit (622 s), 88.41 dB with 40 ps (419 s) and 88.85 dB with 60 ps (360 s), three runs sharing the machine. The sfdr testbench now uses 40 ps.

@@ -36,16 +36,15 @@ In track (PH1 high) the bootstrapped input switches connect INP and INN to the b
 
 | Cell | File | Contents |
 |---|---|---|
-| vesh_th | netlist/vesh_th.spice | top level, wiring only |
+| vesh_th | netlist/vesh_th.spice | top level, wiring only: clock generator and switched core |
+| switched_core | netlist/switched_core.spice | wiring of the switches, sampler, OTA core and bias, shared by vesh_th and the small-signal testbenches |
 | bootstrap_switch | netlist/bootstrap_switch.spice | bootstrapped NMOS switch, used on PH1 at the inputs and on PH2 for the flip-around |
 | sampler | netlist/sampler.spice | Cs+ and Cs- (cap_cmim, PLUS on the top plate), PH1E top-plate switches, PH1 output reset |
-| ota | netlist/ota.spice | gain-boosted folded-cascode OTA, four boosters |
-| cmfb | netlist/cmfb.spice | switched-capacitor CMFB |
-| ota_core | netlist/ota_core.spice | ota with cmfb, the block to be drawn |
+| ota_core | netlist/ota_core.spice, layout/ota_core.tcl | gain-boosted folded-cascode OTA with four boosters and its switched-capacitor CMFB, drawn |
 | bias_gen | netlist/bias_gen.spice | cascode bias from IREF, trim, booster references, VCMT replica, VCMO divider, power-down |
 | clock_gen | netlist/clock_gen.spice | non-overlapping two-phase clock with early PH1E |
 
-The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps both core devices in ngspice (`python3 -m vesh.gmid`), then turns the plan in sizing/ota_plan.toml into sizing/ota_sizes.csv (`python3 -m vesh.size`). Each OTA device in netlist/ota.spice carries the same gm/ID, ID/W, L, W and current in its comment.
+The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps both core devices in ngspice (`python3 -m vesh.gmid`), then turns the plan in sizing/ota_plan.toml into sizing/ota_sizes.csv (`python3 -m vesh.size`). Each OTA device in netlist/ota_core.spice carries the same gm/ID, ID/W, L, W and current in its comment.
 
 ## Results
 
