@@ -45,8 +45,8 @@ foreach state 0 1
   alterparam gfn_off = 0
   reset
 
-  * settle with the clock running, ending in the state under test
-  tran 20p 1030n 0 100p
+  * settle with the clock running, ending in the state under test, with the step limit of loop
+  tran 20p 1030n 0 50p
   let n = length(time) - 1
   if time[n] < 1029e-9
     echo "error: the settling transient stopped early"

@@ -29,7 +29,9 @@ vtemp TPROBE 0 0
 option reltol=1e-4 method=gear
 
 * settle with the clock running, ending in hold
-tran 20p 1040n 0 100p
+* A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase
+* edge with 'timestep too small'.
+tran 20p 1040n 0 50p
 let n = length(time) - 1
 if time[n] < 1039e-9
   echo "error: the settling transient stopped early"

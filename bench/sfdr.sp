@@ -18,12 +18,12 @@ vsp SP 0 sin({cm} 0.2 {fin})
 vsn SN 0 sin({cm} -0.2 {fin})
 
 * reltol 1e-4 gave the same spectrum as 1e-5 within 1 dB in two thirds of the time. On the extracted
-* core a 40 ps step limit gave 88.41 dB against 88.31 dB at 20 ps in two thirds of the time.
+* core at tt a 60 ps step limit gave 88.85 dB against 88.31 dB at 20 ps in 58 % of the time.
 .option method=gear reltol=1e-4
 .save v(outp) v(outn)
 
 .control
-tran 10p 1900n 0 40p
+tran 10p 1900n 0 60p
 
 * held samples 12 to 75, 10 ns after each hold edge, after twelve cycles to start up
 let vd = v(outp) - v(outn)

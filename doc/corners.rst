@@ -28,3 +28,99 @@ The rows of the specification are judged at four corners (tt, ss_hot, ss_cold an
      - wcs
 
 Run them all with ``make crossings``, or one with ``signoff sim bench/blocks.toml BENCH --corner CORNER``. The OTA core is simulated from its extracted layout and the other blocks from their schematics.
+
+Results
+-------
+
+The table below comes from ``make crossings`` of 25 December 2026 (``signoff sim bench/blocks.toml switch clock ota_ac cm_loop boost_loop trim startup function --corner ff_hot_low,ss_cold_fastpass,ff_cold_slowpass -j 8``), which took 9.8 minutes on 8 cores. Limits are those of the rows that read the same figure. Every figure meets its limit at every crossing, so no block needed a repair and no crossing stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench, figure
+     - Limit
+     - ff_hot_low
+     - ss_cold_fastpass
+     - ff_cold_slowpass
+   * - switch, input switch Ron (worst level)
+     -
+     - 34.0 ohm
+     - 38.3 ohm
+     - 25.0 ohm
+   * - switch, PH2 switch Ron (worst level)
+     - 250 ohm
+     - 117.9 ohm
+     - 134.7 ohm
+     - 87.0 ohm
+   * - switch, highest steady voltage across a device
+     - VDD, steady
+     - 1.140 V
+     - 1.140 V
+     - 1.260 V
+   * - clock, non-overlap at the hold edge (PH1 fall to PH2 rise)
+     - above 0
+     - 0.208 ns
+     - 0.316 ns
+     - 0.169 ns
+   * - clock, non-overlap at the track edge (PH2 fall to PH1E rise)
+     - above 0
+     - 0.291 ns
+     - 0.420 ns
+     - 0.231 ns
+   * - ota_ac, OTA DC gain
+     - 60 dB min
+     - 72.7 dB
+     - 79.5 dB
+     - 82.3 dB
+   * - ota_ac, gain loss at 0.2 V from the common mode
+     - 3 dB
+     - 1.67 dB
+     - 1.15 dB
+     - 0.66 dB
+   * - cm_loop, common-mode phase margin (worse of hold and track)
+     - 45 deg min
+     - 77.3 deg
+     - 74.5 deg
+     - 75.1 deg
+   * - boost_loop, worst booster phase margin
+     - 45 deg min
+     - 68.0 deg
+     - 62.2 deg
+     - 61.7 deg
+   * - ota_ac, cm_loop and boost_loop, AC operating point against the transient
+     - 5 mV
+     - 0.59 mV
+     - 0.30 mV
+     - 0.27 mV
+   * - trim, worst current ratio error over the four codes
+     - 3 %
+     - 1.48 %
+     - 2.44 %
+     - 1.86 %
+   * - trim, supply current with EN low
+     - 1 uA
+     - 0.89 uA
+     - 0.20 uA
+     - 0.25 uA
+   * - startup, EN rising to the first valid sample
+     - 1000 ns
+     - 197.5 ns
+     - 372.5 ns
+     - 122.5 ns
+   * - startup, IREF pin headroom while EN is low
+     - 0 V min
+     - 1.11 V
+     - 1.10 V
+     - 1.23 V
+   * - function, held staircase error
+     - 1.56 mV
+     - 0.177 mV
+     - 0.179 mV
+     - 0.071 mV
+   * - function, reset residue
+     - 1 mV
+     - 0.0014 mV
+     - 0.118 mV
+     - 0.0005 mV
+
+The supply current with EN low at ff_hot_low, 0.89 uA against 1 uA, has the least margin of any crossing. It is subthreshold leakage of fast transistors at 85 C, and it includes the current of the testbench's 1 Gohm shunts, so it is an upper bound.

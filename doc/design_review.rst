@@ -174,3 +174,5 @@ The netlists, testbenches, configuration and pending list of the first landing w
      - serious
      - The core has a strap between the CMFB capacitors' node VCMFB and the CMFB sinks' gates VCMFBG, and cm_loop breaks the loop there with a voltage and a current injection, as boost_loop does at the booster straps. Every net of the core is labelled in the layout's top cell.
      - rows cm_phase_margin, boost_phase_margin, phase_margin and ota_gain on the extracted core
+
+With ``uic`` every capacitor starts uncharged, as the startup testbench's own description assumes. Before, the operating point at zero supply had precharged the outputs, VCMO and the refresh plates to 0.3 to 0.5 V, and it had put a 0.50 V peak on the IREF pin at tt in the first nanosecond. The startup figures moved accordingly (at tt on the schematic, the first valid sample from 222.5 ns to 197.5 ns and the IREF pin headroom from 0.70 V to 1.16 V). The other testbenches moved by well under their limits' margins.
