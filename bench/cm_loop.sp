@@ -45,7 +45,9 @@ foreach state 0 1
   alterparam gfn_off = 0
   reset
 
-  * settle with the clock running, ending in the state under test, with the step limit of loop
+  * settle with the clock running, ending in the state under test, with the step limit
+  * and the 10 Gohm shunts of loop
+  option rshunt=1e10
   tran 20p 1030n 0 50p
   let n = length(time) - 1
   if time[n] < 1029e-9

@@ -15,7 +15,10 @@ ibreakp 0 TP dc 0 ac {iinj}
 ibreakn 0 TN dc 0 ac {-iinj}
 
 .control
-option reltol=1e-4 method=gear
+* 10 Gohm shunts from every node, because with the configuration's 1 Tohm the settling
+* transient stopped at some corners at a phase edge on the extracted core. They moved the
+* held-sample noise by under 0.01 uV.
+option reltol=1e-4 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
 * A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase

@@ -26,7 +26,10 @@ rtemp TPROBE 0 1k
 vtemp TPROBE 0 0
 
 .control
-option reltol=1e-4 method=gear
+* 10 Gohm shunts from every node, because with the configuration's 1 Tohm the settling
+* transient stopped at some corners at a phase edge on the extracted core. They moved the
+* held-sample noise by under 0.01 uV.
+option reltol=1e-4 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
 * A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase

@@ -43,6 +43,8 @@ Attempt 3. A 0.4 pF cap_cmim on each OTA output narrows the hold-state noise ban
 
 At a fixed load the output noise scales with (1 + (gm_sink + gm_load)/gm_pair)/(beta C_L). With sinks at 1.33 times the tail the sinks and loads carry 520 uA a side against 120 uA in each input device, so the bracket is about 4.25, and the bandwidth that settling can still spare is nearly used up. The next step is to lower the gm/ID of the sinks and loads, using the headroom that the wider cascodes freed.
 
+On the extracted OTA core, after the CMFB wiring was made symmetric, the noise reads 272.0 uV at tt and 85 C and 280.4 uV at ff_cold and 85 C (the whole run of 25 December 2026), so the row stays unmet by 0.4 uV. No attempt was made on the drawn core.
+
 Transient start at the corners
 ------------------------------
 
@@ -81,9 +83,14 @@ The first run of the OTA core's own configuration failed its ota_gain row with "
 Common-mode error from the CMFB wiring
 --------------------------------------
 
-The first whole run on the extracted core found no valid sample at ss_cold in the startup testbench: with a steady 0.4 V differential output, the output common mode settled 39 mV above VCMO, against 10 mV allowed, while VCMFB sat within 2 mV of VBN. The first layout coupled VCMFB to OUTN with 18.9 fF but to OUTP with 4.3 fF, RCN and RON to OUTP with 15 fF and 18 fF, and RCP to RON with 15 fF, all against 25 fF capacitor units. Such asymmetric wiring capacitance turns the differential output into a common-mode error through the CMFB capacitors, which the schematic cannot show.
+The first whole run on the extracted core found no valid sample at ss_cold in the startup testbench: with a steady 0.4 V differential output, the output common mode settled 39 mV above VCMO, against 10 mV allowed, while VCMFB sat within 2 mV of VBN. The first layout coupled VCMFB to OUTN with 18.9 fF but to OUTP with 4.3 fF, RCN and RON to OUTP with 15 fF and 18 fF, and RCP to RON with 15 fF, all against 25 fF capacitor units. Such asymmetric wiring capacitance turns the differential output into a common-mode error through the CMFB capacitors, which the schematic cannot show. The CMFB switches of each side are now one cell, placed for side P and mirrored for side N, and the capacitor columns of each side are mirror images about the cell's axis, so no wire of one side runs beside the other side's wires or plates. Each P-side coupling now equals its N-side mirror within 0.1 fF, the cross couplings are under 0.05 fF, and the startup testbench finds its first valid sample at ss_cold after 372.5 ns.
 
 Simulation time on the extracted core
 -------------------------------------
 
-The extracted core has 198 transistors, one for each drawn finger, against 70 in the schematic, and its wiring adds 470 capacitors. Each time point of the sfdr testbench took 2.2 times as long as on the schematic, and the whole run took 27 minutes for its rows alone, nine sfdr runs of 12 minutes each among them. On the extracted core at tt the sfdr figure read 88.31 dB with a 20 ps step limit (622 s), 88.41 dB with 40 ps (419 s) and 88.85 dB with 60 ps (360 s), three runs sharing the machine. The sfdr testbench now uses 40 ps.
+The extracted core has 198 transistors, one for each drawn finger, against 70 in the schematic, and its wiring adds 470 capacitors. Each time point of the sfdr testbench took 2.2 times as long as on the schematic, and the whole run took 27 minutes for its rows alone, nine sfdr runs of 12 minutes each among them. On the extracted core at tt the sfdr figure read 88.31 dB with a 20 ps step limit (622 s), 88.41 dB with 40 ps (419 s) and 88.85 dB with 60 ps (360 s), three runs sharing the machine. The sfdr testbench now uses 60 ps. Merging the parallel fingers of the extracted netlist into multi-finger transistors cut the time per point by a further 39 %, but it raised the held-sample noise at tt and 85 C from 272.0 uV to 282.7 uV, a difference that was not explained, so the rows simulate the extracted netlist as Magic writes it.
+
+Step collapse in the hold-state settling transients
+---------------------------------------------------
+
+On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge (loop at ff_cold, noise at ss_hot and at tt and 85 C), on nodes PH1, PH1B, PH1E or INN. Phase edges of 100 ps instead of 50 ps moved the failures to other corners. A step limit of 50 ps instead of 100 ps in the settling transient passed every failing case with the same figures (loop at ff_cold 79.35 deg, noise at ss_hot and 85 C 271.52 uV), so loop, noise and cm_loop use it.

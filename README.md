@@ -46,6 +46,18 @@ In track (PH1 high) the bootstrapped input switches connect INP and INN to the b
 
 The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps both core devices in ngspice (`python3 -m vesh.gmid`), then turns the plan in sizing/ota_plan.toml into sizing/ota_sizes.csv (`python3 -m vesh.size`). Each OTA device in netlist/ota_core.spice carries the same gm/ID, ID/W, L, W and current in its comment.
 
+## Layout
+
+The OTA core is drawn by layout/ota_core.tcl, a Magic script that places the PDK's device generators and wires them with straight Metal3 and Metal4 straps. `make layout` writes build/gds/ota_core.gds (99.92 x 109.59 um), and `make layout-plot` draws doc/ota_core_layout.png. The table at the top of the script holds every device's finger width, length and finger count.
+
+![OTA core layout](doc/ota_core_layout.png)
+
+The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dummy at each end of each row, in its own well on TAIL. The sinks, the NMOS and PMOS cascodes and the loads are interdigitated between the two sides, and the tail is split at both ends of the load row. The NMOS-cascode and PMOS-cascode boosters are two cells, each placed for side P and mirrored for side N. The CMFB switches and capacitor columns of side P are mirrored for side N about the cell's axis, so no wire of one side runs beside the other side's, and the sense and refresh units of each side share one centre. Every port and every inner net of the schematic is labelled in the top cell, because the testbenches probe, tie and inject at inner nets by name.
+
+`signoff run signoff/ota_core.toml` checks the core alone: DRC, LVS, extraction, the ota_gain row at the four corners on the extracted netlist (bench/ota_core_ac.sp, biased from ideal currents into copies of the bias generator's references), and a planted layout fault, tests/faults/pair_drain_on_one_side.patch, which wires the INP units of the pair to the wrong folding node and which LVS catches. `make rules` runs the project's own latch-up (LU.b) and wide-metal spacing checks (python/vesh/rules.py) on the GDS. They measure the layout and do not replace the kit's DRC.
+
+Some couplings of the main rows are not yet mirrored, because of the order of the lines over each row: YP and YN couple to VDD with 28.4 fF and 23.4 fF, GPP and GPN to VDD with 8.6 fF and 6.0 fF, and XP and XN to VBN with 7.9 fF and 5.9 fF. The two input lines couple to each other with 7.6 fF.
+
 ## Results
 
 Every figure below comes from the schematic, with estimated wire loads and no extracted layout, in the whole `signoff run signoff/vesh.toml` of 25 December 2026, the run that `make test` makes. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C). The worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: the noise row and the model's two rows stand in signoff/pending.
@@ -89,22 +101,23 @@ One sfdr run at tt, the longest transient, takes 180 s of CPU time on one ngspic
 
 ## Set-up
 
-You need ngspice with the PDK's OSDI models (PDK_ROOT pointing at the ihp-sg13g2 kit), GNU make, Python 3.11 and `signoff`, the sign-off command of this machine. The project's sign-off is `signoff run`; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
+You need ngspice with the PDK's OSDI models (PDK_ROOT pointing at the ihp-sg13g2 kit), Magic, GNU make, Python 3.11 with the klayout module and `signoff`, the sign-off command of this machine. The project's sign-off is `signoff run`; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending with its reason.
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make test` builds the gm/ID tables from source, runs the Python tests and runs `signoff run` on each configuration in signoff/. `bash .ci/run` does the same after installing what it needs. `make` runs the whole circuit at typical (function, settle, power and sfdr testbenches) and prints its figures. While you work on one block, run one testbench at one corner:
+`make test` builds the gm/ID tables from source, runs the Python tests, draws the OTA core, runs the own layout rule checks on it and runs `signoff run` on each configuration in signoff/ (signoff/ota_core.toml for the core alone, signoff/vesh.toml for the track-and-hold). `bash .ci/run` does the same after installing what it needs. `make` runs the whole circuit at typical (function, settle, power and sfdr testbenches) and prints its figures. While you work on one block, run one testbench at one corner:
 
 ```
 signoff sim signoff/vesh.toml settle --corner tt
 ```
 
-`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner.
+`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, and `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the plan's reviews, each with the test or run that covers it
 - doc/failures.rst: design failures found so far, with cause and fix
+- doc/corners.rst: the corner crossings outside CI and their results
