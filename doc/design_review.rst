@@ -176,3 +176,5 @@ The netlists, testbenches, configuration and pending list of the first landing w
      - rows cm_phase_margin, boost_phase_margin, phase_margin and ota_gain on the extracted core
 
 With ``uic`` every capacitor starts uncharged, as the startup testbench's own description assumes. Before, the operating point at zero supply had precharged the outputs, VCMO and the refresh plates to 0.3 to 0.5 V, and it had put a 0.50 V peak on the IREF pin at tt in the first nanosecond. The startup figures moved accordingly (at tt on the schematic, the first valid sample from 222.5 ns to 197.5 ns and the IREF pin headroom from 0.70 V to 1.16 V). The other testbenches moved by well under their limits' margins.
+
+On the extracted core, in the whole run of 25 December 2026 (see the README), the least folding-cascode current reads 55.8 uA at ss_cold, the worst trim ratio error 2.67 % at ss_cold, the noise 280.5 uV at ff_cold and 85 C, and the common-mode phase margin 70.9 deg at ss_hot. The planted trim fault still fails the trim_ratio row at every corner, and the run notes no transient fallback.

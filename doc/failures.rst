@@ -43,7 +43,7 @@ Attempt 3. A 0.4 pF cap_cmim on each OTA output narrows the hold-state noise ban
 
 At a fixed load the output noise scales with (1 + (gm_sink + gm_load)/gm_pair)/(beta C_L). With sinks at 1.33 times the tail the sinks and loads carry 520 uA a side against 120 uA in each input device, so the bracket is about 4.25, and the bandwidth that settling can still spare is nearly used up. The next step is to lower the gm/ID of the sinks and loads, using the headroom that the wider cascodes freed.
 
-On the extracted OTA core, after the CMFB wiring was made symmetric, the noise reads 272.0 uV at tt and 85 C and 280.4 uV at ff_cold and 85 C (the whole run of 25 December 2026), so the row stays unmet by 0.4 uV. No attempt was made on the drawn core.
+On the extracted OTA core, after the CMFB wiring was made symmetric, the noise reads 272.0 uV at tt and 85 C and 280.5 uV at ff_cold and 85 C (the whole run of 25 December 2026), so the row stays unmet by 0.5 uV. No attempt was made on the drawn core.
 
 Transient start at the corners
 ------------------------------
@@ -93,4 +93,4 @@ The extracted core has 198 transistors, one for each drawn finger, against 70 in
 Step collapse in the hold-state settling transients
 ---------------------------------------------------
 
-On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge (loop at ff_cold, noise at ss_hot and at tt and 85 C), on nodes PH1, PH1B, PH1E or INN. Phase edges of 100 ps instead of 50 ps moved the failures to other corners. A step limit of 50 ps instead of 100 ps in the settling transient passed every failing case with the same figures (loop at ff_cold 79.35 deg, noise at ss_hot and 85 C 271.52 uV), so loop, noise and cm_loop use it.
+On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge, on nodes PH1, PH1B, PH1E or INN, which corners depending on small changes to the testbench. Phase edges of 100 ps instead of 50 ps, a step limit of 50 ps or 25 ps instead of 100 ps, a shorter transient, gmin of 1e-10 and the trapezoidal method each cleared some of the failing cases and not others (noise at ff_cold stopped at 375 ns in most of them). Shunts of 10 Gohm from every node during the settling transient, with a 50 ps step limit, passed all six failing cases tried, with the same figures within 0.01 uV and 0.001 deg (loop at ff_cold 79.35 deg, noise at tt and 85 C 271.96 uV). loop, noise and cm_loop use both. The operating point, AC and noise analyses that follow keep the shunts they had before.

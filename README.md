@@ -60,44 +60,44 @@ Some couplings of the main rows are not yet mirrored, because of the order of th
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and no extracted layout, in the whole `signoff run signoff/vesh.toml` of 25 December 2026, the run that `make test` makes. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C). The worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: the noise row and the model's two rows stand in signoff/pending.
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: the noise row and the model's two rows stand in signoff/pending.
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
-| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.074 mV | 0.280 mV (ss_hot) | met |
-| settling | error 10 ns after the hold edge | 0.39 mV | 0.015 mV | 0.098 mV (ss_hot) | met |
-| ota_gain | OTA DC gain | 60 dB min | 78.4 dB | 71.3 dB (ss_hot) | met |
-| phase_margin | hold-state loop, crossover 173 MHz at tt | 60 deg min | 82.1 deg | 81.5 deg (ss_cold) | met |
-| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 74.6 deg | 71.9 deg (ss_hot) | met |
-| boost_phase_margin | worst gain-boost loop | 45 deg min | 66.2 deg | 63.3 deg (ss_cold) | met |
-| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 91.1 dB | 83.1 dB (ss_hot) | met |
-| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.6 dB | | met |
-| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 275.2 uV | 284.4 uV (ff_cold) | not met, pending |
+| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.135 mV | 0.135 mV (tt) | met |
+| settling | error 10 ns after the hold edge | 0.39 mV | 0.074 mV | 0.099 mV (ss_hot) | met |
+| ota_gain | OTA DC gain | 60 dB min | 78.6 dB | 71.5 dB (ss_hot) | met |
+| phase_margin | hold-state loop | 60 deg min | 80.1 deg | 79.3 deg (ss_cold) | met |
+| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 73.0 deg | 70.9 deg (ss_hot) | met |
+| boost_phase_margin | worst gain-boost loop | 45 deg min | 64.8 deg | 61.5 deg (ss_cold) | met |
+| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 91.5 dB | 83.1 dB (ss_hot) | met |
+| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.5 dB (worst sample) | | met |
+| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 272.0 uV | 280.5 uV (ff_cold) | not met, pending |
 | sndr_model | SNDR over 4096 samples on the model | 57 dB min | | | model not built, pending |
 | model_agreement | 64-sample SFDR, model against transistors | 3 dB | | | model not built, pending |
 | power | supply power at 40 MS/s | 2 mW | 1.24 mW | | met |
-| startup | EN rising to the first valid sample | 1000 ns | 222.5 ns | 347.5 ns (ss_cold) | met |
-| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.4 mV | | reported |
-| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 91.1 dB | | met |
-| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.082 mV | 0.736 mV (ss_hot) | missed at ss_hot |
+| startup | EN rising to the first valid sample | 1000 ns | 197.5 ns | 372.5 ns (ss_cold) | met |
+| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.3 mV | | reported |
+| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 91.5 dB | | met |
+| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.084 mV | 0.218 mV (ss_hot) | met |
 
-The noise at tt and 85 C splits into 104.7 uV of kT/C and 254.5 uV of hold noise, of which 56.5 uV lies between 1 kHz and 1 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C.
+The noise at tt and 85 C splits into 105.7 uV of kT/C and 250.6 uV of hold noise, of which 54.6 uV lies between 1 kHz and 1 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. On the schematic the noise row read 284.4 uV at ff_cold; the extracted core reads 280.5 uV there, still 0.5 uV over its limit.
 
 The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
 
 | Row | Figure | Limit | tt | Worst |
 |---|---|---|---|---|
-| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.34 mV | 0.38 mV (ss_hot) |
+| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.38 mV | 0.60 mV (ss_hot) |
 | gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.93 dB | 1.47 dB (ss_hot) |
-| reset_residue | output difference left by the PH1 reset | 1 mV | 0.0003 mV | 0.216 mV (ss_cold) |
-| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 58.9 uA | 48.6 uA (ss_cold) |
-| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 0.70 V | 0.59 V (ss_hot) |
-| trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 1.73 % | 2.53 % (ss_cold) |
-| disabled_current | supply current with EN low | 1 uA | 0.17 uA | 0.19 uA (ss_hot) |
+| reset_residue | output difference left by the PH1 reset | 1 mV | 0.003 mV | 0.173 mV (ss_cold) |
+| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 68.7 uA | 55.8 uA (ss_cold) |
+| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
+| trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 1.81 % | 2.67 % (ss_cold) |
+| disabled_current | supply current with EN low | 1 uA | 0.24 uA | 0.25 uA (ss_hot) |
 
-One planted circuit fault, tests/faults/trim0_gate_on_trim1.patch, drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner.
+One planted circuit fault, tests/faults/trim0_gate_on_trim1.patch, drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. The OTA core's own configuration reads ota_gain at 78.7 dB at tt and 71.4 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-One sfdr run at tt, the longest transient, takes 180 s of CPU time on one ngspice thread (measured with `/usr/bin/time` on 25 December 2026, with gear integration, reltol 1e-4 and a 20 ps step limit). The first sfdr run, with reltol 1e-5, took 455 s. The whole `signoff run` took about 9 minutes on 8 cores.
+That whole `bash .ci/run` took 19.1 minutes on 8 cores (133 minutes of CPU time), of which the track-and-hold's rows took 16 minutes and its planted fault 2 minutes. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit.
 
 ## Set-up
 
