@@ -453,6 +453,25 @@ set boostp [rowcell ota_booster_p [list \
     [list bpmirror [expr {2 * [fingers bpmirror]}] [shared BPD VSS BPO [expr {2 * [fingers bpmirror]}]] BPD] \
 ] {VDD VSS VBP IN VREFP VBN VBPC BPO}]
 
+# Cascode row of two-finger units in ABBA order, each side given as {source drain gate}.
+# The gate lines' heights go into rowy as KEYtop and KEYbot. Returns the half width and the
+# tracks over the row.
+proc cascoderow {key y pside nside lines} {
+    set hx [expr {[fingers $key] / 2 * [pitch $key] + 0.3}]
+    set i 0
+    foreach x [row [fingers $key] [pitch $key]] {
+        if {[abba $i]} {set side $pside} else {set side $nside}
+        lassign $side source drain gate
+        mos $key 2 $x $y [list $source $drain $source]
+        dict set ::rowy ${key}top [gatefill $key 2 $x $y $gate 1]
+        dict set ::rowy ${key}bot [gatefill $key 2 $x $y $gate -1]
+        incr i
+    }
+    track [lindex $pside 2] [dict get $::rowy ${key}top] -$hx $hx
+    track [lindex $nside 2] [dict get $::rowy ${key}bot] -$hx $hx
+    return [list $hx [tracks $lines $y [band $key 2] -$hx $hx]]
+}
+
 # Top cell
 begin ota_core
 puts "drawing ota_core"
@@ -509,23 +528,10 @@ set xmax $hx
 # substrate tap over the sinks
 set yptap [expr {[dict get $rowy sinktop] + 1.0}]
 
-# NMOS cascodes, units of two fingers in ABBA order
-set units [fingers ncas]
+# NMOS cascodes
 set yn [snap5 [expr {$yptap + 1.0 + [width ncas] / 2 + 0.6}]]
-set hx [expr {$units / 2 * [pitch ncas] + 0.3}]
-set i 0
-foreach x [row $units [pitch ncas]] {
-    if {[abba $i]} {set side {XP OUTP GNP}} else {set side {XN OUTN GNN}}
-    lassign $side source drain gate
-    mos ncas 2 $x $yn [list $source $drain $source]
-    dict set rowy ncastop [gatefill ncas 2 $x $yn $gate 1]
-    dict set rowy ncasbot [gatefill ncas 2 $x $yn $gate -1]
-    incr i
-}
-set ncasx [row $units [pitch ncas]]
-track GNP [dict get $rowy ncastop] -$hx $hx
-track GNN [dict get $rowy ncasbot] -$hx $hx
-set ncastracks [tracks {OUTP XP OUTN XN OUTP XP OUTN XN} $yn [band ncas 2] -$hx $hx]
+lassign [cascoderow ncas $yn {XP OUTP GNP} {XN OUTN GNN} {OUTP XP OUTN XN OUTP XP OUTN XN}] hx ncastracks
+set ncasx [row [fingers ncas] [pitch ncas]]
 tap p VSS [expr {-max($xmax, $hx)}] [expr {max($xmax, $hx)}] $yptap
 set xmax [expr {max($xmax, $hx)}]
 
@@ -567,23 +573,10 @@ tap n TAIL -$hx $hx $yntail
 fill nwell [expr {-$hx - 0.3}] [expr {$yp1 - [width pair] / 2 - 0.5}] \
     [expr {$hx + 0.3}] [expr {$yp2 + [width pair] / 2 + 0.5}]
 
-# PMOS cascodes, units in ABBA order; their well stays 1.8 um clear of the pair's
-set units [fingers pcas]
+# PMOS cascodes; their well stays 1.8 um clear of the pair's
 set gyc [expr {[width pcas] / 2 + 0.6}]
 set yc [snap5 [expr {$yp2 + max($gyp + $gyc + 1.6, ([width pair] + [width pcas]) / 2 + 3.0)}]]
-set hx [expr {$units / 2 * [pitch pcas] + 0.3}]
-set i 0
-foreach x [row $units [pitch pcas]] {
-    if {[abba $i]} {set side {YP OUTP GPP}} else {set side {YN OUTN GPN}}
-    lassign $side source drain gate
-    mos pcas 2 $x $yc [list $source $drain $source]
-    dict set rowy pcastop [gatefill pcas 2 $x $yc $gate 1]
-    dict set rowy pcasbot [gatefill pcas 2 $x $yc $gate -1]
-    incr i
-}
-track GPP [dict get $rowy pcastop] -$hx $hx
-track GPN [dict get $rowy pcasbot] -$hx $hx
-set pcastracks [tracks {OUTP YP OUTN YN OUTP YP OUTN YN} $yc [band pcas 2] -$hx $hx]
+lassign [cascoderow pcas $yc {YP OUTP GPP} {YN OUTN GPN} {OUTP YP OUTN YN OUTP YP OUTN YN}] hx pcastracks
 set pcashx $hx
 set yvtap [expr {[dict get $rowy pcastop] + 1.0}]
 
