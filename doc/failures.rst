@@ -94,3 +94,13 @@ Step collapse in the hold-state settling transients
 ---------------------------------------------------
 
 On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge, on nodes PH1, PH1B, PH1E or INN, which corners depending on small changes to the testbench. Phase edges of 100 ps instead of 50 ps, a step limit of 50 ps or 25 ps instead of 100 ps, a shorter transient, gmin of 1e-10 and the trapezoidal method each cleared some of the failing cases and not others (noise at ff_cold stopped at 375 ns in most of them). Shunts of 10 Gohm from every node during the settling transient, with a 50 ps step limit, passed all six failing cases tried, with the same figures within 0.01 uV and 0.001 deg (loop at ff_cold 79.35 deg, noise at tt and 85 C 271.96 uV). loop, noise and cm_loop use both. The operating point, AC and noise analyses that follow keep the shunts they had before.
+
+Settling of the behavioural model
+---------------------------------
+
+The first behavioural model fitted its slew rate, time constant and start to the errors that the hold testbench (bench/model_hold.sp) reads 10 ns after each hold edge over eleven DC levels. At tt it stopped, because the full-scale step overshoots by about 0.19 mV at 7 ns and then creeps back by 0.07 mV, so no single time constant describes the tail. At ss_hot the output at the read instant still lags a small step (by 5.7 uV at 0.084 V) but overshoots a full-scale one (by 104 uV at 0.42 V), which a slewing-then-exponential error cannot do. The cause is the slow settling of the gain-boosted cascodes (pole-zero doublets), whose share at the read instant depends on the step. The model now takes the main pole (slew rate, time constant and start) from the step waveform, fitted on a log scale where the error exceeds 0.1 % of the step, and carries what it leaves at the read instant as a slow residue, a polynomial in the step fitted to the eleven levels. At tt the main pole is 0.132 V/ns and 0.77 ns, and the slow residue is 66 uV at full scale. The model testbench prints both (``slew_v_per_ns``, ``tau_ns``, ``slow_residue_uv``) and the worst difference from the measured levels (``settle_fit_uv``).
+
+Planted fault of the model
+--------------------------
+
+The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt and 52.6 dB at ss_hot, while the model still agrees with the transistors within 0.24 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).
