@@ -8,16 +8,14 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings clean
+.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots clean
 
 all: typical
 
-# whole circuit at typical
-typical:
-	$(SIM) function --corner tt
-	$(SIM) settle --corner tt
-	$(SIM) power --corner tt
-	$(SIM) sfdr --corner tt
+# every testbench of the rows at typical, without the mismatch samples
+TYPICAL := function settle sfdr power startup ota_ac loop cm_loop boost_loop noise trim
+typical: layout
+	$(SIM) $(TYPICAL) --corner tt --samples 0 -j 8 --out build/typical
 
 # gm/ID tables from the PDK models
 tables:
@@ -69,6 +67,18 @@ CROSSING_BENCHES := switch clock ota_ac cm_loop boost_loop trim startup function
 
 crossings: layout
 	signoff sim bench/blocks.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings
+
+# datasheet plots from fresh runs, outside CI
+# The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.
+PLOTS_RUN := build/plots
+
+plots: layout
+	$(SIM) settle --corner tt,ss_hot -j 2 --out $(PLOTS_RUN)/settle
+	$(SIM) ota_ac loop noise --corner tt -j 2 --out $(PLOTS_RUN)/small_signal
+	$(PYTHON) doc/plots/datasheet_plots.py --settle $(PLOTS_RUN)/settle --small-signal $(PLOTS_RUN)/small_signal --out doc
+	$(SIM) model --corner tt --out $(PLOTS_RUN)/model
+	$(PYTHON) doc/plots/spectrum_plot.py --run $(PLOTS_RUN)/model/spec/model/tt --out doc/spectrum.png
+	$(PYTHON) layout/plot_layout.py build/gds/ota_core.gds doc/ota_core_layout.png --width 560
 
 clean:
 	rm -rf build

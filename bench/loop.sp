@@ -95,5 +95,9 @@ let crossover_mhz = crossover/1e6
 echo "dc_loop_db = $&dc_loop_db"
 echo "crossover_mhz = $&crossover_mhz"
 echo "pm_deg = $&pm_deg"
+
+* write the loop gain for the plots
+set wr_vecnames
+wrdata loop_gain.txt loop_gain
 .endc
 .end

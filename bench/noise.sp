@@ -116,6 +116,13 @@ reset
 noise v(outp,outn) vsp dec 20 1e3 1e6
 let low = onoise_total
 set low_value = "$&low"
+
+* write the lower noise density for the plots
+* Each noise run leaves its density in the plot before its totals.
+set wr_vecnames
+setplot previous
+wrdata noise_density_low.txt onoise_spectrum
+
 noise v(outp,outn) vsp dec 20 1e6 1e10
 let high = onoise_total
 set high_value = "$&high"
@@ -130,5 +137,9 @@ echo "ktc_uv = $&ktc_uv"
 echo "lf_uv = $&lf_uv"
 echo "hold_uv = $&hold_uv"
 echo "noise_uv = $&noise_uv"
+
+* write the upper noise density for the plots
+setplot previous
+wrdata noise_density_high.txt onoise_spectrum
 .endc
 .end

@@ -118,6 +118,11 @@ meas ac ugf when gdb=0
 let ugf_mhz = ugf / 1e6
 print ugf_mhz
 
+* write the open-loop response for the plots
+let open_loop = v(outp) - v(outn)
+set wr_vecnames
+wrdata ota_open_loop.txt open_loop
+
 * gain with the outputs 0.2 V apart from the common mode
 alterparam vset = 0.4
 reset

@@ -60,5 +60,9 @@ meas tran min_pb min branch_p from=275n to=296n
 meas tran min_nb min branch_n from=275n to=296n
 let min_branch_ua = 1e6*min(min(min_pa, min_na), min(min_pb, min_nb))
 echo "min_branch_ua = $&min_branch_ua"
+
+* write the differential output for the plots
+set wr_vecnames
+wrdata settle_output.txt vd
 .endc
 .end

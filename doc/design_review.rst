@@ -54,7 +54,7 @@ First review
      - With 250 uV of model noise each of 32 bins holds about 60 uV, which moves a -68 dBc spur by 1.5 to 2 dB rms and makes a 3 dB agreement limit close to a coin toss.
      - serious
      - The model's 64-sample SFDR runs with noise off. Noise enters only the 4096-sample SNDR.
-     - row model_agreement, and a model test that two noise seeds give the same 64-sample SFDR (not built yet)
+     - row model_agreement at every corner (model testbench), and the model tests ``test_noise_off_ignores_the_seed`` and ``test_seeds_on_the_figures``, in which two noise seeds give exactly the same 64-sample SFDR
    * - R9
      - At the fast corner and 85 C the noise sum is 278 uV against 280 uV. A resistive DC path at the top plates would add another 2kT/Cs.
      - serious
@@ -94,7 +94,7 @@ First review
      - Row 6 had no budget.
      - minor
      - At ss_hot it is 60.4 dB with 245 uV of noise and -67.7 dBc of spurs.
-     - row sndr_model (not built yet)
+     - row sndr_model at every corner (model testbench), with the planted fault tests/faults/sampling_capacitor_short.patch
    * - M7
      - The PH1 output reset at mid-rail has weak drive too.
      - minor

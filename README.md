@@ -58,6 +58,24 @@ The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dumm
 
 Some couplings of the main rows are not yet mirrored, because of the order of the lines over each row: YP and YN couple to VDD with 28.4 fF and 23.4 fF, GPP and GPN to VDD with 8.6 fF and 6.0 fF, and XP and XN to VBN with 7.9 fF and 5.9 fF. The two input lines couple to each other with 7.6 fF.
 
+## Behavioural model
+
+python/vesh/model.py is a sampled-data model of the track-and-hold whose functions follow its equations. Each side tracks through the source, the input switch and the top-plate switch onto Cs, as dv/dt = (v_in - v)/tau(v_in) with tau(v) = (R_s + R_on(v))(C_s + C_b(v)) + R_top C_s, integrated over the track window. kT/C adds noise of variance 2kT/(beta C_s). In hold the output solves v = v_os + v_s G(v), where G is the hold gain as a function of the output voltage (finite gain and its compression, with the PH1E injection folded in). The output then slews and settles with one main pole to the read instant 10 ns after the hold edge, and the slow settling of the gain-boosted cascodes is carried as a residue that depends on the step. The hold noise from `.noise` is added last.
+
+Every parameter comes from block runs that the model testbench (bench/model_bench.py, the bench named model in signoff/vesh.toml) makes at the corner being judged, through signoff's models and netlists, so the OTA core is its extracted layout:
+
+| Run | Deck | Parameters |
+|---|---|---|
+| switch | bench/model_switch.sp | input switch R_on at nine levels, track window, VCMT |
+| caps | bench/model_caps.sp | C_s and the bottom-plate load C_b at nine levels, top-plate switch R_top |
+| hold | bench/model_hold.sp | settled and read-instant output at eleven DC levels with 50 ns holds, full-scale step waveform |
+| noise | bench/noise.sp at the corner's temperature | whole top-plate capacitance, hold noise from `.noise` |
+| transistors | bench/sfdr.sp | the 64 held samples that the model is judged against |
+
+The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
+
+A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner it was run at, while the model still follows the transistors.
+
 ## Results
 
 Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: the noise row and the model's two rows stand in signoff/pending.
