@@ -48,9 +48,9 @@ foreach state 0 1
   * settle with the clock running, ending in the state under test, with the step limit
   * and the 10 Gohm shunts of loop
   option rshunt=1e10
-  tran 20p 1030n 0 50p
+  tran 20p 530n 0 50p
   let n = length(time) - 1
-  if time[n] < 1029e-9
+  if time[n] < 529e-9
     echo "error: the settling transient stopped early"
     quit 1
   end

@@ -23,9 +23,9 @@ option reltol=1e-4 method=gear rshunt=1e10
 * settle with the clock running, ending in hold
 * A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase
 * edge with 'timestep too small'.
-tran 20p 1040n 0 50p
+tran 20p 540n 0 50p
 let n = length(time) - 1
-if time[n] < 1039e-9
+if time[n] < 539e-9
   echo "error: the settling transient stopped early"
   quit 1
 end

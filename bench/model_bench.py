@@ -78,9 +78,9 @@ def hold_table(log):
     step = records(log, "step_point", 2, count=121, source="hold run")
     return {
         "input_v": [row[1] for row in rows],
-        "settled_v": [row[4] for row in rows],
-        "read_v": [row[3] for row in rows],
-        "start_v": float(np.mean([row[2] for row in rows])),
+        "settled_v": [row[1] + 1e-6 * row[4] for row in rows],
+        "read_v": [row[1] + 1e-6 * row[3] for row in rows],
+        "start_v": 1e-6 * float(np.mean([row[2] for row in rows])),
         "step_time_s": [row[0] for row in step],
         "step_v": [row[1] for row in step],
     }

@@ -27,15 +27,17 @@ vsn SN 0 pwl(0 {cm}
 + 811n {cm-l6/2} 811.5n {cm-l7/2} 873.5n {cm-l7/2} 874n {cm-l8/2} 936n {cm-l8/2} 936.5n {cm-l9/2}
 + 998.5n {cm-l9/2} 999n {cm-l10/2})
 
-* the sfdr testbench's integration settings
+* the sfdr testbench's tolerance, with a 100 ps step limit, which at ss_hot read every level
+* within 1 uV of 60 ps in 80 % of the time
 .option method=gear reltol=1e-4
 .save v(outp) v(outn)
 
 .control
-tran 10p 1062n 0 60p uic
+tran 10p 1062n 0 100p uic
 let vd = v(outp) - v(outn)
 
 * output at the hold edge, at the read instant and settled, for each level
+* Echo prints six digits, so each output goes out in microvolts from its level.
 let levels = vector(11)
 let levels[1] = 0.42
 let levels[2] = -0.42
@@ -56,7 +58,10 @@ while j < 11
   meas tran read find vd at=$&tread
   meas tran settled find vd at=$&tsettled
   let level = levels[j]
-  echo "hold_level $&j $&level $&start $&read $&settled"
+  let start_uv = 1e6*start
+  let read_uv = 1e6*(read - level)
+  let settled_uv = 1e6*(settled - level)
+  echo "hold_level $&j $&level $&start_uv $&read_uv $&settled_uv"
   unlet start
   unlet read
   unlet settled

@@ -1,11 +1,12 @@
 * track-and-hold testbench fixture
 
-* supply, reference and trim
-* VDD and TRIM1 ramp up over the first nanosecond, because the clock generator's
+* supply, reference and trim code, 10 unless trim1 and trim0 are set
+* VDD and the trim inputs ramp up over the first nanosecond, because the clock generator's
 * feedback keeps a full-supply operating point from converging at ss_cold.
+.param trim1=1 trim0=0
 vdd VDD 0 pwl(0 0 1n {vdd})
-vtrim1 TRIM1 0 pwl(0 0 1n {vdd})
-vtrim0 TRIM0 0 0
+vtrim1 TRIM1 0 pwl(0 0 1n {trim1*vdd})
+vtrim0 TRIM0 0 pwl(0 0 1n {trim0*vdd})
 iref VDD IREF 50u
 cref IREF 0 1p
 
