@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots clean
+.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
 
 all: typical
 
@@ -67,6 +67,26 @@ CROSSING_BENCHES := switch clock ota_ac cm_loop boost_loop trim startup function
 
 crossings: layout
 	signoff sim bench/blocks.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8 --out build/crossings
+
+# datasheet figures outside CI: input common-mode range, kickback, trim codes, power at every corner
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+INPUT_CMS := 0.25,0.275,0.3,0.35,0.4,0.425,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.775,0.8,0.85,0.9,0.925,0.95
+TRIM_BENCHES := sfdr settle loop power startup
+
+input-cm: layout
+	signoff sim bench/blocks.toml input_cm --corner $(DATASHEET_CORNERS) --at cm=$(INPUT_CMS) -j 3 --out build/input_cm
+
+kickback: layout
+	signoff sim bench/blocks.toml kickback --corner $(DATASHEET_CORNERS) -j 3 --out build/kickback
+
+trim-codes: layout
+	$(SIM) $(TRIM_BENCHES) --corner $(DATASHEET_CORNERS) --at trim1=0 --at trim0=0,1 --samples 0 -j 3 --out build/trim_codes/low
+	$(SIM) $(TRIM_BENCHES) --corner $(DATASHEET_CORNERS) --at trim1=1 --at trim0=1 --samples 0 -j 3 --out build/trim_codes/high
+	$(SIM) sfdr --corner tt --at trim1=0,1 --at trim0=0,1 -j 3 --out build/trim_codes/mismatch
+	signoff sim bench/blocks.toml ota_ac --corner $(DATASHEET_CORNERS) --at trim1=0,1 --at trim0=0,1 -j 3 --out build/trim_codes/ota
+
+power-corners: layout
+	$(SIM) power trim --corner $(DATASHEET_CORNERS) -j 3 --out build/power_corners
 
 # datasheet plots from fresh runs, outside CI
 # The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.

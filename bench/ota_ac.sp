@@ -2,15 +2,15 @@ ota_ac: open-loop gain of the OTA core
 .include ../netlist/ota_core.spice
 .include ../netlist/bias_gen.spice
 
-.param vset=0 cm_offset=0 lbig=1g cbig=1p vstart=0 istart=0 rfb=10
+.param vset=0 cm_offset=0 lbig=1g cbig=1p vstart=0 istart=0 rfb=10 trim1=1 trim0=0
 
-* supply, reference and static controls, ramped up from zero in the transient
+* supply, reference and static controls (trim code 10 unless trim1 and trim0 are set), ramped up from zero in the transient
 VDD vdd 0 pwl(0 {vstart} 10n {vdd})
 IREF vdd iref pwl(0 {istart} 10n 50u)
 CPIN iref 0 1p
 VEN en vdd 0
-VTRIM1 trim1 vdd 0
-VTRIM0 trim0 0 0
+VTRIM1 trim1 0 pwl(0 {trim1*vstart} 10n {trim1*vdd})
+VTRIM0 trim0 0 pwl(0 {trim0*vstart} 10n {trim0*vdd})
 
 XBIAS iref en trim1 trim0 vcmt vcmo vbp vbpc vbnc vbn vrefp vrefn vdd 0 bias_gen
 XCORE inp inn outp outn vcmo ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vrefp vrefn vdd 0 ota_core

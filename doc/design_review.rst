@@ -69,7 +69,7 @@ First review
      - VCMO at VDD/2 gives a swing of 0.37 to 0.77 V at 1.14 V and moves the hold input common mode by about 26 mV.
      - minor
      - Budgets use VDD/2. The input common-mode range is measured once and stated in the datasheet.
-     - datasheet (not built yet)
+     - bench/input_cm.sp at the four corners (``make input-cm``), whose range of 0.30 to 0.95 V the datasheet states
    * - M2
      - A bootstrapped gate cannot stay within VDD of the substrate.
      - minor
@@ -104,7 +104,7 @@ First review
      - Rows hold at TRIM 10 only.
      - minor
      - The datasheet states which codes are guaranteed.
-     - trim testbench, datasheet (not built yet)
+     - trim testbench, and the settle, sfdr, ota_ac, loop, power and startup testbenches at every code and corner (``make trim-codes``), tabulated in the datasheet
 
 Checked with no fault: PMOS pair headroom at 1.14 V and -20 C, the top plate's dip at track start, droop over the 50 ns hold at 85 C, slew rate, power before the noise knob, CMFB start-up from uncharged capacitors and the mismatch rows.
 

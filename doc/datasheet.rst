@@ -1,0 +1,567 @@
+vesh track-and-hold
+===================
+
+vesh is a 10-bit, 40 MS/s fully differential track-and-hold on IHP SG13G2 for the input of your ADC. It uses 1.2 V core devices, tracks a 0.8 Vpp differential input while CLK is high and holds the sample on OUTP and OUTN, at a common mode of VDD/2, from the falling edge of CLK until the next rising edge. Sampling is bottom-plate on two 1 pF capacitors, and a flip-around amplifier drives the held value onto your converter's load with unity gain.
+
+Block diagram
+-------------
+
+::
+
+              PH1                 Cs+
+   INP ───────/ ─────┬─ XP ──────┤├────── TP ───┐    ┌──────────────┐
+                     │                          └────┤ -          + ├──┬───── OUTP
+                     │                               │   ota_core   │  │
+                     │                          ┌────┤ +          - ├──┼──┬── OUTN
+   INN ───────/ ─────┼─┬─ XN ────┤├────── TN ───┘    └──────────────┘  │  │
+              PH1    │ │          Cs-                                  │  │
+                     │ └───────────────── / PH2 ───────────────────────┼──┘
+                     └─────────────────── / PH2 ───────────────────────┘
+
+   PH1 and PH2 switches       bootstrapped NMOS
+   Cs+ and Cs-                1 pF cap_cmim, bottom-plate sampling
+   TP, TN                     to VCMT on PH1E, which opens first and sets the sampling instant
+   OUTP, OUTN                 shorted on PH1 (reset)
+   ota_core                   folded cascode, gain-boosted cascodes, switched-capacitor CMFB
+
+   CLK, EN ───────────> clock_gen ──> PH1E, PH1, PH2 (non-overlapping)
+   IREF, TRIM1:0, EN ─> bias_gen ───> cascode bias, booster references, VCMT (replica), VCMO
+
+The input switches and the PH2 flip-around switches are gate-bootstrapped NMOS devices. The sampling capacitors Cs+ and Cs- are cap_cmim devices of 1.00 pF at typical, with the PLUS plate on the top plate (TP, TN). The OTA is a folded cascode with a PMOS input pair, gain-boosted NMOS and PMOS cascodes and a switched-capacitor common-mode feedback, with 0.4 pF on each output inside the core. The bias generator derives every OTA current from IREF through cascoded mirrors, sets VCMT from a replica of the input pair and VCMO from a divider at VDD/2. The clock generator makes the early phase PH1E, which opens the top-plate switches first, and the non-overlapping phases PH1 and PH2.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 46 30
+
+   * - Name
+     - Direction
+     - Description
+     - Level
+   * - VDD
+     - supply
+     - core supply
+     - 1.14 to 1.26 V
+   * - VSS
+     - supply
+     - ground
+     - 0 V
+   * - INP, INN
+     - input
+     - differential input, from a 100 ohm differential source
+     - 0.8 Vpp differential full scale, common mode 0.6 V
+   * - OUTP, OUTN
+     - output
+     - held sample, zero differential in track
+     - VCMO (VDD/2) and 0.2 V a side at full scale, 0.5 pF load a side
+   * - CLK
+     - input
+     - sample clock, high tracks, the falling edge holds
+     - CMOS, 0 to VDD, 40 MHz, 50 % duty, 50 ps edges
+   * - EN
+     - input
+     - enable, low powers the block down
+     - CMOS, static
+   * - IREF
+     - input
+     - reference current into the pin
+     - 50 uA
+   * - TRIM1, TRIM0
+     - input
+     - OTA bias trim, code 10 unless you need another
+     - CMOS, static
+
+Clocking and the hold edge
+--------------------------
+
+While CLK is high, PH1 and PH1E are high. The input switches connect INP and INN to the bottom plates, the top plates sit at VCMT and the reset switch shorts OUTP to OUTN, so your converter sees zero difference during track. The hold edge is the falling edge of CLK. PH1E falls first and sets the sampling instant, because the charge on the top plates is fixed once their switches open, by a gate drive that does not depend on the signal. PH1 then opens the input switches, and after a non-overlap gap PH2 connects each bottom plate to its own output. The outputs are valid 10 ns after the hold edge and stay valid until CLK rises, so at 40 MS/s with a 50 % duty you have 2.5 ns in which to sample them. On the rising edge PH2 falls first, then PH1E and PH1 rise.
+
+The table gives the phase timing from the clock testbench (bench/clock.sp, clock generator from its schematic with the real switch loads), measured at 50 % of VDD with ``signoff sim bench/blocks.toml clock --corner tt,ss_hot,ss_cold,ff_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - CLK falling to PH1E falling (sampling instant)
+     - 0.147 ns
+     - 0.199 ns
+     - 0.193 ns
+     - 0.111 ns
+   * - PH1E falling to PH1 falling
+     - 0.169 ns
+     - 0.236 ns
+     - 0.230 ns
+     - 0.125 ns
+   * - PH1 falling to PH2 rising (non-overlap)
+     - 0.232 ns
+     - 0.322 ns
+     - 0.316 ns
+     - 0.169 ns
+   * - CLK falling to PH2 rising
+     - 0.549 ns
+     - 0.757 ns
+     - 0.738 ns
+     - 0.405 ns
+   * - PH2 falling to PH1E rising (non-overlap)
+     - 0.310 ns
+     - 0.434 ns
+     - 0.420 ns
+     - 0.231 ns
+   * - PH2 falling to PH1 rising
+     - 0.508 ns
+     - 0.703 ns
+     - 0.681 ns
+     - 0.379 ns
+   * - clock generator supply current
+     - 56.8 uA
+     - 52.8 uA
+     - 52.7 uA
+     - 61.3 uA
+
+Normal operation
+----------------
+
+Hold EN high, drive 50 uA into IREF, set TRIM1:0 to 10 and run CLK at 40 MHz. Drive INP and INN from a 100 ohm differential source at a common mode of 0.6 V, and read OUTP and OUTN between 10 ns after each falling edge of CLK and the next rising edge. Every figure below is specified for a load of 0.5 pF cap_cmim on each output (18.2 um by 18.2 um), which stands for your converter's DAC. The flip-around stage has unity gain, so the held differential output equals the sampled differential input less the offset.
+
+The output common mode is VCMO, at VDD/2, so at 1.14 V the outputs swing from 0.37 V to 0.77 V at full scale.
+
+The input common mode may lie anywhere from 0.30 V to 0.95 V. Over that range the full-scale step error 10 ns after the hold edge stays within 0.39 mV and the held staircase error within 1.56 mV at all four corners (bench/input_cm.sp, ``make input-cm``, run on 25 December 2026 with the OTA core extracted and the rest schematic). The low edge lies between 0.275 V and 0.30 V and is set by settling at ss_hot (0.60 mV at 0.275 V). No high edge was found up to 0.95 V, the last value swept, but keep each input within the supply: at 0.95 V the positive peak of a full-scale input is 1.15 V. The OTA's input common mode in hold moves by about -0.8 V per volt of input common mode, from 0.65 V at 0.40 V to 0.33 V at 0.80 V at tt.
+
+Your driver sees the sampled capacitance and a kick at each track edge, when the bottom plates, still at the last held sample, connect to the inputs. The table comes from bench/kickback.sp (``make kickback``, run on 25 December 2026) with the 100 ohm differential source at DC and the previous sample at the opposite full scale. The sampled capacitance is the charge drawn through each 50 ohm over one track phase, less that of a track phase after a sample at the same level, divided by the change in the bottom plate's starting voltage. Times are counted from CLK rising through VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kick at INP, INN
+     - Kick, differential
+     - Kick, common mode
+     - Back within 0.39 mV
+     - Sampled capacitance a side
+   * - tt
+     - 70.1 mV, 71.2 mV
+     - 132.3 mV
+     - 32.3 mV
+     - 3.08 ns
+     - 1.07 pF
+   * - ss_hot
+     - 60.9 mV, 61.8 mV
+     - 114.4 mV
+     - 24.0 mV
+     - 3.66 ns
+     - 1.17 pF
+   * - ss_cold
+     - 67.5 mV, 68.7 mV
+     - 125.2 mV
+     - 25.0 mV
+     - 3.45 ns
+     - 1.17 pF
+   * - ff_cold
+     - 77.4 mV, 78.1 mV
+     - 150.2 mV
+     - 42.4 mV
+     - 2.68 ns
+     - 0.97 pF
+
+The untrimmed offset at the held output is the 3-sigma spread of 10 mismatch samples at tt. Their mean is -0.09 mV and their standard deviation 2.06 mV, so the band runs from -6.27 mV to +6.09 mV (3 sigma of 6.18 mV). TRIM does not remove it, so calibrate it out in your converter.
+
+Enable, trim and start-up
+-------------------------
+
+EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.25 uA (ss_hot). While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
+
+TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.67 % at every corner. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 25 December 2026), and each code meets each of those rows, as the table shows with the worst corner. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is open at code 10, is not known there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - 00
+     - 01
+     - 10
+     - 11
+   * - settling (0.39 mV max)
+     - 0.129 mV
+     - 0.146 mV
+     - 0.099 mV
+     - 0.064 mV
+   * - cascode_branch_current (10 uA min)
+     - 36.6 uA
+     - 46.2 uA
+     - 55.8 uA
+     - 65.6 uA
+   * - sfdr (63 dB min)
+     - 70.4 dB
+     - 78.7 dB
+     - 83.1 dB
+     - 84.1 dB
+   * - sfdr_mismatch, worst of 5 samples at tt (63 dB min)
+     - 76.1 dB
+     - 83.8 dB
+     - 90.5 dB
+     - 89.2 dB
+   * - sfdr_stretch at tt (70 dB min)
+     - 77.7 dB
+     - 85.1 dB
+     - 91.5 dB
+     - 89.6 dB
+   * - ota_gain (60 dB min)
+     - 74.7 dB
+     - 73.2 dB
+     - 71.5 dB
+     - 69.9 dB
+   * - gain_drop_at_swing (3 dB max)
+     - 1.25 dB
+     - 1.37 dB
+     - 1.47 dB
+     - 1.58 dB
+   * - phase_margin (60 deg min)
+     - 79.4 deg
+     - 79.3 deg
+     - 79.3 deg
+     - 79.3 deg
+   * - power at tt (2 mW max)
+     - 0.97 mW
+     - 1.10 mW
+     - 1.24 mW
+     - 1.37 mW
+   * - startup (1000 ns max)
+     - 297.5 ns
+     - 347.5 ns
+     - 372.5 ns
+     - 397.5 ns
+
+Code 00 leaves the least margin: its SFDR falls to 70.4 dB at ss_hot.
+
+Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 197.5 ns at tt and 372.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
+
+Power
+-----
+
+Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``signoff sim signoff/vesh.toml power --corner tt,ss_hot,ss_cold,ff_cold``, run on 25 December 2026 with the OTA core extracted and the rest schematic, which read 1.24 mW at tt as CI did. The current with EN low is an upper bound, because it includes the current of the testbench's 1 Gohm shunts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply power, EN high
+     - Supply current, EN low
+   * - tt (1.20 V, 27 C)
+     - 1.24 mW
+     - 0.24 uA
+   * - ss_hot (1.14 V, 85 C)
+     - 1.14 mW
+     - 0.25 uA
+   * - ss_cold (1.14 V, -20 C)
+     - 1.14 mW
+     - 0.20 uA
+   * - ff_cold (1.26 V, -20 C)
+     - 1.35 mW
+     - 0.25 uA
+
+Electrical characteristics
+--------------------------
+
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 25 December 2026 at commit abf1905.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 30 10 10 10 10 12 10
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Run
+   * - function_tt, held staircase error at 40 MS/s, tt only
+     -
+     - 0.135 mV
+     -
+     - 1.56 mV max
+     - extracted core
+     - CI
+   * - function, held staircase error at 40 MS/s
+     - 0.110 mV
+     - 0.135 mV
+     - 0.135 mV
+     - 1.56 mV max
+     - extracted core
+     - CI
+   * - settling, full-scale step, error 10 ns after the hold edge
+     - 0.032 mV
+     - 0.074 mV
+     - 0.099 mV
+     - 0.39 mV max
+     - extracted core
+     - CI
+   * - ota_gain, OTA DC gain
+     - 71.5 dB
+     - 78.6 dB
+     - 82.3 dB
+     - 60 dB min
+     - extracted core
+     - CI
+   * - phase_margin, hold-state loop
+     - 79.3 deg
+     - 80.1 deg
+     - 80.6 deg
+     - 60 deg min
+     - extracted core
+     - CI
+   * - cm_phase_margin, common-mode loop, worse of hold and track
+     - 70.9 deg
+     - 73.0 deg
+     - 76.1 deg
+     - 45 deg min
+     - extracted core
+     - CI
+   * - boost_phase_margin, worst gain-boost loop
+     - 61.5 deg
+     - 64.8 deg
+     - 68.7 deg
+     - 45 deg min
+     - extracted core
+     - CI
+   * - sfdr, 0.8 Vpp at 18.125 MHz, 64 samples
+     - 83.1 dB
+     - 91.5 dB
+     - 91.5 dB
+     - 63 dB min
+     - extracted core
+     - CI
+   * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
+     - 90.5 dB
+     -
+     - 92.5 dB
+     - 63 dB min
+     - extracted core
+     - CI
+   * - noise, held sample at 85 C, estimate from .noise in hold plus kT/C
+     - 271.5 uV
+     - 272.0 uV
+     - 280.5 uV
+     - 280 uV max
+     - extracted core
+     - CI
+   * - sndr_model, SNDR at 18.125 MHz over 4096 samples, noise on
+     - 60.4 dB
+     - 61.4 dB
+     - 62.5 dB
+     - 57 dB min
+     - model
+     - CI
+   * - model_agreement, 64-sample SFDR, model without noise against the transistors
+     - 0.18 dB
+     - 0.67 dB
+     - 1.26 dB
+     - 3 dB max
+     - model against extracted core
+     - CI
+   * - power, supply power at 40 MS/s, tt only
+     -
+     - 1.24 mW
+     -
+     - 2 mW max
+     - extracted core
+     - CI
+   * - startup, EN rising to the first valid sample
+     - 147.5 ns
+     - 197.5 ns
+     - 372.5 ns
+     - 1000 ns max
+     - extracted core
+     - CI
+   * - offset (stretch), untrimmed, mean and 3 sigma of 10 samples at tt
+     - -6.27 mV
+     - -0.09 mV
+     - +6.09 mV
+     - none
+     - extracted core
+     - CI
+   * - sfdr_stretch (stretch), tt only
+     -
+     - 91.5 dB
+     -
+     - 70 dB min
+     - extracted core
+     - CI
+   * - settling_50msps (stretch), error 8 ns after the hold edge at 50 MS/s
+     - 0.011 mV
+     - 0.084 mV
+     - 0.218 mV
+     - 0.39 mV max
+     - extracted core
+     - CI
+
+.. list-table:: Rows of the project
+   :header-rows: 1
+   :widths: 30 10 10 10 10 12 10
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Run
+   * - ota_ac_operating_point, AC operating point against the settled transient
+     - 0.25 mV
+     - 0.38 mV
+     - 0.60 mV
+     - 5 mV max
+     - extracted core
+     - CI
+   * - loop_operating_point, as above for the loop run
+     - 0.038 mV
+     - 0.077 mV
+     - 0.174 mV
+     - 5 mV max
+     - extracted core
+     - CI
+   * - cm_loop_operating_point, as above for the common-mode loop runs
+     - 0.176 mV
+     - 0.176 mV
+     - 0.289 mV
+     - 5 mV max
+     - extracted core
+     - CI
+   * - boost_loop_operating_point, as above for the booster loop runs
+     - 0.25 mV
+     - 0.38 mV
+     - 0.60 mV
+     - 5 mV max
+     - extracted core
+     - CI
+   * - noise_operating_point, as above for the noise run
+     - 0.038 mV
+     - 0.077 mV
+     - 0.174 mV
+     - 5 mV max
+     - extracted core
+     - CI
+   * - gain_drop_at_swing, OTA gain loss with the outputs 0.2 V from the common mode
+     - 0.67 dB
+     - 0.93 dB
+     - 1.47 dB
+     - 3 dB max
+     - extracted core
+     - CI
+   * - reset_residue, output difference left by the PH1 reset
+     - 0.0003 mV
+     - 0.0026 mV
+     - 0.173 mV
+     - 1 mV max
+     - extracted core
+     - CI
+   * - cascode_branch_current, least folding-cascode current on a full-scale hold edge
+     - 55.8 uA
+     - 68.7 uA
+     - 75.9 uA
+     - 10 uA min
+     - extracted core
+     - CI
+   * - iref_pin_headroom, VDD less the IREF pin's peak while EN is low
+     - 1.10 V
+     - 1.16 V
+     - 1.23 V
+     - 0 V min
+     - extracted core
+     - CI
+   * - trim_ratio, worst trimmed current against its code's ratio
+     - 1.81 %
+     - 1.81 %
+     - 2.67 %
+     - 3 % max
+     - extracted core
+     - CI
+   * - disabled_current, supply current with EN low
+     - 0.20 uA
+     - 0.24 uA
+     - 0.25 uA
+     - 1 uA max
+     - extracted core
+     - CI
+
+Behavioural model
+-----------------
+
+Records too long for a transistor run, such as the 4096-sample SNDR, come from the behavioural model in python/vesh/model.py. Its parameters are measured at each corner by the model testbench from short block runs with the OTA core extracted: the input switch's resistance over the swing, the sampling and parasitic capacitances, the held output at eleven DC levels (settled, and at the read instant), a full-scale step, and the hold-state ``.noise``. The testbench then runs the transistors with the sfdr testbench's tone and read instants and compares the two 64-sample spectra. The model's 64-sample SFDR runs without noise, because transistor transients carry none, and the 4096-sample SNDR with it.
+
+.. list-table:: Model against transistors, 64 samples at 18.125 MHz
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, SFDR
+     - Model, SFDR
+     - Model, SNDR (4096 samples)
+     - Model, noise
+   * - tt
+     - 91.5 dB
+     - 92.2 dB
+     - 61.4 dB
+     - 240.7 uV
+   * - ss_hot
+     - 83.1 dB
+     - 82.8 dB
+     - 60.4 dB
+     - 271.5 uV
+   * - ss_cold
+     - 86.6 dB
+     - 86.8 dB
+     - 62.5 dB
+     - 212.7 uV
+   * - ff_cold
+     - 90.6 dB
+     - 91.9 dB
+     - 61.9 dB
+     - 229.7 uV
+
+The largest spur is the third harmonic at every corner, in the transistors and in the model. In a transistor run with a 1.875 MHz tone in place of 18.125 MHz, the third harmonic fell to -108 dBc at tt but stayed at -84 dBc at ss_hot. So at tt the input switch's tracking sets most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
+
+Open figures
+------------
+
+The noise row is not met. It reads 280.5 uV at ff_cold and 85 C against 280 uV, and 272.0 uV at tt and 85 C, of which 105.7 uV is kT/C and 250.6 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
+
+
+
+Layout
+------
+
+The OTA core is drawn and measures 99.92 um by 109.59 um. The switches, sampling capacitors, bias generator and clock generator are not drawn yet, so the area of the whole block is not known.
+
+.. image:: ota_core_layout.png
+   :alt: OTA core layout
+
+Plots
+-----
+
+``make plots`` runs the settle testbench at tt and ss_hot and the ota_ac, loop and noise testbenches at tt, with the OTA core from its extracted layout and the rest from its schematic, and draws the plots below from that run.
+
+.. figure:: spectrum.png
+
+   Held samples of the 18.125 MHz tone at tt: the transistors' 64 samples, the model's 64 samples without noise and its 4096 samples with noise. ``make plots`` runs the model testbench at tt for it.
+
+.. figure:: settling.png
+
+   Settling error after the hold edge at tt and ss_hot, with the 0.39 mV limit and the 10 ns read instant.
+
+.. figure:: ota_open_loop.png
+
+   OTA open-loop gain and phase at tt.
+
+.. figure:: loop_gain.png
+
+   Hold-state loop gain and phase at tt, with the crossover and the phase margin.
+
+.. figure:: hold_noise.png
+
+   Differential output noise density in hold at tt, 85 C and 27 C, from ``.noise`` in the hold state and not from a periodic noise analysis.

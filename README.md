@@ -91,8 +91,8 @@ Every figure below comes from the extracted OTA core, with the rest of the circu
 | sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 91.5 dB | 83.1 dB (ss_hot) | met |
 | sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.5 dB (worst sample) | | met |
 | noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 272.0 uV | 280.5 uV (ff_cold) | not met, pending |
-| sndr_model | SNDR over 4096 samples on the model | 57 dB min | | | model not built, pending |
-| model_agreement | 64-sample SFDR, model against transistors | 3 dB | | | model not built, pending |
+| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 61.4 dB | 60.4 dB (ss_hot) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.67 dB | 1.26 dB (ff_cold) | met, model |
 | power | supply power at 40 MS/s | 2 mW | 1.24 mW | | met |
 | startup | EN rising to the first valid sample | 1000 ns | 197.5 ns | 372.5 ns (ss_cold) | met |
 | offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.3 mV | | reported |
@@ -126,7 +126,7 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make test` builds the gm/ID tables from source, runs the Python tests, draws the OTA core, runs the own layout rule checks on it and runs `signoff run` on each configuration in signoff/ (signoff/ota_core.toml for the core alone, signoff/vesh.toml for the track-and-hold). `bash .ci/run` does the same after installing what it needs. `make` runs the whole circuit at typical (function, settle, power and sfdr testbenches) and prints its figures. While you work on one block, run one testbench at one corner:
+`make test` builds the gm/ID tables from source, runs the Python tests, draws the OTA core, runs the own layout rule checks on it and runs `signoff run` on each configuration in signoff/ (signoff/ota_core.toml for the core alone, signoff/vesh.toml for the track-and-hold). `bash .ci/run` does the same after installing what it needs. `make` runs every testbench of the rows at typical (tt) side by side, without the mismatch samples (`--samples 0`), and prints their figures; the model testbench is left out because it repeats the sfdr run. `make plots` redraws the datasheet's plots from fresh runs. While you work on one block, run one testbench at one corner:
 
 ```
 signoff sim signoff/vesh.toml settle --corner tt
@@ -139,3 +139,4 @@ signoff sim signoff/vesh.toml settle --corner tt
 - doc/design_review.rst: the findings of the plan's reviews, each with the test or run that covers it
 - doc/failures.rst: design failures found so far, with cause and fix
 - doc/corners.rst: the corner crossings outside CI and their results
+- doc/datasheet.rst: the datasheet, for the designer who integrates vesh
