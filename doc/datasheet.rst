@@ -268,7 +268,7 @@ Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-s
 Electrical characteristics
 --------------------------
 
-The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 25 December 2026 at commit abf1905.
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 25 December 2026 at commit 4d28a77.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -359,9 +359,9 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - model
      - CI
    * - model_agreement, 64-sample SFDR, model without noise against the transistors
-     - 0.18 dB
-     - 0.67 dB
-     - 1.26 dB
+     - 0.15 dB
+     - 0.68 dB
+     - 1.10 dB
      - 3 dB max
      - model against extracted core
      - CI
@@ -420,16 +420,16 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - loop_operating_point, as above for the loop run
-     - 0.038 mV
-     - 0.077 mV
-     - 0.174 mV
+     - 0.029 mV
+     - 0.076 mV
+     - 0.167 mV
      - 5 mV max
      - extracted core
      - CI
    * - cm_loop_operating_point, as above for the common-mode loop runs
-     - 0.176 mV
-     - 0.176 mV
-     - 0.289 mV
+     - 0.178 mV
+     - 0.178 mV
+     - 0.297 mV
      - 5 mV max
      - extracted core
      - CI
@@ -441,9 +441,9 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - noise_operating_point, as above for the noise run
-     - 0.038 mV
-     - 0.077 mV
-     - 0.174 mV
+     - 0.029 mV
+     - 0.076 mV
+     - 0.166 mV
      - 5 mV max
      - extracted core
      - CI
@@ -495,7 +495,7 @@ Behavioural model
 
 Records too long for a transistor run, such as the 4096-sample SNDR, come from the behavioural model in python/vesh/model.py. Its parameters are measured at each corner by the model testbench from short block runs with the OTA core extracted: the input switch's resistance over the swing, the sampling and parasitic capacitances, the held output at eleven DC levels (settled, and at the read instant), a full-scale step, and the hold-state ``.noise``. The testbench then runs the transistors with the sfdr testbench's tone and read instants and compares the two 64-sample spectra. The model's 64-sample SFDR runs without noise, because transistor transients carry none, and the 4096-sample SNDR with it.
 
-.. list-table:: Model against transistors, 64 samples at 18.125 MHz
+.. list-table:: Model against transistors, 64 samples at 18.125 MHz, from the CI run named above
    :header-rows: 1
 
    * - Corner
@@ -510,17 +510,17 @@ Records too long for a transistor run, such as the 4096-sample SNDR, come from t
      - 240.7 uV
    * - ss_hot
      - 83.1 dB
-     - 82.8 dB
+     - 82.7 dB
      - 60.4 dB
      - 271.5 uV
    * - ss_cold
      - 86.6 dB
-     - 86.8 dB
+     - 86.7 dB
      - 62.5 dB
      - 212.7 uV
    * - ff_cold
      - 90.6 dB
-     - 91.9 dB
+     - 91.7 dB
      - 61.9 dB
      - 229.7 uV
 
@@ -530,8 +530,6 @@ Open figures
 ------------
 
 The noise row is not met. It reads 280.5 uV at ff_cold and 85 C against 280 uV, and 272.0 uV at tt and 85 C, of which 105.7 uV is kT/C and 250.6 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
-
-
 
 Layout
 ------

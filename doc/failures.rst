@@ -103,4 +103,4 @@ The first behavioural model fitted its slew rate, time constant and start to the
 Planted fault of the model
 --------------------------
 
-The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt and 52.6 dB at ss_hot, while the model still agrees with the transistors within 0.24 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).
+The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold in the clean-clone CI run of commit 4d28a77, while the model still agrees with the transistors within 0.6 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).

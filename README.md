@@ -74,11 +74,11 @@ Every parameter comes from block runs that the model testbench (bench/model_benc
 
 The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
 
-A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner it was run at, while the model still follows the transistors.
+A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors.
 
 ## Results
 
-Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: the noise row and the model's two rows stand in signoff/pending.
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone of commit 4d28a77. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: only the noise row stands in signoff/pending.
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Every figure below comes from the extracted OTA core, with the rest of the circu
 | sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.5 dB (worst sample) | | met |
 | noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 272.0 uV | 280.5 uV (ff_cold) | not met, pending |
 | sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 61.4 dB | 60.4 dB (ss_hot) | met, model |
-| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.67 dB | 1.26 dB (ff_cold) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.68 dB | 1.10 dB (ff_cold) | met, model |
 | power | supply power at 40 MS/s | 2 mW | 1.24 mW | | met |
 | startup | EN rising to the first valid sample | 1000 ns | 197.5 ns | 372.5 ns (ss_cold) | met |
 | offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.3 mV | | reported |
@@ -113,9 +113,9 @@ The project adds rows of its own for the findings of the design review and for t
 | trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 1.81 % | 2.67 % (ss_cold) |
 | disabled_current | supply current with EN low | 1 uA | 0.24 uA | 0.25 uA (ss_hot) |
 
-One planted circuit fault, tests/faults/trim0_gate_on_trim1.patch, drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. The OTA core's own configuration reads ota_gain at 78.7 dB at tt and 71.4 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
+Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold, while the model still agrees with the transistors within 0.6 dB. The OTA core's own configuration reads ota_gain at 78.7 dB at tt and 71.4 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-That whole `bash .ci/run` took 19.1 minutes on 8 cores (133 minutes of CPU time), of which the track-and-hold's rows took 16 minutes and its planted fault 2 minutes. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit.
+That whole `bash .ci/run` took 26.6 minutes on 8 cores (186 minutes of CPU time), of which the track-and-hold's rows took 19.3 minutes and its two planted faults 6.5 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
 
 ## Set-up
 
@@ -126,7 +126,7 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make test
 ```
 
-`make test` builds the gm/ID tables from source, runs the Python tests, draws the OTA core, runs the own layout rule checks on it and runs `signoff run` on each configuration in signoff/ (signoff/ota_core.toml for the core alone, signoff/vesh.toml for the track-and-hold). `bash .ci/run` does the same after installing what it needs. `make` runs every testbench of the rows at typical (tt) side by side, without the mismatch samples (`--samples 0`), and prints their figures; the model testbench is left out because it repeats the sfdr run. `make plots` redraws the datasheet's plots from fresh runs. While you work on one block, run one testbench at one corner:
+`make test` builds the gm/ID tables from source, runs the Python tests, draws the OTA core, runs the own layout rule checks on it and runs `signoff run` on each configuration in signoff/ (signoff/ota_core.toml for the core alone, signoff/vesh.toml for the track-and-hold). `bash .ci/run` does the same after installing what it needs. `make` runs every testbench of the rows at typical (tt) side by side, without the mismatch samples (`--samples 0`), and prints their figures. It took 5.1 minutes on 8 cores, which is the length of the sfdr run alone. The model testbench is left out because it repeats that run; `signoff sim signoff/vesh.toml model --corner tt` runs it. `make plots` redraws the datasheet's plots from fresh runs. While you work on one block, run one testbench at one corner:
 
 ```
 signoff sim signoff/vesh.toml settle --corner tt
