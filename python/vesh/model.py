@@ -582,7 +582,7 @@ FORMATS = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vesh.model", description="Figures of the track-and-hold behavioural model.")
-    parser.add_argument("file", help="TOML parameter file written by the testbench driver")
+    parser.add_argument("file", help="TOML parameter file written by the model testbench")
     parser.add_argument("--seed", type=int, default=SEED, help="seed of the noise generator")
     args = parser.parse_args(argv)
     try:
