@@ -25,7 +25,6 @@ TONE_BIN = 29
 COMMON_MODE = 0.6
 SOURCE_OHM = 50.0
 READ_S = 10e-9
-BOLTZMANN = 1.380649e-23
 
 
 def progress(text):
@@ -98,10 +97,9 @@ def noise_terms(log):
     return top_f, figure(log, "hold_uv", source="noise run") * 1e-6, figure(log, "ktc_uv", source="noise run")
 
 
-def transistor_samples(env, log):
-    path = Path(env["SIGNOFF_DIR"]) / "transistors.log"
-    samples = read_held_samples(path, count=SAMPLES)
-    np.savetxt(Path(env["SIGNOFF_DIR"]) / "transistor_samples.txt", samples, header="held differential output, V")
+def transistor_samples(folder):
+    samples = read_held_samples(folder / "transistors.log", count=SAMPLES)
+    np.savetxt(folder / "transistor_samples.txt", samples, header="held differential output, V")
     return samples
 
 
@@ -155,7 +153,7 @@ def main():
     }, {"corner": env["SIGNOFF_CORNER"], "temperature_k": float(env["SIGNOFF_TEMP"]) + 273.15})
 
     # transistors, then the model
-    transistors = analyse(transistor_samples(env, logs["transistors"]), expected_bin=TONE_BIN)
+    transistors = analyse(transistor_samples(folder), expected_bin=TONE_BIN)
     model = figures(load_parameters(parameters), seed=seed)
 
     # figures

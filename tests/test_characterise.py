@@ -98,6 +98,7 @@ def test_simulator_error_fails(tmp_path):
         run_deck("broken\nv1 a 0 1\nr1 a b 1k\n.control\nop\nlet x = v(nosuchnode)\n.endc\n.end\n", tmp_path, "broken")
 
 
-def test_missing_simulator_fails(tmp_path):
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CharacterisationError, match="not found"):
-        run_deck("title\n.end\n", tmp_path, "none", ngspice="no-such-ngspice")
+        run_deck("title\n.end\n", tmp_path, "none")

@@ -1,13 +1,15 @@
 # Block characterisation runs for the behavioural model
 
 import re
-import subprocess
 from pathlib import Path
+
+from vesh.ngspice import SimulationError
+from vesh.ngspice import run_deck as run_ngspice
 
 # A leaf cell's own netlist, which the run replaces with the netlist that signoff gives.
 LEAF_INCLUDE = re.compile(r"^\s*\.include\s+\.\./netlist/(\w+)\.spice\s*$", re.IGNORECASE)
 OTHER_INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix", re.IGNORECASE)
+STOPPED_LINE = re.compile(r"timestep too small|singular matrix", re.IGNORECASE)
 DONE_LINE = re.compile(r"^Note: Simulation executed from \.control section|^ngspice-\d+ done", re.IGNORECASE)
 
 
@@ -43,24 +45,24 @@ def rewrite_deck(template, header, netlist, cells):
     return "\n".join(out) + "\n", sorted(found)
 
 
-def run_deck(text, folder, name, ngspice="ngspice"):
+def run_deck(text, folder, name):
     """Run one deck in batch mode and return its log, failing on any simulator error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
+
+    # The transistor runs take minutes under load, so they run to their end with no time limit.
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise CharacterisationError(f"{name}: {ngspice} not found") from None
-    output = log.read_text(errors="replace")
-    bad = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0:
-        raise CharacterisationError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    if bad:
-        raise CharacterisationError(f"{name}: {bad[0]}; see {log}")
+        output = run_ngspice(deck, folder, timeout=None)
+    except SimulationError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+
+    # stricter than a sweep: a stopped transient or an unfinished control section fails too
+    log = deck.with_suffix(".log")
+    stopped = [line.strip() for line in output.splitlines() if STOPPED_LINE.search(line)]
+    if stopped:
+        raise CharacterisationError(f"{name}: {stopped[0]}; see {log}")
     if not any(DONE_LINE.search(line) for line in output.splitlines()):
         raise CharacterisationError(f"{name}: the control section did not run to its end; see {log}")
     return output

@@ -473,8 +473,7 @@ def fit_settling(parameters):
     residue = errors - settling_error(steps, slew, tau, start, read_s)
     degree = min(MAX_SLOW_DEGREE, len(steps) - 3)
     slow = polynomial.polyfit(steps, residue, degree)
-    settling = Settling(slew_v_per_s=slew, tau_s=tau, start_s=start, slow=slow, worst_v=0.0)
-    worst = float(np.max(np.abs(read_error(settling, steps, read_s) - errors)))
+    worst = float(np.max(np.abs(polynomial.polyval(steps, slow) - residue)))
     return Settling(slew_v_per_s=slew, tau_s=tau, start_s=start, slow=slow, worst_v=worst)
 
 

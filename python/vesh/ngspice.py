@@ -52,8 +52,8 @@ def write_spiceinit(folder, osdi_files=()):
     return path
 
 
-def run_deck(deck, cwd):
-    """Run one deck in batch mode and return its log text."""
+def run_deck(deck, cwd, timeout=RUN_TIMEOUT_S):
+    """Run one deck in batch mode and return its log text; timeout None waits for the end."""
     executable = ngspice_executable()
     deck = Path(deck)
     log = deck.with_suffix(".log")
@@ -64,10 +64,10 @@ def run_deck(deck, cwd):
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
-            timeout=RUN_TIMEOUT_S,
+            timeout=timeout,
         )
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice did not finish {deck} within {RUN_TIMEOUT_S} s") from error
+        raise SimulationError(f"ngspice did not finish {deck} within {timeout} s") from error
     log.write_text(result.stdout)
 
     # check exit status and error lines
