@@ -20,6 +20,47 @@ vesh is a 10-bit, 40 MS/s fully differential track-and-hold on IHP SG13G2 (1.2 V
 
 In track (PH1 high) the bootstrapped input switches connect INP and INN to the bottom plates XP and XN, PH1E holds the top plates TP and TN at VCMT, and the reset switch shorts OUTP to OUTN. PH1E falls first and fixes the sampled charge with a switch whose gate drive does not depend on the signal. After a non-overlap gap PH2 connects each bottom plate to its own output (flip-around), and the OTA drives the held value onto the ADC's load. The OTA is a gain-boosted folded cascode with a PMOS input pair and a switched-capacitor CMFB acting on half of the NMOS sinks.
 
+## Results
+
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone of commit 4d28a77. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: only the noise row stands in signoff/pending.
+
+| Row | Figure | Limit | tt | Worst | Status |
+|---|---|---|---|---|---|
+| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.135 mV | 0.135 mV (tt) | met |
+| settling | error 10 ns after the hold edge | 0.39 mV | 0.074 mV | 0.099 mV (ss_hot) | met |
+| ota_gain | OTA DC gain | 60 dB min | 78.6 dB | 71.5 dB (ss_hot) | met |
+| phase_margin | hold-state loop | 60 deg min | 80.1 deg | 79.3 deg (ss_cold) | met |
+| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 73.0 deg | 70.9 deg (ss_hot) | met |
+| boost_phase_margin | worst gain-boost loop | 45 deg min | 64.8 deg | 61.5 deg (ss_cold) | met |
+| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 91.5 dB | 83.1 dB (ss_hot) | met |
+| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.5 dB (worst sample) | | met |
+| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 272.0 uV | 280.5 uV (ff_cold) | not met, pending |
+| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 61.4 dB | 60.4 dB (ss_hot) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.68 dB | 1.10 dB (ff_cold) | met, model |
+| power | supply power at 40 MS/s | 2 mW | 1.24 mW | | met |
+| startup | EN rising to the first valid sample | 1000 ns | 197.5 ns | 372.5 ns (ss_cold) | met |
+| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.3 mV | | reported |
+| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 91.5 dB | | met |
+| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.084 mV | 0.218 mV (ss_hot) | met |
+
+The noise at tt and 85 C splits into 105.7 uV of kT/C and 250.6 uV of hold noise, of which 54.6 uV lies between 1 kHz and 1 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. On the schematic the noise row read 284.4 uV at ff_cold; the extracted core reads 280.5 uV there, still 0.5 uV over its limit.
+
+The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
+
+| Row | Figure | Limit | tt | Worst |
+|---|---|---|---|---|
+| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.38 mV | 0.60 mV (ss_hot) |
+| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.93 dB | 1.47 dB (ss_hot) |
+| reset_residue | output difference left by the PH1 reset | 1 mV | 0.003 mV | 0.173 mV (ss_cold) |
+| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 68.7 uA | 55.8 uA (ss_cold) |
+| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
+| trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 1.81 % | 2.67 % (ss_cold) |
+| disabled_current | supply current with EN low | 1 uA | 0.24 uA | 0.25 uA (ss_hot) |
+
+Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold, while the model still agrees with the transistors within 0.6 dB. The OTA core's own configuration reads ota_gain at 78.7 dB at tt and 71.4 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
+
+That whole `bash .ci/run` took 26.6 minutes on 8 cores (186 minutes of CPU time), of which the track-and-hold's rows took 19.3 minutes and its two planted faults 6.5 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -75,47 +116,6 @@ Every parameter comes from block runs that the model testbench (bench/model_benc
 The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
 
 A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors.
-
-## Results
-
-Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 25 December 2026 that `bash .ci/run` made on a clean clone of commit 4d28a77. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF OPEN: only the noise row stands in signoff/pending.
-
-| Row | Figure | Limit | tt | Worst | Status |
-|---|---|---|---|---|---|
-| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.135 mV | 0.135 mV (tt) | met |
-| settling | error 10 ns after the hold edge | 0.39 mV | 0.074 mV | 0.099 mV (ss_hot) | met |
-| ota_gain | OTA DC gain | 60 dB min | 78.6 dB | 71.5 dB (ss_hot) | met |
-| phase_margin | hold-state loop | 60 deg min | 80.1 deg | 79.3 deg (ss_cold) | met |
-| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 73.0 deg | 70.9 deg (ss_hot) | met |
-| boost_phase_margin | worst gain-boost loop | 45 deg min | 64.8 deg | 61.5 deg (ss_cold) | met |
-| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 91.5 dB | 83.1 dB (ss_hot) | met |
-| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.5 dB (worst sample) | | met |
-| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 272.0 uV | 280.5 uV (ff_cold) | not met, pending |
-| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 61.4 dB | 60.4 dB (ss_hot) | met, model |
-| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.68 dB | 1.10 dB (ff_cold) | met, model |
-| power | supply power at 40 MS/s | 2 mW | 1.24 mW | | met |
-| startup | EN rising to the first valid sample | 1000 ns | 197.5 ns | 372.5 ns (ss_cold) | met |
-| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.3 mV | | reported |
-| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 91.5 dB | | met |
-| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.084 mV | 0.218 mV (ss_hot) | met |
-
-The noise at tt and 85 C splits into 105.7 uV of kT/C and 250.6 uV of hold noise, of which 54.6 uV lies between 1 kHz and 1 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. On the schematic the noise row read 284.4 uV at ff_cold; the extracted core reads 280.5 uV there, still 0.5 uV over its limit.
-
-The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
-
-| Row | Figure | Limit | tt | Worst |
-|---|---|---|---|---|
-| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.38 mV | 0.60 mV (ss_hot) |
-| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.93 dB | 1.47 dB (ss_hot) |
-| reset_residue | output difference left by the PH1 reset | 1 mV | 0.003 mV | 0.173 mV (ss_cold) |
-| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 68.7 uA | 55.8 uA (ss_cold) |
-| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
-| trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 1.81 % | 2.67 % (ss_cold) |
-| disabled_current | supply current with EN low | 1 uA | 0.24 uA | 0.25 uA (ss_hot) |
-
-Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold, while the model still agrees with the transistors within 0.6 dB. The OTA core's own configuration reads ota_gain at 78.7 dB at tt and 71.4 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
-
-That whole `bash .ci/run` took 26.6 minutes on 8 cores (186 minutes of CPU time), of which the track-and-hold's rows took 19.3 minutes and its two planted faults 6.5 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
 
 ## Set-up
 
