@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
+.PHONY: all typical tables sizes pytest layout rules couplings layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
 
 all: typical
 
@@ -41,6 +41,11 @@ build/gds/ota_core.gds: layout/ota_core.tcl
 # own latch-up and wide-line spacing checks on the drawn core
 rules: layout
 	$(PYTHON) -m vesh.rules build/gds/ota_core.gds --cell ota_core
+
+# coupling capacitances of the extracted core, P side against N side
+# Run signoff extract signoff/ota_core.toml ota_core first, which writes the netlist.
+couplings:
+	$(PYTHON) -m vesh.couplings build/extracted/ota_core.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py

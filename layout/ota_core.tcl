@@ -1,31 +1,30 @@
 # OTA core layout
 
-# Device sizes: type, finger width (um), length (um), fingers of each device.
-# One line covers the P and N copies; the sink line also sizes the CMFB sinks.
-array set size {
-    tail     {pmos 10.275 0.5  16}
-    pair     {pmos 8.985  0.2  8}
-    sink     {nmos 9.7    1.0  5}
-    sinkcm   {nmos 9.7    1.0  5}
-    ncas     {nmos 8.04   0.2  8}
-    pcas     {pmos 9.8    0.2  16}
-    load     {pmos 9.785  0.5  14}
-    bntail   {pmos 3.675  0.5  2}
-    bnpair   {pmos 2.94   0.2  2}
-    bnsink   {nmos 4.2    1.0  1}
-    bncas    {nmos 1.51   0.3  1}
-    bnmirror {pmos 3.67   0.5  1}
-    bptail   {nmos 4.68   1.0  1}
-    bppair   {nmos 1.5    0.3  2}
-    bpsource {pmos 7.75   0.5  1}
-    bpcas    {pmos 1.855  0.3  2}
-    bpmirror {nmos 1.18   1.0  1}
-    switchn  {nmos 0.5    0.13 1}
-    switchp  {pmos 1.0    0.13 1}
-    strap    {rsil 1.0    0.5  1}
-    capout   {cmim 16.3   16.3 1}
-    capunit  {cmim 4.08   4.08 1}
-}
+# Device sizes: type, finger width (um), length (um), fingers of each device,
+# in the order of netlist/ota_core.spice. A line draws both sides of the
+# devices named after it, and every place below is worked out from this table.
+set size(tail)     {pmos 10.275 0.5  16} ;# XTAIL
+set size(pair)     {pmos 8.985  0.2  8}  ;# XPAIRP XPAIRN
+set size(sink)     {nmos 9.7    1.0  5}  ;# XSINKP XSINKN
+set size(sinkcm)   {nmos 9.7    1.0  5}  ;# XSINKCP XSINKCN
+set size(ncas)     {nmos 8.04   0.2  8}  ;# XNCASP XNCASN
+set size(pcas)     {pmos 9.8    0.2  16} ;# XPCASP XPCASN
+set size(load)     {pmos 9.785  0.5  14} ;# XLOADP XLOADN
+set size(bntail)   {pmos 3.675  0.5  2}  ;# XBNTAILP XBNTAILN
+set size(bnpair)   {pmos 2.94   0.2  2}  ;# XBNPAIRIP XBNPAIRRP and side N
+set size(bnsink)   {nmos 4.2    1.0  1}  ;# XBNSINKIP XBNSINKRP and side N
+set size(bncas)    {nmos 1.51   0.3  1}  ;# XBNCASIP XBNCASRP and side N
+set size(bnmirror) {pmos 3.67   0.5  1}  ;# XBNMIRRP XBNMIROP and side N
+set size(bptail)   {nmos 4.68   1.0  1}  ;# XBPTAILP XBPTAILN
+set size(bppair)   {nmos 1.5    0.3  2}  ;# XBPPAIRIP XBPPAIRRP and side N
+set size(bpsource) {pmos 7.75   0.5  1}  ;# XBPSRCIP XBPSRCRP and side N
+set size(bpcas)    {pmos 1.855  0.3  2}  ;# XBPCASIP XBPCASRP and side N
+set size(bpmirror) {nmos 1.18   1.0  1}  ;# XBPMIRRP XBPMIROP and side N
+set size(strap)    {rsil 1.0    0.5  1}  ;# XSTRAPNP XSTRAPNN XSTRAPPP XSTRAPPN XSTRAPCM
+set size(capout)   {cmim 16.3   16.3 1}  ;# XCOP XCON
+set size(capunit)  {cmim 4.08   4.08 1}  ;# XCSP1 to XCSN4, XCRP1 to XCRN4
+set size(switchn)  {nmos 0.5    0.13 1}  ;# XSOPN XSONN XSCP XSCN XTOPN XTONN XTCP XTCN
+set size(switchp)  {pmos 1.0    0.13 1}  ;# XSOPP XSONP XTOPP XTONP
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout_work] [file join $root build gds]
@@ -232,6 +231,17 @@ proc shared {a common b nf} {
     set result {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend result [expr {$k % 2 ? $common : ($k % 4 ? $b : $a)}]
+    }
+    return $result
+}
+# Stripe nets of two interleaved devices that trade places when the row is turned
+# end for end: the shared net takes the ends when each device has an even number
+# of fingers, and the outer nets otherwise
+proc interleave {a common b nf} {
+    if {($nf / 2) % 2} {return [shared $a $common $b $nf]}
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend result [expr {$k % 2 ? ($k % 4 == 1 ? $a : $b) : $common}]
     }
     return $result
 }
@@ -453,19 +463,17 @@ set boostp [rowcell ota_booster_p [list \
     [list bpmirror [expr {2 * [fingers bpmirror]}] [shared BPD VSS BPO [expr {2 * [fingers bpmirror]}]] BPD] \
 ] {VDD VSS VBP IN VREFP VBN VBPC BPO}]
 
-# Cascode row of two-finger units in ABBA order, each side given as {source drain gate}.
-# The gate lines' heights go into rowy as KEYtop and KEYbot. Returns the half width and the
-# tracks over the row.
+# Cascode row of two-finger units, each side given as {source drain gate}, which
+# turned about its centre trades the sides. The gate lines' heights go into rowy as
+# KEYtop and KEYbot. Returns the half width and the tracks over the row.
 proc cascoderow {key y pside nside lines} {
     set hx [expr {[fingers $key] / 2 * [pitch $key] + 0.3}]
-    set i 0
-    foreach x [row [fingers $key] [pitch $key]] {
-        if {[abba $i]} {set side $pside} else {set side $nside}
+    foreach x [row [fingers $key] [pitch $key]] first [centred [fingers $key]] {
+        if {$first} {set side $pside} else {set side $nside}
         lassign $side source drain gate
         mos $key 2 $x $y [list $source $drain $source]
         dict set ::rowy ${key}top [gatefill $key 2 $x $y $gate 1]
         dict set ::rowy ${key}bot [gatefill $key 2 $x $y $gate -1]
-        incr i
     }
     track [lindex $pside 2] [dict get $::rowy ${key}top] -$hx $hx
     track [lindex $nside 2] [dict get $::rowy ${key}bot] -$hx $hx
@@ -484,55 +492,95 @@ proc row {count pitch} {
     return $result
 }
 proc abba {i} {expr {($i % 4) in {0 3}}}
-# tracks spread evenly over a band, listed from the top
+# Sides of a row of units, 1 for side P: ABBA from the left, and the right half
+# the left half turned end for end with the sides exchanged
+proc centred {count} {
+    if {$count % 2} {error "a row of $count units cannot be split between the sides"}
+    set left {}
+    for {set i 0} {$i < $count / 2} {incr i} {lappend left [abba $i]}
+    set right {}
+    foreach first [lreverse $left] {lappend right [expr {!$first}]}
+    return [concat $left $right]
+}
+# Tracks spread evenly over a band, listed from the top. A list that reads the same
+# turned end for end with P and N exchanged gives both sides the same neighbours.
 proc tracks {nets yc band x0 x1} {
     set step [expr {2.0 * $band / ([llength $nets] - 1)}]
+    # close tracks are narrowed below the wide-line width, which needs more space
+    set width [expr {$step >= 0.65 ? 0.4 : min(0.38, floor(($step - 0.22) * 200) / 200.0)}]
+    if {$width < 0.2} {error "no room for [llength $nets] tracks over [expr {2 * $band}] um"}
     set result {}
     foreach net $nets {
         set y [expr {$yc + $band}]
-        track $net $y $x0 $x1 0.4
+        track $net $y $x0 $x1 $width
         lappend result $net $y
         set band [expr {$band - $step}]
     }
     return $result
 }
+# the middle between two stripes of a device centred on the axis, next inside x
+proc between {key nf x} {
+    set dx [dict get [geometry $key $nf] dx]
+    set k [expr {floor($x / $dx + $nf / 2.0 - 0.5)}]
+    return [expr {($k + 0.5 - $nf / 2.0) * $dx}]
+}
+proc first {pairs net} {lindex $pairs [expr {[lsearch -exact $pairs $net] + 1}]}
 proc band {key nf} {expr {[dict get [geometry $key $nf] hs] - 0.35}}
 set rowy {}
 
 # sinks: four devices in one diffusion, drains of a side in pairs, gates in ABBA order
+# from the left on side P and from the right on side N
 lassign $size(sink) - - - nsink
 if {[lrange $size(sinkcm) 1 3] ne [lrange $size(sink) 1 3]} {error "the CMFB sinks must be sized as the sinks"}
 set nf [expr {4 * $nsink}]
-set stripes {}
-for {set k 0} {$k <= $nf} {incr k} {
-    lappend stripes [expr {$k % 2 ? "VSS" : (($k / 2) % 2 ? "XN" : "XP")}]
-}
-array set seen {XP 0 XN 0}
-set gates {}
+set stripes [interleave XP VSS XN $nf]
+set drained(XP) {}; set drained(XN) {}
 for {set j 0} {$j < $nf} {incr j} {
-    set drain [lindex $stripes [expr {$j % 2 ? $j + 1 : $j}]]
-    lappend gates [expr {[abba $seen($drain)] ? "VBN" : "VCMFBG"}]
-    incr seen($drain)
+    set drain [lindex $stripes $j]
+    if {$drain eq "VSS"} {set drain [lindex $stripes [expr {$j + 1}]]}
+    lappend drained($drain) $j
+}
+set gates [lrepeat $nf VBN]
+foreach drain {XP XN} order [list $drained(XP) [lreverse $drained(XN)]] {
+    set i 0
+    foreach j $order {
+        lset gates $j [expr {[abba $i] ? "VBN" : "VCMFBG"}]
+        incr i
+    }
 }
 set ys 0
 set hx [expr {[half sink $nf] + 0.3}]
+set sinkhx $hx
 # gates of the two sinks stay apart here, so each finger keeps its own contacts
 mos sink $nf 0 $ys $stripes 1 1 0
 dict set rowy sinktop [gatefill sink $nf 0 $ys $gates 1]
 dict set rowy sinkbot [gatefill sink $nf 0 $ys $gates -1]
 track VBN [dict get $rowy sinktop] -$hx $hx
 track VCMFBG [dict get $rowy sinkbot] -$hx $hx
-tracks {XP XN VSS XP XN VSS} $ys [band sink $nf] -$hx $hx
+tracks {VSS XP VSS XN VSS} $ys [band sink $nf] -$hx $hx
 set xmax $hx
 
 # substrate tap over the sinks
 set yptap [expr {[dict get $rowy sinktop] + 1.0}]
 
-# NMOS cascodes
+# Lanes of the main trunks, either side of the axis
+set xlane 1.8
+set inlane 0.7
+set outlane [expr {[fingers ncas] / 2 * [pitch ncas] - 0.9}]
+set ylane [expr {$outlane + 2.1}]
+set vsslane [between sink $nf [expr {min(11.0, $sinkhx - 0.5)}]]
+if {$vsslane < $outlane + 1.0} {error "the sink row is too narrow for a VSS trunk clear of the outputs"}
+
+# NMOS cascodes between two substrate taps, with a VSS line parting the sides
 set yn [snap5 [expr {$yptap + 1.0 + [width ncas] / 2 + 0.6}]]
-lassign [cascoderow ncas $yn {XP OUTP GNP} {XN OUTN GNN} {OUTP XP OUTN XN OUTP XP OUTN XN}] hx ncastracks
+lassign [cascoderow ncas $yn {XP OUTP GNP} {XN OUTN GNN} {OUTP XP OUTN VSS OUTP XN OUTN}] hx ncastracks
+set ncashx $hx
 set ncasx [row [fingers ncas] [pitch ncas]]
-tap p VSS [expr {-max($xmax, $hx)}] [expr {max($xmax, $hx)}] $yptap
+if {$hx < $vsslane + 0.3} {
+    track VSS [first $ncastracks VSS] [expr {-$vsslane - 0.3}] [expr {$vsslane + 0.3}]
+}
+set yptop [expr {[dict get $rowy ncastop] + 1.0}]
+foreach y [list $yptap $yptop] {tap p VSS [expr {-max($xmax, $hx)}] [expr {max($xmax, $hx)}] $y}
 set xmax [expr {max($xmax, $hx)}]
 
 # input pair: two rows of units, ABBA under BAAB, with a shorted dummy at each end
@@ -540,9 +588,10 @@ set units [expr {[fingers pair] / 4}]
 set pairx [row [expr {2 * $units + 2}] [pitch pair]]
 set hx [expr {[lindex $pairx end] + [half pair 2] + 0.3}]
 set gyp [expr {[width pair] / 2 + 0.6}]
-set yp1 [snap5 [expr {[dict get $rowy ncastop] + 1.6 + $gyp}]]
+set yp1 [snap5 [expr {$yptop + 1.0 + $gyp}]]
 set yntail [expr {$yp1 + $gyp + 1.0}]
 set yp2 [snap5 [expr {$yntail + 1.0 + $gyp}]]
+set inys {}
 foreach yp [list $yp1 $yp2] flip {0 1} {
     set i 0
     set span(INP) {}; set span(INN) {}
@@ -559,6 +608,7 @@ foreach yp [list $yp1 $yp2] flip {0 1} {
             mos pair 2 $x $yp [list TAIL $drain TAIL]
             set top [gatefill pair 2 $x $yp $gate 1]
             set bottom [gatefill pair 2 $x $yp $gate -1]
+            lappend inys $top $bottom
             lappend span($gate) $x
         }
         incr i
@@ -567,18 +617,21 @@ foreach yp [list $yp1 $yp2] flip {0 1} {
     track INP $top [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
     set xs $span(INN)
     track INN $bottom [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
-    tracks {TAIL XP XN TAIL XP XN} $yp [band pair 2] -$hx $hx
+    tracks {TAIL XP TAIL XN TAIL} $yp [band pair 2] -$hx $hx
 }
 tap n TAIL -$hx $hx $yntail
 fill nwell [expr {-$hx - 0.3}] [expr {$yp1 - [width pair] / 2 - 0.5}] \
     [expr {$hx + 0.3}] [expr {$yp2 + [width pair] / 2 + 0.5}]
 
-# PMOS cascodes; their well stays 1.8 um clear of the pair's
+# PMOS cascodes between two well taps, with a VDD line parting the sides; their
+# well stays 1.8 um clear of the pair's
 set gyc [expr {[width pcas] / 2 + 0.6}]
-set yc [snap5 [expr {$yp2 + max($gyp + $gyc + 1.6, ([width pair] + [width pcas]) / 2 + 3.0)}]]
-lassign [cascoderow pcas $yc {YP OUTP GPP} {YN OUTN GPN} {OUTP YP OUTN YN OUTP YP OUTN YN}] hx pcastracks
+set yc [snap5 [expr {$yp2 + max($gyp + $gyc + 1.6, ([width pair] + [width pcas]) / 2 + 4.5)}]]
+lassign [cascoderow pcas $yc {YP OUTP GPP} {YN OUTN GPN} {OUTP YP OUTN VDD OUTP YN OUTN}] hx pcastracks
 set pcashx $hx
 set yvtap [expr {[dict get $rowy pcastop] + 1.0}]
+set yvbot [expr {[dict get $rowy pcasbot] - 1.0}]
+set vddlane [between load [expr {2 * [fingers load]}] [expr {min(11.0, $pcashx - 0.5)}]]
 
 # loads with the tail split at both ends, tops aligned for one gate line
 set nl [expr {2 * [fingers load]}]
@@ -586,11 +639,11 @@ set nt [expr {[fingers tail] / 2}]
 set wl [width load]; set wt [width tail]
 set yl [snap5 [expr {$yvtap + 0.8 + max($wl, $wt) - $wl / 2}]]
 set ytail [expr {$yl + ($wl - $wt) / 2}]
-mos load $nl 0 $yl [shared YP VDD YN $nl] 1 0
+mos load $nl 0 $yl [interleave YP VDD YN $nl] 1 0
 set gate [gatefill load $nl 0 $yl VBP 1]
 set xt [expr {[half load $nl] + 0.7 + [half tail $nt]}]
-foreach x [list -$xt $xt] {
-    mos tail $nt $x $ytail [unit TAIL VDD $nt] 1 0
+foreach x [list -$xt $xt] stripes [list [unit TAIL VDD $nt] [lreverse [unit TAIL VDD $nt]]] {
+    mos tail $nt $x $ytail $stripes 1 0
     gatefill tail $nt $x $ytail VBP 1
 }
 set hx [expr {$xt + [half tail $nt] + 0.3}]
@@ -598,17 +651,17 @@ dict set rowy loadtop $gate
 track VBP $gate -$hx $hx
 set high [expr {min($yl + [dict get [geometry load $nl] hs], $ytail + [dict get [geometry tail $nt] hs]) - 0.35}]
 set low [expr {max($yl - [dict get [geometry load $nl] hs], $ytail - [dict get [geometry tail $nt] hs]) + 0.35}]
-tracks {VDD YP YN TAIL VDD YP YN TAIL} [expr {($high + $low) / 2}] [expr {($high - $low) / 2}] -$hx $hx
-tap n VDD [expr {-max($hx, $pcashx)}] [expr {max($hx, $pcashx)}] $yvtap
-fill nwell [expr {-max($hx, $pcashx) - 0.3}] [expr {$yc - [width pcas] / 2 - 0.5}] \
+tracks {VDD YP TAIL VDD TAIL YN VDD} [expr {($high + $low) / 2}] [expr {($high - $low) / 2}] -$hx $hx
+foreach y [list $yvbot $yvtap] {tap n VDD [expr {-max($hx, $pcashx)}] [expr {max($hx, $pcashx)}] $y}
+fill nwell [expr {-max($hx, $pcashx) - 0.3}] [expr {$yvbot - 0.6}] \
     [expr {max($hx, $pcashx) + 0.3}] [expr {$ytail + $wt / 2 + 0.5}]
 set xmax [expr {max($xmax, $hx, $pcashx)}]
 set maintop [expr {$gate + 0.6}]
 
 # Main trunks
 set dummyx [lindex $pairx end]
-set trunkplan [list XP -1.8 XN 1.8 INP -0.35 INN 0.35 TAIL -$dummyx TAIL $dummyx \
-    OUTP -6.3 OUTN 6.3 YP -8.4 YN 8.4 VDD -11.0 VDD 11.0 VSS -11.0 VSS 11.0]
+set trunkplan [list XP -$xlane XN $xlane INP -$inlane INN $inlane TAIL -$dummyx TAIL $dummyx \
+    OUTP -$outlane OUTN $outlane YP -$ylane YN $ylane VDD -$vddlane VDD $vddlane VSS -$vsslane VSS $vsslane]
 
 # Side columns: straps next to the rows, then one trunk per net, then the boosters
 set strapx [expr {$xmax + 1.3}]
@@ -642,7 +695,6 @@ proc toside {net y x0 s {column {}} {width 0.3}} {
     rect m3 $net $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
     if {!$outside} {lappend ::sidelines($s) [list $y $column $width]}
 }
-proc first {pairs net} {lindex $pairs [expr {[lsearch -exact $pairs $net] + 1}]}
 
 # Row lines out to the side columns
 foreach s {P N} {
@@ -653,7 +705,9 @@ foreach s {P N} {
     toside VBN [dict get $rowy sinktop] [expr {$t * [half sink [expr {4 * $nsink}]]}] $t
     toside VBP [dict get $rowy loadtop] [expr {$t * $xmax}] $t
     toside VDD $yvtap [expr {$t * $xmax}] $t VDD 0.4
+    toside VDD $yvbot [expr {$t * $xmax}] $t VDD 0.4
     toside VSS $yptap 0 $t VSS 0.4
+    toside VSS $yptop 0 $t VSS 0.4
 }
 
 # Gate straps: the gate line ends on one terminal and the booster's output
@@ -758,7 +812,7 @@ foreach kind $kinds cx $columns {
     dict lappend lines bot,$bottomnet [local [expr {-$cx - 1.4}]]
     dict lappend lines $topnet [local -$cx]
 }
-set trunkxs [list OUT [local -6.3] RO [local [expr {-[lindex $columns 1] - 1.4}]] VCMO [local 0]]
+set trunkxs [list OUT [local -$outlane] RO [local [expr {-[lindex $columns 1] - 1.4}]] VCMO [local 0]]
 set saved $::shapes
 set saveddrawn $::drawn
 set switches [rowcell ota_cmfb_switch {
@@ -833,8 +887,9 @@ foreach s {P N} {
     }
 }
 
-# Trunks run between the farthest Metal3 lines of their net that they cross
-proc autotrunk {net x {ylo -1e9} {yhi 1e9} {extra {}}} {
+# Trunks run between the farthest Metal3 lines of their net that they cross; the
+# two trunks of a pair take the same height, so that each side meets the same lines
+proc crossing {net x {ylo -1e9} {yhi 1e9} {extra {}}} {
     set ys $extra
     foreach shape [lsearch -all -inline -index 1 $::shapes $net] {
         lassign $shape layer - x0 y0 x1 y1
@@ -843,22 +898,33 @@ proc autotrunk {net x {ylo -1e9} {yhi 1e9} {extra {}}} {
         lappend ys $y0 $y1
     }
     if {[llength $ys] < 2} {error "no lines of $net cross x = $x"}
+    return $ys
+}
+proc autotrunk {net x {ylo -1e9} {yhi 1e9} {extra {}}} {
+    set ys [crossing $net $x $ylo $yhi $extra]
     trunk $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
+proc pairtrunk {net1 x1 net2 x2 {ylo -1e9} {yhi 1e9} {extra {}}} {
+    set ys [concat [crossing $net1 $x1 $ylo $yhi $extra] [crossing $net2 $x2 $ylo $yhi $extra]]
+    set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
+    trunk $net1 $x1 $y0 $y1
+    trunk $net2 $x2 $y0 $y1
+}
 set mainbottom [expr {[dict get $rowy sinkbot] - 0.5}]
-foreach {net x} $trunkplan {
-    switch $net {
-        OUTP - OUTN {autotrunk $net $x}
-        INP - INN {autotrunk $net $x $mainbottom $top [list $top]}
-        default {autotrunk $net $x $mainbottom $top}
+foreach {net1 x1 net2 x2} $trunkplan {
+    switch $net1 {
+        OUTP {pairtrunk $net1 $x1 $net2 $x2}
+        INP {pairtrunk $net1 $x1 $net2 $x2 $mainbottom $top [concat $top $inys]}
+        default {pairtrunk $net1 $x1 $net2 $x2 $mainbottom $top}
     }
 }
-foreach s {P N} {
-    foreach column $sidenets {
-        set net [expr {$column in {X Y BNO BPO} ? "$column$s" : $column}]
-        if {$column eq "VCMFB" && $s eq "N"} continue
-        autotrunk $net [expr {$dir($s) * $sidex($column)}]
+foreach column $sidenets {
+    if {$column eq "VCMFB"} {
+        autotrunk VCMFB -$sidex(VCMFB)
+        continue
     }
+    set nets [expr {$column in {X Y BNO BPO} ? [list ${column}P ${column}N] : [list $column $column]}]
+    pairtrunk [lindex $nets 0] -$sidex($column) [lindex $nets 1] $sidex($column)
 }
 foreach {net x y} $risers {autotrunk $net $x -1e9 [expr {$yswitch + 20}] [list $y]}
 puts "wiring ota_core"
