@@ -471,9 +471,10 @@ proc cascoderow {key y pside nside lines} {
     foreach x [row [fingers $key] [pitch $key]] first [centred [fingers $key]] {
         if {$first} {set side $pside} else {set side $nside}
         lassign $side source drain gate
-        mos $key 2 $x $y [list $source $drain $source]
-        dict set ::rowy ${key}top [gatefill $key 2 $x $y $gate 1]
-        dict set ::rowy ${key}bot [gatefill $key 2 $x $y $gate -1]
+        # each unit is contacted on its own gate line's side only, so that no
+        # gate pad of one side lies under the other side's gate line
+        mos $key 2 $x $y [list $source $drain $source] $first [expr {!$first}]
+        dict set ::rowy ${key}[expr {$first ? "top" : "bot"}] [gatefill $key 2 $x $y $gate [expr {$first ? 1 : -1}]]
     }
     track [lindex $pside 2] [dict get $::rowy ${key}top] -$hx $hx
     track [lindex $nside 2] [dict get $::rowy ${key}bot] -$hx $hx
@@ -588,7 +589,10 @@ set units [expr {[fingers pair] / 4}]
 set pairx [row [expr {2 * $units + 2}] [pitch pair]]
 set hx [expr {[lindex $pairx end] + [half pair 2] + 0.3}]
 set gyp [expr {[width pair] / 2 + 0.6}]
-set yp1 [snap5 [expr {$yptop + 1.0 + $gyp}]]
+# The outer gate lines of the pair lie as far from the substrate tap below as from
+# the well tap above, which is the distance that keeps the wells 1.8 um apart.
+set tapgap 2.3
+set yp1 [snap5 [expr {$yptop + $tapgap + $gyp}]]
 set yntail [expr {$yp1 + $gyp + 1.0}]
 set yp2 [snap5 [expr {$yntail + 1.0 + $gyp}]]
 set inys {}
@@ -623,10 +627,9 @@ tap n TAIL -$hx $hx $yntail
 fill nwell [expr {-$hx - 0.3}] [expr {$yp1 - [width pair] / 2 - 0.5}] \
     [expr {$hx + 0.3}] [expr {$yp2 + [width pair] / 2 + 0.5}]
 
-# PMOS cascodes between two well taps, with a VDD line parting the sides; their
-# well stays 1.8 um clear of the pair's
+# PMOS cascodes between two well taps, with a VDD line parting the sides
 set gyc [expr {[width pcas] / 2 + 0.6}]
-set yc [snap5 [expr {$yp2 + max($gyp + $gyc + 1.6, ([width pair] + [width pcas]) / 2 + 4.5)}]]
+set yc [expr {ceil(($yp2 + $gyp + $tapgap + 1.0 + $gyc) * 200) / 200.0}]
 lassign [cascoderow pcas $yc {YP OUTP GPP} {YN OUTN GPN} {OUTP YP OUTN VDD OUTP YN OUTN}] hx pcastracks
 set pcashx $hx
 set yvtap [expr {[dict get $rowy pcastop] + 1.0}]
@@ -764,10 +767,11 @@ foreach {info cell base step names} [list \
     $boostp ota_booster_p [expr {$maintop - [dict get $boostp height]}] -0.1 {IN Y BPO BPO BPS BPS BPFI BPFI BPFR BPFR BPD BPD}] {
     for {set k 0} {$k < 100 && ![clear $info [expr {$base + $step * $k}]]} {incr k} {}
     if {$k == 100} {error "no place for $cell clear of the row lines"}
-    set y0 [expr {$base + $step * $k}]
+    # the cell and its imported lines must sit on the same grid, or their vias part by 5 nm
+    set y0 [snap5 [expr {$base + $step * $k}]]
     foreach s {P N} {
         set flip [expr {$s eq "N"}]
-        set x0 [expr {$dir($s) * ($boostx + [dict get $info width])}]
+        set x0 [snap5 [expr {$dir($s) * ($boostx + [dict get $info width])}]]
         place $cell $x0 $y0 [expr {$flip ? "h" : 0}]
         set renamed {}
         foreach {pin net} $names {lappend renamed $pin $net$s}
