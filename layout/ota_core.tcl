@@ -744,15 +744,17 @@ foreach net {VREFN VBNC VREFP VBPC} {
 set top [expr {$y + 0.4}]
 
 # Boosters, the P copy on the left and the N copy mirrored on the right, each
-# moved from its place until its pin lines miss the lines from the rows: the
-# NMOS-cascode one up, away from the switch lines below it, the other one down
+# moved from its place until its pin lines keep 1 um from the lines from the rows:
+# the NMOS-cascode one up, away from the switch lines below it, the other one down.
+# The rows put a net's lines at other heights on the two sides, so a pin line that
+# ran closer would couple to one side only.
 proc clear {info y0} {
     dict for {pin y} [dict get $info pins] {
         set column [expr {$pin eq "IN" ? [dict get $info in] : $pin}]
         foreach s {-1 1} {
             foreach line $::sidelines($s) {
                 lassign $line ym cm wm
-                if {$::sidex($column) - $::sidex($cm) < 0.85 && abs($y0 + $y - $ym) < (0.3 + $wm) / 2 + 0.25} {
+                if {$::sidex($column) - $::sidex($cm) < 0.85 && abs($y0 + $y - $ym) < (0.3 + $wm) / 2 + 1.0} {
                     return 0
                 }
             }
