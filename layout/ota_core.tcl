@@ -747,14 +747,14 @@ set top [expr {$y + 0.4}]
 # moved from its place until its pin lines keep 1 um from the lines from the rows:
 # the NMOS-cascode one up, away from the switch lines below it, the other one down.
 # The rows put a net's lines at other heights on the two sides, so a pin line that
-# ran closer would couple to one side only.
-proc clear {info y0} {
+# ran closer would couple to one side only. Rows too short for that take 0.25 um.
+proc clear {info y0 margin} {
     dict for {pin y} [dict get $info pins] {
         set column [expr {$pin eq "IN" ? [dict get $info in] : $pin}]
         foreach s {-1 1} {
             foreach line $::sidelines($s) {
                 lassign $line ym cm wm
-                if {$::sidex($column) - $::sidex($cm) < 0.85 && abs($y0 + $y - $ym) < (0.3 + $wm) / 2 + 1.0} {
+                if {$::sidex($column) - $::sidex($cm) < 0.85 && abs($y0 + $y - $ym) < (0.3 + $wm) / 2 + $margin} {
                     return 0
                 }
             }
@@ -767,7 +767,10 @@ dict set boostp in Y
 foreach {info cell base step names} [list \
     $boostn ota_booster_n [expr {[dict get $rowy sinkbot] - 0.6}] 0.1 {IN X BNO BNO BNS BNS BNFI BNFI BNFR BNFR BND BND} \
     $boostp ota_booster_p [expr {$maintop - [dict get $boostp height]}] -0.1 {IN Y BPO BPO BPS BPS BPFI BPFI BPFR BPFR BPD BPD}] {
-    for {set k 0} {$k < 100 && ![clear $info [expr {$base + $step * $k}]]} {incr k} {}
+    foreach margin {1.0 0.25} {
+        for {set k 0} {$k < 100 && ![clear $info [expr {$base + $step * $k}] $margin]} {incr k} {}
+        if {$k < 100} break
+    }
     if {$k == 100} {error "no place for $cell clear of the row lines"}
     # the cell and its imported lines must sit on the same grid, or their vias part by 5 nm
     set y0 [snap5 [expr {$base + $step * $k}]]
