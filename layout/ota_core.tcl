@@ -795,13 +795,15 @@ foreach {info cell base step names} [list \
 set outer [expr {$boostx + max([dict get $boostn width], [dict get $boostp width])}]
 set capp [expr {[width capunit] + 1.52}]
 set outplate [expr {[width capout] / 2 + 0.6}]
-set outx [expr {$outer - $outplate - 0.6}]
 
 # Capacitor columns from the axis out, sense units next to the axis and
 # outermost, refresh units between, so that both groups share one centre
 set kinds {sense refresh refresh sense}
 set columns {}
 for {set k 0} {$k < 4} {incr k} {lappend columns [expr {($k + 0.5) * $capp}]}
+
+# output capacitors under the booster columns, or beyond them when too wide
+set outx [expr {max($outer - $outplate - 0.6, [lindex $columns end] + $capp / 2 + 1.0 + $outplate)}]
 
 # Switch cell of side P, its own x measured from switchx. Lines of the shared
 # nets reach the axis, where they meet the mirrored cell's, and the side columns;
