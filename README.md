@@ -48,15 +48,15 @@ The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps b
 
 ## Layout
 
-The OTA core is drawn by layout/ota_core.tcl, a Magic script that places the PDK's device generators and wires them with straight Metal3 and Metal4 straps. `make layout` writes build/gds/ota_core.gds (99.92 x 109.59 um), and `make layout-plot` draws doc/ota_core_layout.png. The table at the top of the script holds every device's finger width, length and finger count.
+The OTA core is drawn by layout/ota_core.tcl, a Magic script that places the PDK's device generators and wires them with straight Metal3 and Metal4 straps. `make layout` writes build/gds/ota_core.gds (99.92 x 112.78 um), and `make layout-plot` draws doc/ota_core_layout.png. The table at the top of the script holds every device's finger width, length and finger count in the order of the netlist, and every place is worked out from it. doc/layout.rst describes the floorplan, the matching and the extracted couplings.
 
 ![OTA core layout](doc/ota_core_layout.png)
 
-The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dummy at each end of each row, in its own well on TAIL. The sinks, the NMOS and PMOS cascodes and the loads are interdigitated between the two sides, and the tail is split at both ends of the load row. The NMOS-cascode and PMOS-cascode boosters are two cells, each placed for side P and mirrored for side N. The CMFB switches and capacitor columns of side P are mirrored for side N about the cell's axis, so no wire of one side runs beside the other side's, and the sense and refresh units of each side share one centre. Every port and every inner net of the schematic is labelled in the top cell, because the testbenches probe, tie and inject at inner nets by name.
+The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dummy at each end of each row, in its own well on TAIL. The sinks, the NMOS and PMOS cascodes and the loads are interdigitated between the two sides, and the tail is split at both ends of the load row. Each of these rows, turned about its own centre, maps side P onto side N, with its devices, its gate lines and the lines over it, so that both sides couple alike to the supplies and bias lines. The NMOS-cascode and PMOS-cascode boosters are two cells, each placed for side P and mirrored for side N. The CMFB switches and capacitor columns of side P are mirrored for side N about the cell's axis, so no wire of one side runs beside the other side's, and the sense and refresh units of each side share one centre. Every port and every inner net of the schematic is labelled in the top cell, because the testbenches probe, tie and inject at inner nets by name.
 
 `signoff run signoff/ota_core.toml` checks the core alone: DRC, LVS, extraction, the ota_gain row at the four corners on the extracted netlist (bench/ota_core_ac.sp, biased from ideal currents into copies of the bias generator's references), and a planted layout fault, tests/faults/pair_drain_on_one_side.patch, which wires the INP units of the pair to the wrong folding node and which LVS catches. `make rules` runs the project's own latch-up (LU.b) and wide-metal spacing checks (python/vesh/rules.py) on the GDS. They measure the layout and do not replace the kit's DRC.
 
-Some couplings of the main rows are not yet mirrored, because of the order of the lines over each row: YP and YN couple to VDD with 28.4 fF and 23.4 fF, GPP and GPN to VDD with 8.6 fF and 6.0 fF, and XP and XN to VBN with 7.9 fF and 5.9 fF. The two input lines couple to each other with 7.6 fF.
+`make couplings`, after `signoff extract signoff/ota_core.toml ota_core`, lists the extracted couplings and sets those of each P net against its N twin's. YP and YN couple to VDD with 25.97 fF and 26.01 fF, GPP and GPN to VDD with 8.75 fF and 8.74 fF, and XP and XN to VBN with 5.80 fF each. The two input lines couple to each other with 3.4 fF.
 
 ## Behavioural model
 
