@@ -575,7 +575,6 @@ if {$vsslane < $outlane + 1.0} {error "the sink row is too narrow for a VSS trun
 # NMOS cascodes between two substrate taps, with a VSS line parting the sides
 set yn [snap5 [expr {$yptap + 1.0 + [width ncas] / 2 + 0.6}]]
 lassign [cascoderow ncas $yn {XP OUTP GNP} {XN OUTN GNN} {OUTP XP OUTN VSS OUTP XN OUTN}] hx ncastracks
-set ncashx $hx
 set ncasx [row [fingers ncas] [pitch ncas]]
 if {$hx < $vsslane + 0.3} {
     track VSS [first $ncastracks VSS] [expr {-$vsslane - 0.3}] [expr {$vsslane + 0.3}]
