@@ -136,6 +136,7 @@ signoff sim signoff/vesh.toml settle --corner tt
 
 ## Documents
 
+- doc/layout.rst: the OTA core's floorplan, matching and extracted couplings
 - doc/design_review.rst: the findings of the plan's reviews, each with the test or run that covers it
 - doc/failures.rst: design failures found so far, with cause and fix
 - doc/corners.rst: the corner crossings outside CI and their results
