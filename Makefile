@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
+.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock headroom crossings plots input-cm kickback trim-codes power-corners clean
 
 all: typical
 
@@ -60,6 +60,11 @@ switch:
 
 clock:
 	@for corner in $(CORNERS); do signoff sim bench/blocks.toml clock --corner $$corner || exit 1; done
+
+# OTA device margins over the output swing at the low supply, cold
+# Device probes need the schematic, because extraction renumbers the devices.
+headroom:
+	signoff sim bench/blocks.toml headroom --corner ss_cold --schematic --out build/headroom
 
 # crossings outside CI: passives against transistors, and ff at the low supply hot
 CROSSINGS := ff_hot_low,ss_cold_fastpass,ff_cold_slowpass

@@ -12,11 +12,11 @@ XPREF pd1 vbp vdd vdd sg13_lv_pmos w=34.25u l=0.5u ng=3
 XPREFC vbp vbpc pd1 vdd sg13_lv_pmos w=22u l=0.2u ng=2
 IVBPC vbpc 0 pwl(0 {12.5u*istart} 10n 12.5u)
 XPBC vbpc vbpc vdd vdd sg13_lv_pmos w=3.5u l=2u
-IVBN vdd vbn pwl(0 {32u*istart} 10n 32u)
-XNREF nd2 vbn 0 0 sg13_lv_nmos w=9.7u l=1u
-XNREFC vbn vbnc nd2 0 sg13_lv_nmos w=10.6u l=0.5u ng=2
-IVBNC vdd vbnc pwl(0 {32u*istart} 10n 32u)
-XNBC vbnc vbnc vrefn 0 sg13_lv_nmos w=10.6u l=0.5u ng=2
+IVBN vdd vbn pwl(0 {37.4u*istart} 10n 37.4u)
+XNREF nd2 vbn 0 0 sg13_lv_nmos w=11.34u l=1u
+XNREFC vbn vbnc nd2 0 sg13_lv_nmos w=12.39u l=0.5u ng=2
+IVBNC vdd vbnc pwl(0 {37.4u*istart} 10n 37.4u)
+XNBC vbnc vbnc vrefn 0 sg13_lv_nmos w=12.39u l=0.5u ng=2
 
 * input common mode from the bias generator's replica of an input device
 XNM4 vcmt vbn 0 0 sg13_lv_nmos w=7.6u l=1u
@@ -24,9 +24,9 @@ XREP vcmt vcmt rs rs sg13_lv_pmos w=18u l=0.2u ng=2
 XRHD vdd rs 0 rppd w=1u l=32u
 
 * divider taps of the bias generator as ideal fractions of VDD
-EREFP vrefp 0 vdd 0 0.8420
+EREFP vrefp 0 vdd 0 0.8351
 ECMO vcmo 0 vdd 0 0.5
-EREFN vrefn 0 vdd 0 0.1710
+EREFN vrefn 0 vdd 0 0.1740
 
 XCORE inp inn outp outn vcmo ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vrefp vrefn vdd 0 ota_core
 

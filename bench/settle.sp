@@ -29,11 +29,11 @@ vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 262.6n {cm-0.2} 263.1n {cm
 breplicapd REPLICAPD 0 v=v(outp)
 breplicapg REPLICAPG 0 v=v(xdut.xswitched.xcore.gnp)
 breplicaps REPLICAPS 0 v=v(xdut.xswitched.xcore.xp)
-xreplicap REPLICAPD REPLICAPG REPLICAPS 0 sg13_lv_nmos w=64.31u l=0.2u ng=8
+xreplicap REPLICAPD REPLICAPG REPLICAPS 0 sg13_lv_nmos w=70.1u l=0.2u ng=8
 breplicand REPLICAND 0 v=v(outn)
 breplicang REPLICANG 0 v=v(xdut.xswitched.xcore.gnn)
 breplicans REPLICANS 0 v=v(xdut.xswitched.xcore.xn)
-xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=64.31u l=0.2u ng=8
+xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=70.1u l=0.2u ng=8
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
@@ -50,6 +50,14 @@ let error_b = abs(b_early - b_final)
 let error_mv = 1000*max(error_a, error_b)
 echo "step A final $&a_final error $&error_a, step B final $&b_final error $&error_b"
 echo "error_mv = $&error_mv"
+
+* largest error from the read instant to the end of each hold, against its final value
+let tail_a = abs(vd - a_final)
+let tail_b = abs(vd - b_final)
+meas tran worst_a max tail_a from=222.525n to=262.525n
+meas tran worst_b max tail_b from=286.025n to=326.025n
+let tail_error_mv = 1000*max(worst_a, worst_b)
+echo "tail_error_mv = $&tail_error_mv"
 
 * least folding-cascode current over both steps
 let branch_p = @n.xreplicap.nsg13_lv_nmos[ids]

@@ -22,25 +22,25 @@ XSW0 VBP TRIM0 TR0 VSS sg13_lv_nmos w=1u l=0.13u
 XPREF PD1 VBP VDD VDD sg13_lv_pmos w=34.25u l=0.5u ng=3
 XPREFC VBP VBPC PD1 VDD sg13_lv_pmos w=22u l=0.2u ng=2
 
-* NMOS reference, one finger of a sink (9.7u at L 1u), 32 uA
-* A single 9.7u finger matches the sinks' fingers. The first reference, 15u in two fingers,
+* NMOS reference, one finger of a sink (11.34u at L 1u), 37.4 uA
+* A single finger matches the sinks' fingers. The first reference, 15u in two fingers,
 * ran 8 % under the sinks' density in weak inversion and left VCMFB 22 mV under VBN.
-XPM2 PD2 VBP VDD VDD sg13_lv_pmos w=22u l=0.5u ng=2
-XPM2C VBN VBPC PD2 VDD sg13_lv_pmos w=14.1u l=0.2u ng=2
-XNREF ND2 VBN VSS VSS sg13_lv_nmos w=9.7u l=1u
-XNREFC VBN VBNC ND2 VSS sg13_lv_nmos w=10.6u l=0.5u ng=2
+XPM2 PD2 VBP VDD VDD sg13_lv_pmos w=25.62u l=0.5u ng=2
+XPM2C VBN VBPC PD2 VDD sg13_lv_pmos w=16.48u l=0.2u ng=2
+XNREF ND2 VBN VSS VSS sg13_lv_nmos w=11.34u l=1u
+XNREFC VBN VBNC ND2 VSS sg13_lv_nmos w=12.39u l=0.5u ng=2
 
 * cascode gate voltages
 * VBPC is fed straight from IREF, because a feed from VBN would close a loop through
 * the PMOS reference cascode that can rest with every current off.
 * VBNC sits one cascode VGS above VREFN, so that the NMOS reference's drain stays at the
 * sinks' drain voltage (VREFN under the boosters) at every trim code. XNBC copies XNREFC
-* at its source voltage, and XNBS, a copy of XNREF, takes its 32 uA back out of VREFN.
+* at its source voltage, and XNBS, a copy of XNREF, takes its 37.4 uA back out of VREFN.
 * XPM3 is cascoded like XPM2, so that the two currents match and VREFN stays on its tap.
-XPM3 PD3 VBP VDD VDD sg13_lv_pmos w=22u l=0.5u ng=2
-XPM3C VBNC VBPC PD3 VDD sg13_lv_pmos w=14.1u l=0.2u ng=2
-XNBC VBNC VBNC VREFN VSS sg13_lv_nmos w=10.6u l=0.5u ng=2
-XNBS VREFN VBN VSS VSS sg13_lv_nmos w=9.7u l=1u
+XPM3 PD3 VBP VDD VDD sg13_lv_pmos w=25.62u l=0.5u ng=2
+XPM3C VBNC VBPC PD3 VDD sg13_lv_pmos w=16.48u l=0.2u ng=2
+XNBC VBNC VBNC VREFN VSS sg13_lv_nmos w=12.39u l=0.5u ng=2
+XNBS VREFN VBN VSS VSS sg13_lv_nmos w=11.34u l=1u
 * 12.5 uA into a long narrow diode puts VBPC near 0.75 V below VDD
 XNM3 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u
@@ -52,12 +52,12 @@ XRHD VDD RS VSS rppd w=1u l=32u
 * 4 pF holds VCMT while the top plates connect at track start
 XCMT VCMT VSS cap_cmim w=51.6u l=51.6u
 
-* reference divider, 60 kohm and 20 uA, taps near 0.84, 0.5 and 0.17 of VDD, switched off with EN
+* reference divider, 60 kohm and 20 uA, taps near 0.835, 0.5 and 0.174 of VDD, switched off with EN
 XDSWP DT ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XR1 DT VREFP VSS rppd w=0.5u l=18.2u
-XR2 VREFP VCMO VSS rppd w=0.5u l=39.4u
-XR3 VCMO VREFN VSS rppd w=0.5u l=37.9u
-XR4 VREFN DB VSS rppd w=0.5u l=19.7u
+XR1 DT VREFP VSS rppd w=0.5u l=19u
+XR2 VREFP VCMO VSS rppd w=0.5u l=38.6u
+XR3 VCMO VREFN VSS rppd w=0.5u l=37.55u
+XR4 VREFN DB VSS rppd w=0.5u l=20.05u
 XDSWN DB EN VSS VSS sg13_lv_nmos w=2u l=0.13u
 XCCMO VCMO VSS cap_cmim w=25.8u l=25.8u
 XCRFP VREFP VSS cap_cmim w=18.3u l=18.3u

@@ -1,97 +1,97 @@
 * OTA core with CMFB
 .subckt ota_core INP INN OUTP OUTN VCMO PH1 PH1B PH2 PH2B VBP VBPC VBNC VBN VREFP VREFN VDD VSS
 * tail and input pair
-* tail, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 164.38u, 240 uA
-XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=164.38u l=0.5u ng=16
-* input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 71.89u, 120 uA
-XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
-XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=71.89u l=0.2u ng=8
+* tail, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 213.7u, 312 uA
+XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=213.7u l=0.5u ng=20
+* input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 93.46u, 156 uA
+XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=93.46u l=0.2u ng=8
+XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=93.46u l=0.2u ng=8
 
 * folding sinks
-* fixed sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 48.5u, 160 uA
-XSINKP XP VBN VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
-XSINKN XN VBN VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+* fixed sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u, 187 uA
+XSINKP XP VBN VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
+XSINKN XN VBN VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
 * CMFB sink, half of the sink so that the output common mode stays within 10 mV of VCMO at ff_cold
-* gm/ID 12, ID/W 3.30 A/m, L 1u, W 48.5u, 160 uA
-XSINKCP XP VCMFBG VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
-XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=48.5u l=1u ng=5
+* gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u, 187 uA
+XSINKCP XP VCMFBG VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
+XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
 
 * folding cascodes
-* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 64.31u, 200 uA
-XNCASP OUTP GNP XP VSS sg13_lv_nmos w=64.31u l=0.2u ng=8
-XNCASN OUTN GNN XN VSS sg13_lv_nmos w=64.31u l=0.2u ng=8
+* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 70.1u, 218 uA
+XNCASP OUTP GNP XP VSS sg13_lv_nmos w=70.1u l=0.2u ng=8
+XNCASN OUTN GNN XN VSS sg13_lv_nmos w=70.1u l=0.2u ng=8
 
 * load cascodes and loads
-* PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 156.84u, 200 uA
-XPCASP OUTP GPP YP VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
-XPCASN OUTN GPN YN VDD sg13_lv_pmos w=156.84u l=0.2u ng=16
-* load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 136.99u, 200 uA
-XLOADP YP VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
-XLOADN YN VBP VDD VDD sg13_lv_pmos w=136.99u l=0.5u ng=14
+* PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 170.96u, 218 uA
+XPCASP OUTP GPP YP VDD sg13_lv_pmos w=170.96u l=0.2u ng=16
+XPCASN OUTN GPN YN VDD sg13_lv_pmos w=170.96u l=0.2u ng=16
+* load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 149.32u, 218 uA
+XLOADP YP VBP VDD VDD sg13_lv_pmos w=149.32u l=0.5u ng=14
+XLOADN YN VBP VDD VDD sg13_lv_pmos w=149.32u l=0.5u ng=14
 
 * NMOS cascode booster, side P
-* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
-XBNTAILP BNSP VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u ng=2
-* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
-XBNPAIRIP BNFIP XP BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u ng=2
-XBNPAIRRP BNFRP VREFN BNSP BNSP sg13_lv_pmos w=5.88u l=0.2u ng=2
-* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
-XBNSINKIP BNFIP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
-XBNSINKRP BNFRP VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
-* booster cascode, gm/ID 16, ID/W 3.97 A/m, L 0.3u, W 1.51u, 6 uA
-XBNCASIP BNOP VBNC BNFIP VSS sg13_lv_nmos w=1.51u l=0.3u
-XBNCASRP BNDP VBNC BNFRP VSS sg13_lv_nmos w=1.51u l=0.3u
-* booster mirror, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 3.67u, 6 uA
-XBNMIRRP BNDP BNDP VDD VDD sg13_lv_pmos w=3.67u l=0.5u
-XBNMIROP BNOP BNDP VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 12.24u, 20 uA
+XBNTAILP BNSP VBP VDD VDD sg13_lv_pmos w=12.24u l=0.5u ng=2
+* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 9.8u, 10 uA
+XBNPAIRIP BNFIP XP BNSP BNSP sg13_lv_pmos w=9.8u l=0.2u ng=2
+XBNPAIRRP BNFRP VREFN BNSP BNSP sg13_lv_pmos w=9.8u l=0.2u ng=2
+* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 6.97u (15 % over the table's 6.06u for the narrow-width effect), 20 uA
+XBNSINKIP BNFIP VBN VSS VSS sg13_lv_nmos w=6.97u l=1u ng=2
+XBNSINKRP BNFRP VBN VSS VSS sg13_lv_nmos w=6.97u l=1u ng=2
+* booster cascode, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 5.56u, 10 uA
+XBNCASIP BNOP VBNC BNFIP VSS sg13_lv_nmos w=5.56u l=0.3u
+XBNCASRP BNDP VBNC BNFRP VSS sg13_lv_nmos w=5.56u l=0.3u
+* booster mirror, gm/ID 12, ID/W 2.57 A/m, L 0.3u, W 3.9u, 10 uA
+XBNMIRRP BNDP BNDP VDD VDD sg13_lv_pmos w=3.9u l=0.3u
+XBNMIROP BNOP BNDP VDD VDD sg13_lv_pmos w=3.9u l=0.3u
 
 * NMOS cascode booster, side N
-* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 7.35u, 12 uA
-XBNTAILN BNSN VBP VDD VDD sg13_lv_pmos w=7.35u l=0.5u ng=2
-* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 5.88u, 6 uA
-XBNPAIRIN BNFIN XN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u ng=2
-XBNPAIRRN BNFRN VREFN BNSN BNSN sg13_lv_pmos w=5.88u l=0.2u ng=2
-* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 4.2u (15 % over the table's 3.64u for the narrow-width effect), 12 uA
-XBNSINKIN BNFIN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
-XBNSINKRN BNFRN VBN VSS VSS sg13_lv_nmos w=4.2u l=1u
-* booster cascode, gm/ID 16, ID/W 3.97 A/m, L 0.3u, W 1.51u, 6 uA
-XBNCASIN BNON VBNC BNFIN VSS sg13_lv_nmos w=1.51u l=0.3u
-XBNCASRN BNDN VBNC BNFRN VSS sg13_lv_nmos w=1.51u l=0.3u
-* booster mirror, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 3.67u, 6 uA
-XBNMIRRN BNDN BNDN VDD VDD sg13_lv_pmos w=3.67u l=0.5u
-XBNMIRON BNON BNDN VDD VDD sg13_lv_pmos w=3.67u l=0.5u
+* booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 12.24u, 20 uA
+XBNTAILN BNSN VBP VDD VDD sg13_lv_pmos w=12.24u l=0.5u ng=2
+* booster pair, gm/ID 18, ID/W 1.02 A/m, L 0.2u, W 9.8u, 10 uA
+XBNPAIRIN BNFIN XN BNSN BNSN sg13_lv_pmos w=9.8u l=0.2u ng=2
+XBNPAIRRN BNFRN VREFN BNSN BNSN sg13_lv_pmos w=9.8u l=0.2u ng=2
+* booster sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 6.97u (15 % over the table's 6.06u for the narrow-width effect), 20 uA
+XBNSINKIN BNFIN VBN VSS VSS sg13_lv_nmos w=6.97u l=1u ng=2
+XBNSINKRN BNFRN VBN VSS VSS sg13_lv_nmos w=6.97u l=1u ng=2
+* booster cascode, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 5.56u, 10 uA
+XBNCASIN BNON VBNC BNFIN VSS sg13_lv_nmos w=5.56u l=0.3u
+XBNCASRN BNDN VBNC BNFRN VSS sg13_lv_nmos w=5.56u l=0.3u
+* booster mirror, gm/ID 12, ID/W 2.57 A/m, L 0.3u, W 3.9u, 10 uA
+XBNMIRRN BNDN BNDN VDD VDD sg13_lv_pmos w=3.9u l=0.3u
+XBNMIRON BNON BNDN VDD VDD sg13_lv_pmos w=3.9u l=0.3u
 
 * PMOS cascode booster, side P
-* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
-XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
-* booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
-XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=3u l=0.3u ng=2
-XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=3u l=0.3u ng=2
-* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
-XBPSRCIP BPFIP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
-XBPSRCRP BPFRP VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
-* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
-XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
-XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
-* booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
-XBPMIRRP BPDP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
-XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=1.18u l=1u
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 11.7u, 40 uA
+XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=11.7u l=1u ng=2
+* booster pair, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 11.12u, 20 uA
+XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
+XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
+* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 16.79u, 26 uA
+XBPSRCIP BPFIP VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
+XBPSRCRP BPFRP VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
+* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 5.56u, 6 uA
+XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
+XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
+* booster mirror, gm/ID 12, ID/W 6.27 A/m, L 0.5u, W 0.96u, 6 uA
+XBPMIRRP BPDP BPDP VSS VSS sg13_lv_nmos w=0.96u l=0.5u
+XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 
 * PMOS cascode booster, side N
-* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 4.68u, 16 uA
-XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=4.68u l=1u
-* booster pair, gm/ID 18, ID/W 2.66 A/m, L 0.3u, W 3u, 8 uA
-XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=3u l=0.3u ng=2
-XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=3u l=0.3u ng=2
-* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 7.75u, 12 uA
-XBPSRCIN BPFIN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
-XBPSRCRN BPFRN VBP VDD VDD sg13_lv_pmos w=7.75u l=0.5u
-* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 3.71u, 4 uA
-XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
-XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=3.71u l=0.3u ng=2
-* booster mirror, gm/ID 12, ID/W 3.38 A/m, L 1u, W 1.18u, 4 uA
-XBPMIRRN BPDN BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u
-XBPMIRON BPON BPDN VSS VSS sg13_lv_nmos w=1.18u l=1u
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 11.7u, 40 uA
+XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=11.7u l=1u ng=2
+* booster pair, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 11.12u, 20 uA
+XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
+XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
+* booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 16.79u, 26 uA
+XBPSRCIN BPFIN VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
+XBPSRCRN BPFRN VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
+* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 5.56u, 6 uA
+XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
+XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
+* booster mirror, gm/ID 12, ID/W 6.27 A/m, L 0.5u, W 0.96u, 6 uA
+XBPMIRRN BPDN BPDN VSS VSS sg13_lv_nmos w=0.96u l=0.5u
+XBPMIRON BPON BPDN VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 
 * gate straps, where the booster loops and the common-mode loop are broken for measurement
 XSTRAPNP BNOP GNP VSS rsil w=1u l=0.5u
@@ -100,10 +100,10 @@ XSTRAPPP BPOP GPP VSS rsil w=1u l=0.5u
 XSTRAPPN BPON GPN VSS rsil w=1u l=0.5u
 XSTRAPCM VCMFB VCMFBG VSS rsil w=1u l=0.5u
 
-* output capacitors, 0.4 pF a side
+* output capacitors, about 1 pF a side
 * They narrow the hold-state noise bandwidth, which the settling time can spare.
-XCOP OUTP VSS cap_cmim w=16.3u l=16.3u
-XCON OUTN VSS cap_cmim w=16.3u l=16.3u
+XCOP OUTP VSS cap_cmim w=26.2u l=26.2u
+XCON OUTN VSS cap_cmim w=26.2u l=26.2u
 
 * switched-capacitor CMFB
 * sense capacitors, four 25 fF units a side
