@@ -45,6 +45,24 @@ At a fixed load the output noise scales with (1 + (gm_sink + gm_load)/gm_pair)/(
 
 On the extracted OTA core, after the CMFB wiring was made symmetric, the noise reads 272.0 uV at tt and 85 C and 280.5 uV at ff_cold and 85 C (the whole run of 25 December 2026), so the row stays unmet by 0.5 uV. No attempt was made on the drawn core.
 
+The attempts below ran on the schematic at 85 C, at the corners named, with ``signoff sim signoff/vesh.toml noise --corner ff_cold,tt,ss_hot,ss_cold --at temp=85 --schematic -j 4 --out build/h_noise/RUN`` (ss_hot and ss_cold read the same at 85 C). Before them the schematic read 283.7 uV at ff_cold (111.8 uV of kT/C, 260.8 uV of hold noise, of which 75.2 uV lies between 1 kHz and 1 MHz), 274.4 uV at tt and 274.9 uV at ss_hot. The design target is 248 uV on the schematic at every corner, so that the extracted core stays under 252 uV.
+
+Attempt 4. The input pair was sized at gm/ID 20 (151.53 um in 16 fingers) and then at gm/ID 14 (48.93 um), at the same 120 uA. At gm/ID 20 the noise rose to 294.4 uV at ff_cold (kT/C 117.4 uV, low band 89.3 uV, hold 270.0 uV) and 279.1 uV at tt, because the pair's gate capacitance lowers the feedback factor and its gate leakage feeds the top plates. At gm/ID 14 it read 287.0 uV at ff_cold and 279.8 uV at tt. The pair stays at gm/ID 16.
+
+Attempt 5. XCOP and XCON alone were doubled to 0.8 pF (23.05 um). The noise fell to 261.4 uV at ff_cold (hold 236.3 uV), 251.5 uV at tt and 251.4 uV at ss_hot, so the hold noise follows kT/C_L. The loop crossover fell from 209 to 169 MHz at ff_cold and from 141 to 113 MHz at ss_hot, and the settle error at ss_hot rose from 0.105 mV to 0.656 mV (``signoff sim signoff/vesh.toml loop settle --corner ff_cold,ss_hot --schematic``). At ss_hot the error near the read instant falls by a factor e every 1.0 ns, which is the main pole, so the output capacitance can only grow with the pair's transconductance.
+
+Attempt 6. The sinks alone were set to 1.2 times the tail (144 uA per half, 168 uA in each cascode branch and load). The noise at ff_cold fell from 283.7 uV to 279.2 uV (hold 255.8 uV). The bracket predicts a 9 % lower hold noise power above 1 MHz and the run shows 4 %, so the sinks and loads carry less of the noise than the bracket says.
+
+Lowering the gm/ID of the sinks and loads was not tried, because the headroom does not allow it (see "Device headroom at the low supply"). At ss_cold a sink at gm/ID 12 has a saturation voltage of 147 mV and the NMOS cascode at gm/ID 18 one of 108 to 117 mV. With the output at 0.37 V and 50 mV of margin on each, the stack has 268 mV for both saturation voltages, which these two already use.
+
+Attempt 7. Every current of the main OTA was scaled by 1.3 at the same gm/ID, with the sinks at 1.2 times the tail (tail 312 uA, pair 156 uA, each sink half 187 uA, cascodes and loads 218 uA), and XCOP and XCON went to 23.5 um (0.83 pF). The noise read 259.7 uV at ff_cold (kT/C 113.7 uV, low band 79.6 uV, hold 233.5 uV), 247.8 uV at tt and 247.0 uV at ss_hot, with the loop crossover at ss_hot down from 141 to 133 MHz.
+
+Attempt 8. The gain-boost boosters of attempt 7 were then placed above the loop crossover (see "Gain-boost boosters below the loop crossover"). The slow boosters had lowered the OTA's output impedance near the crossover, so the crossover at ss_hot rose to 143 MHz and the noise fell to 254.5 uV at ff_cold (hold 227.8 uV), 240.8 uV at tt and 237.2 uV at ss_hot. The settle error at ss_hot fell to 0.057 mV.
+
+Attempt 9. The settling that attempt 8 freed went into the output capacitors, which became 26.2 um (about 1 pF), and the booster mirrors were shortened (see below). The noise reads 245.4 uV at ff_cold (kT/C 113.7 uV, low band 78.1 uV, hold 217.5 uV), 231.2 uV at tt and 227.2 uV at ss_hot and ss_cold, the loop crossover 130 MHz at ss_hot and 190 MHz at ff_cold, and the settle error at ss_hot 0.160 mV. The supply power at tt rose from 1.237 mW to 1.474 mW. These sizes are in the design. The layout has not been redrawn for them, so the extracted figures of the noise row are still those of the old core.
+
+The part between 1 kHz and 1 MHz falls as 1/f squared below about 10 kHz (1.9 uV per root hertz at 1 kHz at ff_cold) and is highest at ff, so it comes from leakage current into the floating top plates rather than from flicker noise, and it grows with the gate area of the pair.
+
 Transient start at the corners
 ------------------------------
 
@@ -73,7 +91,7 @@ The first full run read a gain loss of 4.0 dB at ss_hot and 3.1 dB at ss_cold wi
 Output reset with the output capacitors
 ---------------------------------------
 
-With 0.4 pF more on each output the PH1 reset left 2.56 mV of output difference at the end of track at ss_cold, against 1 mV allowed, because its two 12 um devices have only about 0.57 V of gate drive at mid-rail there. Both devices were doubled to 24 um, and the residue fell to 0.22 mV.
+With 0.4 pF more on each output the PH1 reset left 2.56 mV of output difference at the end of track at ss_cold, against 1 mV allowed, because its two 12 um devices have only about 0.57 V of gate drive at mid-rail there. Both devices were doubled to 24 um, and the residue fell to 0.22 mV. With the output capacitors at about 1 pF (attempt 9 of the noise) it reads 0.58 mV at ss_cold on the schematic.
 
 OTA gain row with an undrawn bias generator
 -------------------------------------------
@@ -104,3 +122,14 @@ Planted fault of the model
 --------------------------
 
 The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold in the clean-clone CI run of commit 4d28a77, while the model still agrees with the transistors within 0.6 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).
+
+Device headroom at the low supply
+---------------------------------
+
+The headroom testbench (``make headroom``, bench/headroom.sp) reads the least margin of VDS over the model's saturation voltage among every OTA device, with the outputs swept from 0.37 V to 0.77 V at ss_cold. On the first sizes it read 25 mV in the NMOS-cascode boosters' sinks, 43 mV in the loads and 48 mV in the sinks, against 50 mV required. The booster cascodes were widened to gm/ID 20, which lifts the booster sinks' drains, and the divider taps moved from 0.842 and 0.171 of VDD to 0.835 and 0.174 (XR1 to XR4 of 19, 38.6, 37.55 and 20.05 um), which gives the loads and sinks the margin that the cascodes could spare. The least margin is now 50.4 mV, in XLOADN with the outputs at the ends of the swing. At ss_hot the saturation voltages are 40 to 50 mV higher and the sinks read 0 mV of margin by this measure (-3 mV on the first sizes), while the gain loss at the swing stays at 1.5 dB, so the rule is held at ss_cold only.
+
+Gain-boost boosters below the loop crossover
+--------------------------------------------
+
+On the extracted core a full-scale step rang after the hold edge with a period of about 7 ns, because every booster's unity-gain frequency lay below the hold loop's crossover (NMOS-cascode boosters 111 to 169 MHz and PMOS-cascode boosters 78 to 111 MHz against a crossover of 128 to 190 MHz). On the schematic they read 161 to 235 MHz and 93 to 129 MHz against 141 to 209 MHz. The NMOS-cascode boosters now run at 10 uA per input device (from 6 uA), and the PMOS-cascode boosters at 20 uA per input device at gm/ID 20 (from 8 uA at 18), with 26 uA sources and 6 uA cascode branches. Scaled this way their phase margin fell to 53 degrees at ff_cold, because their mirror poles stayed where they were, so the mirrors were shortened from 0.5 um to 0.3 um (PMOS) and from 1 um to 0.5 um (NMOS). Every booster now crosses at 1.56 to 2.0 times the loop crossover on the schematic, with at least 57.5 degrees, which leaves room for the 30 % that extraction takes from them. The settling-tail row (settle.tail_error_mv, at most 0.2 mV) catches a ring that the read instant misses. On the core as drawn, which still has the old boosters, the row reads 0.034 to 0.040 mV, and the ring at ss_hot is about 0.03 mV at 10 ns to 14 ns after the hold edge (``signoff sim signoff/vesh.toml settle --corner tt,ss_hot,ss_cold,ff_cold``). The replicas of XNCASP and XNCASN in the settle testbench follow the new 70.1 um cascodes, so min_branch_ua on the core as drawn overstates its branch current by about 9 %.
+

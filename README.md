@@ -132,7 +132,7 @@ make test
 signoff sim signoff/vesh.toml settle --corner tt
 ```
 
-`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, and `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run.
+`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, `make headroom` prints the least margin of VDS over the saturation voltage among the OTA devices at ss_cold with the outputs swept over 0.37 to 0.77 V (on the schematic, because extraction renumbers the devices), and `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run.
 
 ## Documents
 
