@@ -59,7 +59,7 @@ Attempt 7. Every current of the main OTA was scaled by 1.3 at the same gm/ID, wi
 
 Attempt 8. The gain-boost boosters of attempt 7 were then placed above the loop crossover (see "Gain-boost boosters below the loop crossover"). The slow boosters had lowered the OTA's output impedance near the crossover, so the crossover at ss_hot rose to 143 MHz and the noise fell to 254.5 uV at ff_cold (hold 227.8 uV), 240.8 uV at tt and 237.2 uV at ss_hot. The settle error at ss_hot fell to 0.057 mV.
 
-Attempt 9. The settling that attempt 8 freed went into the output capacitors, which became 26.2 um (about 1 pF), and the booster mirrors were shortened (see below). The noise reads 245.4 uV at ff_cold (kT/C 113.7 uV, low band 78.1 uV, hold 217.5 uV), 231.2 uV at tt and 227.2 uV at ss_hot and ss_cold, the loop crossover 130 MHz at ss_hot and 190 MHz at ff_cold, and the settle error at ss_hot 0.160 mV. The supply power at tt rose from 1.237 mW to 1.474 mW. These sizes are in the design. The layout has not been redrawn for them, so the extracted figures of the noise row are still those of the old core.
+Attempt 9. The settling that attempt 8 freed went into the output capacitors, which became 26.2 um (about 1 pF), and the booster mirrors were shortened (see below). The noise reads 245.4 uV at ff_cold (kT/C 113.7 uV, low band 78.1 uV, hold 217.5 uV), 231.2 uV at tt and 227.2 uV at ss_hot and ss_cold, the loop crossover 130 MHz at ss_hot and 190 MHz at ff_cold, and the settle error at ss_hot 0.160 mV. The supply power at tt rose from 1.237 mW to 1.474 mW. The stretch row at 50 MS/s (error 8 ns after the hold edge) reads 1.05 mV at ss_hot on the schematic against 0.74 mV on the first sizes, both over its 0.39 mV, where the core as drawn read 0.218 mV. These sizes are in the design. The layout has not been redrawn for them, so the extracted figures of the noise row are still those of the old core.
 
 The part between 1 kHz and 1 MHz falls as 1/f squared below about 10 kHz (1.9 uV per root hertz at 1 kHz at ff_cold) and is highest at ff, so it comes from leakage current into the floating top plates rather than from flicker noise, and it grows with the gate area of the pair.
 
