@@ -29,11 +29,11 @@ vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 262.6n {cm-0.2} 263.1n {cm
 breplicapd REPLICAPD 0 v=v(outp)
 breplicapg REPLICAPG 0 v=v(xdut.xswitched.xcore.gnp)
 breplicaps REPLICAPS 0 v=v(xdut.xswitched.xcore.xp)
-xreplicap REPLICAPD REPLICAPG REPLICAPS 0 sg13_lv_nmos w=70.1u l=0.2u ng=8
+xreplicap REPLICAPD REPLICAPG REPLICAPS 0 sg13_lv_nmos w=70.08u l=0.2u ng=8
 breplicand REPLICAND 0 v=v(outn)
 breplicang REPLICANG 0 v=v(xdut.xswitched.xcore.gnn)
 breplicans REPLICANS 0 v=v(xdut.xswitched.xcore.xn)
-xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=70.1u l=0.2u ng=8
+xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=70.08u l=0.2u ng=8
 
 .control
 * start from zero, where the supply ramp begins, without an operating point

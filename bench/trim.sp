@@ -45,9 +45,9 @@ breplicavbn REPLICAVBN 0 v=v(xdut.xswitched.vbn)
 breplicatail REPLICATAIL 0 v=v(xdut.xswitched.xcore.tail)
 xreplicatail REPLICATAIL REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=213.7u l=0.5u ng=20
 breplicasink REPLICASINK 0 v=v(xdut.xswitched.xcore.xp)
-xreplicasink REPLICASINK REPLICAVBN 0 0 sg13_lv_nmos w=56.68u l=1u ng=5
+xreplicasink REPLICASINK REPLICAVBN 0 0 sg13_lv_nmos w=56.7u l=1u ng=5
 breplicaload REPLICALOAD 0 v=v(xdut.xswitched.xcore.yp)
-xreplicaload REPLICALOAD REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=149.32u l=0.5u ng=14
+xreplicaload REPLICALOAD REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=149.31u l=0.5u ng=14
 
 .control
 tran 50p 1100n 0 100p

@@ -3,25 +3,25 @@
 # Device sizes: type, finger width (um), length (um), fingers of each device,
 # in the order of netlist/ota_core.spice. A line draws both sides of the
 # devices named after it, and every place below is worked out from this table.
-set size(tail)     {pmos 10.275 0.5  16} ;# XTAIL
-set size(pair)     {pmos 8.985  0.2  8}  ;# XPAIRP XPAIRN
-set size(sink)     {nmos 9.7    1.0  5}  ;# XSINKP XSINKN
-set size(sinkcm)   {nmos 9.7    1.0  5}  ;# XSINKCP XSINKCN
-set size(ncas)     {nmos 8.04   0.2  8}  ;# XNCASP XNCASN
-set size(pcas)     {pmos 9.8    0.2  16} ;# XPCASP XPCASN
-set size(load)     {pmos 9.785  0.5  14} ;# XLOADP XLOADN
-set size(bntail)   {pmos 3.675  0.5  2}  ;# XBNTAILP XBNTAILN
-set size(bnpair)   {pmos 2.94   0.2  2}  ;# XBNPAIRIP XBNPAIRRP and side N
-set size(bnsink)   {nmos 4.2    1.0  1}  ;# XBNSINKIP XBNSINKRP and side N
-set size(bncas)    {nmos 1.51   0.3  1}  ;# XBNCASIP XBNCASRP and side N
-set size(bnmirror) {pmos 3.67   0.5  1}  ;# XBNMIRRP XBNMIROP and side N
-set size(bptail)   {nmos 4.68   1.0  1}  ;# XBPTAILP XBPTAILN
-set size(bppair)   {nmos 1.5    0.3  2}  ;# XBPPAIRIP XBPPAIRRP and side N
-set size(bpsource) {pmos 7.75   0.5  1}  ;# XBPSRCIP XBPSRCRP and side N
-set size(bpcas)    {pmos 1.855  0.3  2}  ;# XBPCASIP XBPCASRP and side N
-set size(bpmirror) {nmos 1.18   1.0  1}  ;# XBPMIRRP XBPMIROP and side N
+set size(tail)     {pmos 10.685 0.5  20} ;# XTAIL
+set size(pair)     {pmos 11.68  0.2  8}  ;# XPAIRP XPAIRN
+set size(sink)     {nmos 11.34  1.0  5}  ;# XSINKP XSINKN
+set size(sinkcm)   {nmos 11.34  1.0  5}  ;# XSINKCP XSINKCN
+set size(ncas)     {nmos 8.76   0.2  8}  ;# XNCASP XNCASN
+set size(pcas)     {pmos 10.685 0.2  16} ;# XPCASP XPCASN
+set size(load)     {pmos 10.665 0.5  14} ;# XLOADP XLOADN
+set size(bntail)   {pmos 6.12   0.5  2}  ;# XBNTAILP XBNTAILN
+set size(bnpair)   {pmos 4.9    0.2  2}  ;# XBNPAIRIP XBNPAIRRP and side N
+set size(bnsink)   {nmos 3.485  1.0  2}  ;# XBNSINKIP XBNSINKRP and side N
+set size(bncas)    {nmos 5.56   0.3  1}  ;# XBNCASIP XBNCASRP and side N
+set size(bnmirror) {pmos 3.9    0.3  1}  ;# XBNMIRRP XBNMIROP and side N
+set size(bptail)   {nmos 5.85   1.0  2}  ;# XBPTAILP XBPTAILN
+set size(bppair)   {nmos 5.56   0.3  2}  ;# XBPPAIRIP XBPPAIRRP and side N
+set size(bpsource) {pmos 8.395  0.5  2}  ;# XBPSRCIP XBPSRCRP and side N
+set size(bpcas)    {pmos 2.78   0.3  2}  ;# XBPCASIP XBPCASRP and side N
+set size(bpmirror) {nmos 0.96   0.5  1}  ;# XBPMIRRP XBPMIROP and side N
 set size(strap)    {rsil 1.0    0.5  1}  ;# XSTRAPNP XSTRAPNN XSTRAPPP XSTRAPPN XSTRAPCM
-set size(capout)   {cmim 16.3   16.3 1}  ;# XCOP XCON
+set size(capout)   {cmim 26.2   26.2 1}  ;# XCOP XCON
 set size(capunit)  {cmim 4.08   4.08 1}  ;# XCSP1 to XCSN4, XCRP1 to XCRN4
 set size(switchn)  {nmos 0.5    0.13 1}  ;# XSOPN XSONN XSCP XSCN XTOPN XTONN XTCP XTCN
 set size(switchp)  {pmos 1.0    0.13 1}  ;# XSOPP XSONP XTOPP XTONP

@@ -3,31 +3,31 @@
 * tail and input pair
 * tail, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 213.7u, 312 uA
 XTAIL TAIL VBP VDD VDD sg13_lv_pmos w=213.7u l=0.5u ng=20
-* input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 93.46u, 156 uA
-XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=93.46u l=0.2u ng=8
-XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=93.46u l=0.2u ng=8
+* input pair, gm/ID 16, ID/W 1.67 A/m, L 0.2u, W 93.46u (drawn 8 x 11.68u), 156 uA
+XPAIRP XN INP TAIL TAIL sg13_lv_pmos w=93.44u l=0.2u ng=8
+XPAIRN XP INN TAIL TAIL sg13_lv_pmos w=93.44u l=0.2u ng=8
 
 * folding sinks
-* fixed sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u, 187 uA
-XSINKP XP VBN VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
-XSINKN XN VBN VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
+* fixed sink, gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u (drawn 5 x 11.34u), 187 uA
+XSINKP XP VBN VSS VSS sg13_lv_nmos w=56.7u l=1u ng=5
+XSINKN XN VBN VSS VSS sg13_lv_nmos w=56.7u l=1u ng=5
 * CMFB sink, half of the sink so that the output common mode stays within 10 mV of VCMO at ff_cold
-* gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u, 187 uA
-XSINKCP XP VCMFBG VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
-XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=56.68u l=1u ng=5
+* gm/ID 12, ID/W 3.30 A/m, L 1u, W 56.68u (drawn 5 x 11.34u), 187 uA
+XSINKCP XP VCMFBG VSS VSS sg13_lv_nmos w=56.7u l=1u ng=5
+XSINKCN XN VCMFBG VSS VSS sg13_lv_nmos w=56.7u l=1u ng=5
 
 * folding cascodes
-* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 70.1u, 218 uA
-XNCASP OUTP GNP XP VSS sg13_lv_nmos w=70.1u l=0.2u ng=8
-XNCASN OUTN GNN XN VSS sg13_lv_nmos w=70.1u l=0.2u ng=8
+* NMOS cascode, gm/ID 18, ID/W 3.11 A/m, L 0.2u, W 70.1u (drawn 8 x 8.76u), 218 uA
+XNCASP OUTP GNP XP VSS sg13_lv_nmos w=70.08u l=0.2u ng=8
+XNCASN OUTN GNN XN VSS sg13_lv_nmos w=70.08u l=0.2u ng=8
 
 * load cascodes and loads
 * PMOS cascode, gm/ID 16, ID/W 1.28 A/m, L 0.2u, W 170.96u, 218 uA
 XPCASP OUTP GPP YP VDD sg13_lv_pmos w=170.96u l=0.2u ng=16
 XPCASN OUTN GPN YN VDD sg13_lv_pmos w=170.96u l=0.2u ng=16
-* load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 149.32u, 218 uA
-XLOADP YP VBP VDD VDD sg13_lv_pmos w=149.32u l=0.5u ng=14
-XLOADN YN VBP VDD VDD sg13_lv_pmos w=149.32u l=0.5u ng=14
+* load, gm/ID 12, ID/W 1.46 A/m, L 0.5u, W 149.32u (drawn 14 x 10.665u), 218 uA
+XLOADP YP VBP VDD VDD sg13_lv_pmos w=149.31u l=0.5u ng=14
+XLOADN YN VBP VDD VDD sg13_lv_pmos w=149.31u l=0.5u ng=14
 
 * NMOS cascode booster, side P
 * booster tail, gm/ID 12, ID/W 1.63 A/m, L 0.5u, W 12.24u, 20 uA
