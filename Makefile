@@ -8,13 +8,13 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout rules layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
+.PHONY: all typical tables sizes pytest layout merged rules layout-plot signoff test switch clock crossings plots input-cm kickback trim-codes power-corners clean
 
 all: typical
 
 # every testbench of the rows at typical, without the mismatch samples
 TYPICAL := function settle sfdr power startup ota_ac loop cm_loop boost_loop noise trim
-typical: layout
+typical: merged
 	$(SIM) $(TYPICAL) --corner tt --samples 0 -j 8 --out build/typical
 
 # gm/ID tables from the PDK models
@@ -38,6 +38,17 @@ build/gds/ota_core.gds: layout/ota_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null
 	test -s $@
 
+# extracted OTA core with its parallel fingers merged, which signoff/vesh.toml simulates
+# The core's own configuration extracts, because vesh.toml names the merged netlist itself.
+EXTRACTED := build/extracted/ota_core.spice
+MERGED := build/merged/ota_core.spice
+
+merged: $(MERGED)
+
+$(MERGED): build/gds/ota_core.gds python/vesh/merge.py
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) -m vesh.merge $(EXTRACTED) $@
+
 # own latch-up and wide-line spacing checks on the drawn core
 rules: layout
 	$(PYTHON) -m vesh.rules build/gds/ota_core.gds --cell ota_core
@@ -52,7 +63,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: tables pytest layout rules signoff
+test: tables pytest layout rules merged signoff
 
 # block testbenches outside the rows
 switch:
@@ -79,20 +90,20 @@ input-cm: layout
 kickback: layout
 	signoff sim bench/blocks.toml kickback --corner $(DATASHEET_CORNERS) -j 3 --out build/kickback
 
-trim-codes: layout
+trim-codes: merged
 	$(SIM) $(TRIM_BENCHES) --corner $(DATASHEET_CORNERS) --at trim1=0 --at trim0=0,1 --samples 0 -j 3 --out build/trim_codes/low
 	$(SIM) $(TRIM_BENCHES) --corner $(DATASHEET_CORNERS) --at trim1=1 --at trim0=1 --samples 0 -j 3 --out build/trim_codes/high
 	$(SIM) sfdr --corner tt --at trim1=0,1 --at trim0=0,1 -j 3 --out build/trim_codes/mismatch
 	signoff sim bench/blocks.toml ota_ac --corner $(DATASHEET_CORNERS) --at trim1=0,1 --at trim0=0,1 -j 3 --out build/trim_codes/ota
 
-power-corners: layout
+power-corners: merged
 	$(SIM) power trim --corner $(DATASHEET_CORNERS) -j 3 --out build/power_corners
 
 # datasheet plots from fresh runs, outside CI
 # The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.
 PLOTS_RUN := build/plots
 
-plots: layout
+plots: merged
 	$(SIM) settle --corner tt,ss_hot -j 2 --out $(PLOTS_RUN)/settle
 	$(SIM) ota_ac loop noise --corner tt -j 2 --out $(PLOTS_RUN)/small_signal
 	$(PYTHON) doc/plots/datasheet_plots.py --settle $(PLOTS_RUN)/settle --small-signal $(PLOTS_RUN)/small_signal --out doc
