@@ -88,7 +88,56 @@ The first whole run on the extracted core found no valid sample at ss_cold in th
 Simulation time on the extracted core
 -------------------------------------
 
-The extracted core has 198 transistors, one for each drawn finger, against 70 in the schematic, and its wiring adds 470 capacitors. Each time point of the sfdr testbench took 2.2 times as long as on the schematic, and the whole run took 27 minutes for its rows alone, nine sfdr runs of 12 minutes each among them. On the extracted core at tt the sfdr figure read 88.31 dB with a 20 ps step limit (622 s), 88.41 dB with 40 ps (419 s) and 88.85 dB with 60 ps (360 s), three runs sharing the machine. The sfdr testbench now uses 60 ps. Merging the parallel fingers of the extracted netlist into multi-finger transistors cut the time per point by a further 39 %, but it raised the held-sample noise at tt and 85 C from 272.0 uV to 282.7 uV, a difference that was not explained, so the rows simulate the extracted netlist as Magic writes it.
+The extracted core has 198 transistors, one for each drawn finger, against 70 in the schematic, and its wiring adds 470 capacitors. Each time point of the sfdr testbench took 2.2 times as long as on the schematic, and the whole run took 27 minutes for its rows alone, nine sfdr runs of 12 minutes each among them. On the extracted core at tt the sfdr figure read 88.31 dB with a 20 ps step limit (622 s), 88.41 dB with 40 ps (419 s) and 88.85 dB with 60 ps (360 s), three runs sharing the machine. The sfdr testbench now uses 60 ps. Merging the parallel fingers of the extracted netlist into multi-finger transistors cut the time per point by a further 39 %, but it raised the held-sample noise at tt and 85 C from 272.0 uV to 282.7 uV. The cause and the merge that the rows now use are given in the next entry.
+
+Finger merge of the extracted core
+----------------------------------
+
+Magic writes one transistor for each drawn finger, and a first merge wrote each group of parallel fingers as one transistor with ``ng`` set to the count and ``w`` to the total width. That merge kept every terminal, every width and the summed junction areas and perimeters of each net, and the wiring capacitance on each net was unchanged, yet the noise rose by 10.7 uV at tt and 85 C. The cause lies in the kit's model card (sg13g2_moslv_parm.lib), which sets the outer fringe capacitance per micrometre of width to ``cfrw = 2e-16/ng`` for sg13_lv_nmos and ``1e-16/ng`` for sg13_lv_pmos. A device of ng fingers therefore carries 1/ng of the gate-to-source and gate-to-drain fringe of as many one-finger devices. The drain current and its noise do not depend on it, so a check of current noise at a fixed drain voltage shows no difference.
+
+You can see it on one sink side, the five fingers of 9.7 um at 1 um that Magic writes against one device of 48.5 um with ng = 5 and the same summed junctions, at tt and 85 C with 160 uA, the drain at 0.35 V and 10 kohm on the drain at AC. Both carry 161.2 uA. The drain capacitance at 100 MHz reads 34.94 fF for the five fingers and 27.18 fF for the merged device, and the total noise on the drain node from 1 kHz to 1 GHz reads 1.097 mV and 1.152 mV. With the junctions set to nearly zero the two capacitances read 30.99 fF and 23.24 fF, so the whole difference of 7.75 fF is the fringe (4 x 0.2 fF/um x 9.7 um). One device of 9.7 um with m = 5, carrying a fifth of the summed junction areas and perimeters, reads 34.94 fF and 1.097 mV, exactly as the five fingers do, because ``m`` multiplies every part of the model.
+
+python/vesh/merge.py (``make merged``) therefore writes each group of parallel fingers, which share all four nets, model, length and finger width, as one device with ``m`` set to the count and a share of the junctions on each net, swapping source and drain values for a reversed finger. It leaves alone a device whose ``as`` is zero, because the kit then computes its own junction geometry, and one whose perimeter is below its width. ``--fingers`` writes the ng form for comparison. On the current layout it writes 69 transistors in place of 198, with the same fingers and total width for every set of nets, the same junction area and perimeter on every net and the same wiring capacitance on every net.
+
+The runs below were made with ``signoff sim`` on a copy of signoff/vesh.toml with ``extracted =`` set to each netlist, one thread per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Flat (Magic)
+     - Merged, m
+     - Merged, ng
+   * - noise at tt and 85 C
+     - 271.96 uV
+     - 271.96 uV
+     - 282.68 uV
+   * - noise at ff_cold and 85 C
+     - 280.45 uV
+     - 280.45 uV
+     - 290.43 uV
+   * - kT/C term at tt and 85 C
+     - 105.70 uV
+     - 105.70 uV
+     - 105.11 uV
+   * - settle error_mv at tt, ss_hot
+     - 0.0739, 0.0989 mV
+     - 0.0739, 0.0989 mV
+     -
+   * - sfdr_db at tt, ss_hot
+     - 91.50, 83.11 dB
+     - 91.73, 83.25 dB
+     -
+   * - CPU time of one sfdr run at tt
+     - 389 s
+     - 217 s
+     -
+   * - CPU time of one noise run at tt and 85 C
+     - 75 s
+     - 50 s
+     - 54 s
+
+The ng merge also lowers the kT/C term, because the input pair's fringe is part of the top-plate capacitance. signoff/vesh.toml now simulates the m merge. Its mismatch samples differ from those of the flat netlist, because the kit draws one mismatch value for each device and the merged netlist has fewer devices, but each merged device's mismatch has the spread of its fingers together.
 
 Step collapse in the hold-state settling transients
 ---------------------------------------------------

@@ -56,6 +56,8 @@ The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dumm
 
 `signoff run signoff/ota_core.toml` checks the core alone: DRC, LVS, extraction, the ota_gain row at the four corners on the extracted netlist (bench/ota_core_ac.sp, biased from ideal currents into copies of the bias generator's references), and a planted layout fault, tests/faults/pair_drain_on_one_side.patch, which wires the INP units of the pair to the wrong folding node and which LVS catches. `make rules` runs the project's own latch-up (LU.b) and wide-metal spacing checks (python/vesh/rules.py) on the GDS. They measure the layout and do not replace the kit's DRC.
 
+signoff/vesh.toml simulates the core from build/merged/ota_core.spice, which `make merged` builds and `make test` builds before signoff. `signoff extract` writes the netlist that Magic extracts, with one transistor for each drawn finger, to build/extracted/ota_core.spice, and python/vesh/merge.py then writes each group of parallel fingers as one transistor with `m` set to the count. The merged netlist reads the same figures as Magic's in about 40 % less time. A merge into `ng` fingers would not, because the kit divides the outer fringe capacitance by `ng` (doc/failures.rst, "Finger merge of the extracted core").
+
 Some couplings of the main rows are not yet mirrored, because of the order of the lines over each row: YP and YN couple to VDD with 28.4 fF and 23.4 fF, GPP and GPN to VDD with 8.6 fF and 6.0 fF, and XP and XN to VBN with 7.9 fF and 5.9 fF. The two input lines couple to each other with 7.6 fF.
 
 ## Behavioural model
