@@ -21,9 +21,9 @@ ibreakn 0 TN dc 0 ac {-iinj}
 option reltol=1e-4 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
-* A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase
-* edge with 'timestep too small'.
-tran 20p 540n 0 50p
+* A 40 ps step limit, because with 100 ps and then 50 ps the extracted core stopped at
+* ff_cold at a phase edge with 'timestep too small'.
+tran 20p 540n 0 40p
 let n = length(time) - 1
 if time[n] < 539e-9
   echo "error: the settling transient stopped early"

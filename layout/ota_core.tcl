@@ -15,7 +15,7 @@ set size(bnpair)   {pmos 4.9    0.2  2}  ;# XBNPAIRIP XBNPAIRRP and side N
 set size(bnsink)   {nmos 3.485  1.0  2}  ;# XBNSINKIP XBNSINKRP and side N
 set size(bncas)    {nmos 5.56   0.3  1}  ;# XBNCASIP XBNCASRP and side N
 set size(bnmirror) {pmos 3.9    0.3  1}  ;# XBNMIRRP XBNMIROP and side N
-set size(bptail)   {nmos 5.85   1.0  2}  ;# XBPTAILP XBPTAILN
+set size(bptail)   {nmos 4.68   1.0  2}  ;# XBPTAILP XBPTAILN
 set size(bppair)   {nmos 5.56   0.3  2}  ;# XBPPAIRIP XBPPAIRRP and side N
 set size(bpsource) {pmos 8.395  0.5  2}  ;# XBPSRCIP XBPSRCRP and side N
 set size(bpcas)    {pmos 2.78   0.3  2}  ;# XBPCASIP XBPCASRP and side N

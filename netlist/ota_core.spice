@@ -62,34 +62,35 @@ XBNMIRRN BNDN BNDN VDD VDD sg13_lv_pmos w=3.9u l=0.3u
 XBNMIRON BNON BNDN VDD VDD sg13_lv_pmos w=3.9u l=0.3u
 
 * PMOS cascode booster, side P
-* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 11.7u, 40 uA
-XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=11.7u l=1u ng=2
-* booster pair, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 11.12u, 20 uA
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 9.36u, 32 uA
+* 32 uA rather than 40 uA leaves 10 uA in the booster cascode, whose folding-node pole set the booster loop's phase margin
+XBPTAILP BPSP VBN VSS VSS sg13_lv_nmos w=9.36u l=1u ng=2
+* booster pair, gm/ID 21, ID/W 1.47 A/m, L 0.3u, W 10.85u (drawn 11.12u), 16 uA
 XBPPAIRIP BPFIP YP BPSP VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
 XBPPAIRRP BPFRP VREFP BPSP VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
 * booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 16.79u, 26 uA
 XBPSRCIP BPFIP VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
 XBPSRCRP BPFRP VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
-* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 5.56u, 6 uA
+* booster cascode, gm/ID 13.5, ID/W 1.75 A/m, L 0.3u, W 5.71u (drawn 5.56u), 10 uA
 XBPCASIP BPOP VBPC BPFIP VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
 XBPCASRP BPDP VBPC BPFRP VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
-* booster mirror, gm/ID 12, ID/W 6.27 A/m, L 0.5u, W 0.96u, 6 uA
+* booster mirror, gm/ID 10, ID/W 10.0 A/m, L 0.5u, W 1.0u (drawn 0.96u), 10 uA
 XBPMIRRP BPDP BPDP VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 XBPMIROP BPOP BPDP VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 
 * PMOS cascode booster, side N
-* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 11.7u, 40 uA
-XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=11.7u l=1u ng=2
-* booster pair, gm/ID 20, ID/W 1.80 A/m, L 0.3u, W 11.12u, 20 uA
+* booster tail, gm/ID 12, ID/W 3.42 A/m, L 1u, W 9.36u, 32 uA
+XBPTAILN BPSN VBN VSS VSS sg13_lv_nmos w=9.36u l=1u ng=2
+* booster pair, gm/ID 21, ID/W 1.47 A/m, L 0.3u, W 10.85u (drawn 11.12u), 16 uA
 XBPPAIRIN BPFIN YN BPSN VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
 XBPPAIRRN BPFRN VREFP BPSN VSS sg13_lv_nmos w=11.12u l=0.3u ng=2
 * booster source, gm/ID 12, ID/W 1.55 A/m, L 0.5u, W 16.79u, 26 uA
 XBPSRCIN BPFIN VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
 XBPSRCRN BPFRN VBP VDD VDD sg13_lv_pmos w=16.79u l=0.5u ng=2
-* booster cascode, gm/ID 16, ID/W 1.08 A/m, L 0.3u, W 5.56u, 6 uA
+* booster cascode, gm/ID 13.5, ID/W 1.75 A/m, L 0.3u, W 5.71u (drawn 5.56u), 10 uA
 XBPCASIN BPON VBPC BPFIN VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
 XBPCASRN BPDN VBPC BPFRN VDD sg13_lv_pmos w=5.56u l=0.3u ng=2
-* booster mirror, gm/ID 12, ID/W 6.27 A/m, L 0.5u, W 0.96u, 6 uA
+* booster mirror, gm/ID 10, ID/W 10.0 A/m, L 0.5u, W 1.0u (drawn 0.96u), 10 uA
 XBPMIRRN BPDN BPDN VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 XBPMIRON BPON BPDN VSS VSS sg13_lv_nmos w=0.96u l=0.5u
 
