@@ -18,6 +18,11 @@ vsp SP 0 pwl(0 {0.6*vstart/vdd} 10n 0.6) ac {input_ac}
 vsn SN 0 pwl(0 {0.6*vstart/vdd} 10n 0.6)
 rsp SP INP 50
 rsn SN INN 50
+* source capacitance
+* Without it the inputs carry only the switches' junctions, and the settling transient
+* stopped on INP or INN at a phase edge with 'timestep too small' at some corners.
+cinp INP 0 1p
+cinn INN 0 1p
 
 * twenty cycles at 40 MS/s from ideal phases, ending in the state under test
 * Forty cycles gave the same held-sample noise within 0.001 uV at ss_hot in twice the CPU time.

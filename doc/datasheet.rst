@@ -534,7 +534,7 @@ The noise row is not met. It reads 280.5 uV at ff_cold and 85 C against 280 uV, 
 Layout
 ------
 
-The OTA core is drawn and measures 99.92 um by 109.59 um. The switches, sampling capacitors, bias generator and clock generator are not drawn yet, so the area of the whole block is not known.
+The OTA core is drawn and measures 102.64 um by 131.73 um (13,521 um²). The switches, sampling capacitors, bias generator and clock generator are not drawn yet, so the area of the whole block is not known.
 
 .. image:: ota_core_layout.png
    :alt: OTA core layout

@@ -61,6 +61,8 @@ Attempt 8. The gain-boost boosters of attempt 7 were then placed above the loop 
 
 Attempt 9. The settling that attempt 8 freed went into the output capacitors, which became 26.2 um (about 1 pF), and the booster mirrors were shortened (see below). The noise reads 245.4 uV at ff_cold (kT/C 113.7 uV, low band 78.1 uV, hold 217.5 uV), 231.2 uV at tt and 227.2 uV at ss_hot and ss_cold, the loop crossover 130 MHz at ss_hot and 190 MHz at ff_cold, and the settle error at ss_hot 0.160 mV. The supply power at tt rose from 1.237 mW to 1.474 mW. The stretch row at 50 MS/s (error 8 ns after the hold edge) reads 1.05 mV at ss_hot on the schematic against 0.74 mV on the first sizes, both over its 0.39 mV, where the core as drawn read 0.218 mV. These sizes are in the design. The layout has not been redrawn for them, so the extracted figures of the noise row are still those of the old core.
 
+The core was then redrawn at these sizes, with the PMOS-cascode boosters' tail at 32 uA (see "Gain-boost boosters below the loop crossover"). On the extracted core the noise at 85 C reads 244.7 uV at ff_cold (kT/C 113.4 uV, hold 216.9 uV), 228.6 uV at ss_hot and ss_cold and 207.1 uV at tt... PLACEHOLDER
+
 The part between 1 kHz and 1 MHz falls as 1/f squared below about 10 kHz (1.9 uV per root hertz at 1 kHz at ff_cold) and is highest at ff, so it comes from leakage current into the floating top plates rather than from flicker noise, and it grows with the gate area of the pair.
 
 Transient start at the corners
@@ -162,6 +164,8 @@ Step collapse in the hold-state settling transients
 
 On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge, on nodes PH1, PH1B, PH1E or INN, which corners depending on small changes to the testbench. Phase edges of 100 ps instead of 50 ps, a step limit of 50 ps or 25 ps instead of 100 ps, a shorter transient, gmin of 1e-10 and the trapezoidal method each cleared some of the failing cases and not others (noise at ff_cold stopped at 375 ns in most of them). Shunts of 10 Gohm from every node during the settling transient, with a 50 ps step limit, passed all six failing cases tried, with the same figures within 0.01 uV and 0.001 deg (loop at ff_cold 79.35 deg, noise at tt and 85 C 271.96 uV). loop, noise and cm_loop use both. The operating point, AC and noise analyses that follow keep the shunts they had before.
 
+On the resized core the same transients stopped again: loop at ff_cold at 437 ns on PH1 (and, with the PMOS-cascode boosters at 32 uA, at 224 ns on the gate of a PH2 switch), and noise at ss_cold and at tt and 85 C on INP. A 40 ps step limit cleared loop but not noise, which then stopped at ff_cold on INN. The inputs carried only the junctions of the off input switches behind 50 ohm, so the hold-state fixture now puts 1 pF from each input to ground, as a source and its pad would. With it noise ran at all eight points, with the same figures within 0.002 uV, and loop keeps the 40 ps limit.
+
 Settling of the behavioural model
 ---------------------------------
 
@@ -181,4 +185,44 @@ Gain-boost boosters below the loop crossover
 --------------------------------------------
 
 On the extracted core a full-scale step rang after the hold edge with a period of about 7 ns, because every booster's unity-gain frequency lay below the hold loop's crossover (NMOS-cascode boosters 111 to 169 MHz and PMOS-cascode boosters 78 to 111 MHz against a crossover of 128 to 190 MHz). On the schematic they read 161 to 235 MHz and 93 to 129 MHz against 141 to 209 MHz. The NMOS-cascode boosters now run at 10 uA per input device (from 6 uA), and the PMOS-cascode boosters at 20 uA per input device at gm/ID 20 (from 8 uA at 18), with 26 uA sources and 6 uA cascode branches. Scaled this way their phase margin fell to 53 degrees at ff_cold, because their mirror poles stayed where they were, so the mirrors were shortened from 0.5 um to 0.3 um (PMOS) and from 1 um to 0.5 um (NMOS). Every booster now crosses at 1.56 to 2.0 times the loop crossover on the schematic, with at least 57.5 degrees, which leaves room for the 30 % that extraction takes from them. The settling-tail row (settle.tail_error_mv, at most 0.2 mV) catches a ring that the read instant misses. On the core as drawn, which still has the old boosters, the row reads 0.034 to 0.040 mV, and the ring at ss_hot is about 0.03 mV at 10 ns to 14 ns after the hold edge (``signoff sim signoff/vesh.toml settle --corner tt,ss_hot,ss_cold,ff_cold``). The replicas of XNCASP and XNCASN in the settle testbench follow the new 70.1 um cascodes, so min_branch_ua on the core as drawn overstates its branch current by about 9 %.
+
+Drawn at these sizes (commit 5c7986f) and extracted, the PMOS-cascode boosters crossed at 179 to 250 MHz, but their phase margin fell to 49.6 degrees at ss_hot and 44.9 degrees at ff_cold, under the 45 degrees of the row at ff_cold. The NMOS-cascode boosters kept 56 to 64 degrees. The second pole of the PMOS-cascode booster is its folding node, where the booster cascode carried only 6 uA, and widening the mirror did not move it. Each change below was tried on the extracted netlist, with the schematic edited to match, through ``signoff sim`` of boost_loop and settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS-cascode booster
+     - Phase margin, ff_cold / tt / ss_hot (deg)
+     - Crossover, ff_cold / ss_hot (MHz)
+     - settle error at ss_hot (mV)
+   * - as drawn: tail 40 uA, sources 26 uA
+     - 44.9 / 47.3 / 49.6
+     - 250 / 179
+     - 0.153
+   * - sources 32.5 uA, mirrors twice as wide
+     - 51.5 / 53.6 / 55.7
+     - 279 / 202
+     -
+   * - sources 32.5 uA
+     - 51.4 / 53.3 / 55.2
+     - 277 / 200
+     -
+   * - tail 32 uA
+     - 55.6 / 57.3 / 59.2
+     - 236 / 170
+     - 0.176
+   * - tail 28 uA
+     - 60.5 / 62.1 / 63.9
+     - 219 / 158
+     -
+   * - tail 32 uA, sources 28.6 uA
+     - 57.6 / 59.2 / 61.0
+     - 241 / 174
+     - 0.177
+   * - tail 36 uA, sources 29.9 uA
+     - 53.9 / - / 57.6
+     - 259 / 187
+     - 0.176
+
+Raising the sources would have taken the supply power at tt over 1.5 mW. The tail now carries 32 uA (9.36 um), which leaves 16 uA in each input device and 10 uA in each cascode branch, and lowers the supply current. The settle error at ss_hot rose from 0.153 mV to 0.176 mV with every change that cut the tail, whatever the crossover, so it is set by how fast the booster can slew the 171 um cascode gates rather than by the doublet. Both stay inside 0.2 mV.
 

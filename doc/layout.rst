@@ -1,7 +1,7 @@
 OTA core layout
 ===============
 
-The OTA core (netlist/ota_core.spice) is drawn by one Magic script, layout/ota_core.tcl, from the PDK's device generators. ``make layout`` writes build/gds/ota_core.gds, which measures 99.92 x 112.78 um, and ``make layout-plot`` draws doc/ota_core_layout.png.
+The OTA core (netlist/ota_core.spice) is drawn by one Magic script, layout/ota_core.tcl, from the PDK's device generators. ``make layout`` writes build/gds/ota_core.gds, which measures 102.64 x 131.73 um (13,521 um²), and ``make layout-plot`` draws doc/ota_core_layout.png.
 
 .. image:: ota_core_layout.png
    :width: 100%
@@ -79,7 +79,7 @@ Every figure in this section comes from the extracted layout. To read them, you 
 
 ``make couplings`` runs ``python3 -m vesh.couplings build/extracted/ota_core.spice``. It lists every net pair's total coupling in fF, then for every mirror pair of the core the P net's and the N net's coupling to each other net, with their ratio, and marks a pair whose values differ by more than 10 %. A coupling between two sided nets is set against its image (YP to XP against YN to XN), and a cross coupling likewise (YP to XN against YN to XP). VBP, VBN, VREFP and VREFN name device types, not sides, and are not taken as pairs.
 
-The table gives the couplings that differed most between the sides before the rows were drawn for rotation (commit daadf34), and after.
+The table gives the couplings that differed most between the sides before the rows were drawn for rotation (commit daadf34), after, and on the resized core as drawn now (commit c00b10d, whose devices are 1.3 times those of the first two columns).
 
 .. list-table::
    :header-rows: 1
@@ -88,60 +88,74 @@ The table gives the couplings that differed most between the sides before the ro
      - Other net
      - Before, P / N (fF)
      - After, P / N (fF)
+     - Resized core, P / N (fF)
    * - YP / YN
      - VDD
      - 28.38 / 23.44
      - 25.97 / 26.01
+     - 28.07 / 28.12
    * - GPP / GPN
      - VDD
      - 8.61 / 6.02
      - 8.75 / 8.74
+     - 9.18 / 9.14
    * - XP / XN
      - VBN
      - 7.92 / 5.94
      - 5.80 / 5.80
+     - 5.96 / 5.96
    * - YP / YN
      - TAIL
      - 3.95 / 5.75
      - 2.96 / 3.08
+     - 3.02 / 3.15
    * - GNP / GNN
      - VSS
      - 4.45 / 5.74
      - 5.31 / 5.30
+     - 5.55 / 5.55
    * - XP / XN
      - VSS
      - 14.21 / 12.78
      - 12.88 / 12.87
+     - 14.10 / 14.08
    * - GPP / GPN
      - OUTP / OUTN
      - 4.21 / 2.62
      - 3.89 / 3.94
+     - 4.08 / 4.12
    * - GPP / GPN
      - YP / YN
      - 2.80 / 4.26
      - 2.41 / 2.36
+     - 2.61 / 2.55
    * - OUTP / OUTN
      - YN / YP (cross)
      - 2.99 / 4.31
      - 2.46 / 2.41
+     - 2.37 / 2.32
    * - OUTP / OUTN
      - XN / XP (cross)
      - 2.11 / 3.11
      - 1.67 / 1.67
+     - 1.60 / 1.60
    * - INP / INN
      - XP / XN
      - 0.71 / 1.79
      - 1.67 / 1.67
+     - 2.04 / 2.04
    * - BPOP / BPON
      - VREFN
      - 1.43 / 2.57
      - 2.47 / 2.47
+     - 2.66 / 2.66
    * - BNOP / BNON
      - XP / XN
      - 0.16 / 1.01
      - 0.19 / 0.19
+     - 0.18 / 0.18
 
-No P and N coupling now differs by more than 0.17 fF, against 4.9 fF before. Seven pairs of more than 0.1 fF still differ by more than 10 %, against 36 before, and the largest of them is BPOP and BPON to VBP with 0.30 fF and 0.13 fF. The CMFB pairs (RCP and RCN, ROP and RON) agree within 0.001 fF.
+No P and N coupling now differs by more than 0.17 fF, against 4.9 fF before. Seven pairs of more than 0.1 fF still differ by more than 10 %, against 36 before, and the largest of them is BPOP and BPON to VBP with 0.30 fF and 0.13 fF. The CMFB pairs (RCP and RCN, ROP and RON) agree within 0.001 fF. On the resized core no P and N coupling differs by more than 0.16 fF, seven pairs of more than 0.1 fF differ by more than 10 % (the largest again BPOP and BPON to VBP, 0.29 fF and 0.13 fF), and the CMFB pairs agree exactly.
 
 The couplings between the two sides fell, because a common line now parts them in every row and the input trunks lie 1.4 um apart:
 
@@ -151,23 +165,30 @@ The couplings between the two sides fell, because a common line now parts them i
    * - Nets
      - Before (fF)
      - After (fF)
+     - Resized core (fF)
    * - INP to INN
      - 7.57
      - 3.41
+     - 3.76
    * - XP to XN
      - 12.75
      - 9.79
+     - 10.62
    * - YP to YN
      - 21.87
      - 18.38
+     - 19.97
    * - OUTP to OUTN
      - 3.54
      - 3.54
+     - 3.59
    * - GNP to GNN
      - 0.64
      - 0.03
+     - 0.03
    * - GPP to GPN
      - 1.28
+     - 0.06
      - 0.06
 
 The sum of all couplings between a P net and an N net fell from 66.4 fF to 48.1 fF. None grew by more than 0.02 fF (INP to OUTN, from 0.11 fF to 0.13 fF).

@@ -89,7 +89,7 @@ The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps b
 
 ## Layout
 
-The OTA core is drawn by layout/ota_core.tcl, a Magic script that places the PDK's device generators and wires them with straight Metal3 and Metal4 straps. `make layout` writes build/gds/ota_core.gds (99.92 x 112.78 um), and `make layout-plot` draws doc/ota_core_layout.png. The table at the top of the script holds every device's finger width, length and finger count in the order of the netlist, and every place is worked out from it. doc/layout.rst describes the floorplan, the matching and the extracted couplings.
+The OTA core is drawn by layout/ota_core.tcl, a Magic script that places the PDK's device generators and wires them with straight Metal3 and Metal4 straps. `make layout` writes build/gds/ota_core.gds (102.64 x 131.73 um (13,521 um²)), and `make layout-plot` draws doc/ota_core_layout.png. The table at the top of the script holds every device's finger width, length and finger count in the order of the netlist, and every place is worked out from it. doc/layout.rst describes the floorplan, the matching and the extracted couplings.
 
 ![OTA core layout](doc/ota_core_layout.png)
 
@@ -99,7 +99,7 @@ The input pair is a two-row common centroid (ABBA over BAAB) with a shorted dumm
 
 signoff/vesh.toml simulates the core from build/merged/ota_core.spice, which `make merged` builds and `make test` builds before signoff. `signoff extract` writes the netlist that Magic extracts, with one transistor for each drawn finger, to build/extracted/ota_core.spice, and python/vesh/merge.py then writes each group of parallel fingers as one transistor with `m` set to the count. The merged netlist reads the same figures as Magic's in about 40 % less time. A merge into `ng` fingers would not, because the kit divides the outer fringe capacitance by `ng` (doc/failures.rst, "Finger merge of the extracted core").
 
-`make couplings` extracts the core if needed, lists the extracted couplings and sets those of each P net against its N twin's. YP and YN couple to VDD with 25.97 fF and 26.01 fF, GPP and GPN to VDD with 8.75 fF and 8.74 fF, and XP and XN to VBN with 5.80 fF each. The two input lines couple to each other with 3.4 fF.
+`make couplings` extracts the core if needed, lists the extracted couplings and sets those of each P net against its N twin's. YP and YN couple to VDD with 28.07 fF and 28.12 fF, GPP and GPN to VDD with 9.18 fF and 9.14 fF, and XP and XN to VBN with 5.96 fF each. The two input lines couple to each other with 3.8 fF.
 
 ## Behavioural model
 
