@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock headroom crossings plots input-cm kickback trim-codes power-corners clean
+.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock psrr headroom crossings plots input-cm kickback trim-codes power-corners clean
 
 all: typical
 
@@ -76,6 +76,11 @@ switch:
 
 clock:
 	@for corner in $(CORNERS); do signoff sim bench/blocks.toml clock --corner $$corner || exit 1; done
+
+# supply rejection in hold, mismatch samples at typical, then each corner nominal
+psrr: layout
+	signoff sim bench/blocks.toml psrr --corner tt --samples 5 -j 2 --out build/psrr
+	@for corner in $(CORNERS); do signoff sim bench/blocks.toml psrr --corner $$corner --out build/psrr/$$corner || exit 1; done
 
 # OTA device margins over the output swing at the low supply, cold
 # Device probes need the schematic, because extraction renumbers the devices.

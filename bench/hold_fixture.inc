@@ -1,12 +1,12 @@
 * hold-state testbench fixture
 
 * state 0 ends the transient in hold, state 1 in track
-.param state=0 vstart=0 istart=0 input_ac=0
+.param state=0 vstart=0 istart=0 input_ac=0 supply_ac=0
 .param tp_off=0 tn_off=0 cm_off=0 gfp_off=0 gfn_off=0
 
 * supply, reference and trim code (10 unless trim1 and trim0 are set), ramped up from zero in the transient
 .param trim1=1 trim0=0
-vdd VDD 0 pwl(0 {vstart} 10n {vdd})
+vdd VDD 0 pwl(0 {vstart} 10n {vdd}) ac {supply_ac}
 ven EN 0 pwl(0 {vstart} 10n {vdd})
 vtrim1 TRIM1 0 pwl(0 {trim1*vstart} 10n {trim1*vdd})
 vtrim0 TRIM0 0 pwl(0 {trim0*vstart} 10n {trim0*vdd})
