@@ -178,3 +178,38 @@ The netlists, testbenches, configuration and pending list of the first landing w
 With ``uic`` every capacitor starts uncharged, as the startup testbench's own description assumes. Before, the operating point at zero supply had precharged the outputs, VCMO and the refresh plates to 0.3 to 0.5 V, and it had put a 0.50 V peak on the IREF pin at tt in the first nanosecond. The startup figures moved accordingly (at tt on the schematic, the first valid sample from 222.5 ns to 197.5 ns and the IREF pin headroom from 0.70 V to 1.16 V). The other testbenches moved by well under their limits' margins.
 
 On the extracted core, in the whole run of 25 December 2026 (see the README), the least folding-cascode current reads 55.8 uA at ss_cold, the worst trim ratio error 2.67 % at ss_cold, the noise 280.5 uV at ff_cold and 85 C, and the common-mode phase margin 70.9 deg at ss_hot. The planted trim fault still fails the trim_ratio row at every corner, and the run notes no transient fallback.
+
+Review of the OTA layout and model landings
+-------------------------------------------
+
+The netlists, the layout picture, the configuration and the pending list were read after the OTA core was first drawn, and the whole CI was run on a clean clone. Four findings followed, each fixed as below. The figures come from the extracted core in the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - The extracted core rang after the hold edge with a period of about 7 ns (lobes of 0.18 mV at 9 ns at ss_hot and 0.19 mV at 7 ns at tt), because every booster crossed below the hold loop's crossover. The settling row read 0.099 mV only because a zero crossing lay near 10 ns.
+     - serious
+     - Every booster now crosses above the loop crossover at every corner on the extracted core (see doc/failures.rst, "Gain-boost boosters below the loop crossover"), with at least 55 degrees of booster phase margin.
+     - the project row settling_tail (settle.tail_error_mv, the largest error from 10 ns after the hold edge to the end of the hold, at most 0.2 mV) at every corner, and boost_phase_margin
+   * - L6
+     - The whole CI took about 190 CPU minutes, over 95 minutes on a 2-core machine against CI's limit of 120.
+     - serious
+     - The rows simulate the extracted core with its parallel fingers merged into m copies (python/vesh/merge.py), which reads the same figures as the flat extraction in about 40 % less time.
+     - the clean-clone run's CPU time, stated in the README
+   * - L7
+     - Three couplings of the drawn core were not mirrored: YP and YN to VDD (28.4 and 23.4 fF), GPP and GPN to VDD (8.6 and 6.0 fF), XP and XN to VBN (7.9 and 5.9 fF).
+     - moderate
+     - Each main row is drawn so that, turned about its own centre, it maps side P onto side N, with the lines over it.
+     - the extracted pairs in doc/layout.rst (``make couplings``), and the supply rejection with five mismatch samples in the datasheet (``make psrr``)
+   * - L8
+     - Merging the extracted parallel fingers into multi-finger devices raised the noise at tt and 85 C from 272.0 to 282.7 uV, unexplained.
+     - moderate
+     - The kit's outer fringe capacitance is divided by ``ng``, so an ``ng`` merge drops fringe that the drawn fingers have. The merge writes ``m`` copies, which the model multiplies in full.
+     - doc/failures.rst, "Finger merge of the extracted core", tests/test_merge.py, and the flat extraction against the merged one in the same entry

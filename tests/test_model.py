@@ -308,8 +308,21 @@ def test_settling_in_record(tmp_path):
 def test_step_waveform_that_does_not_settle(tmp_path):
     data = ideal()
     data["hold"]["step_v"] = list(0.4 - 0.6 * np.abs(np.linspace(-0.5, 0.5, len(FAST_TIMES))))
-    with pytest.raises(ModelError, match="does not come within 1 %"):
+    with pytest.raises(ModelError, match="does not come within 5 %"):
         fit_settling(load(tmp_path, data))
+
+
+def test_slow_step_still_moving_at_read(tmp_path):
+    data = ideal()
+    truth = (0.5e9, 3e-9, 0.15e-9)
+    data["hold"] = hold_section(HOLD_LEVELS, settling=truth, times=np.arange(401) * 25e-12)
+    parameters = load(tmp_path, data)
+    settled = record(load(tmp_path, ideal(), "settled.toml"))
+    samples = record(parameters)
+    expected = settled - np.array([closed_form_error(value, *truth, 10e-9) for value in settled])
+    print(f"largest read error {1e6 * np.max(np.abs(settled - samples)):.1f} uV, model off by {np.max(np.abs(samples - expected)):.2e} V")
+    assert np.max(np.abs(samples - expected)) < 1e-9
+    assert np.max(np.abs(settled - samples)) > 1e-3
 
 
 # noise

@@ -405,8 +405,8 @@ def step_estimates(times, values, start):
 
     # time constant from the fall of the error from 10 % to 1 % of the step
     gap = np.abs(target - values) / abs(target - start)
-    if np.any(gap[len(gap) - max(2, len(gap) // 10):] > 0.01):
-        raise ModelError("[hold] step_v does not come within 1 % of its last value over its last tenth")
+    if np.any(gap[len(gap) - max(2, len(gap) // 10):] > 0.05):
+        raise ModelError("[hold] step_v does not come within 5 % of its last value over its last tenth")
     later = times > times[steepest]
     ten = times[later & (gap <= 0.1)]
     one = times[later & (gap <= 0.01)]
