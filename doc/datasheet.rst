@@ -217,9 +217,9 @@ TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87
      - 71.5 dB
      - 69.9 dB
    * - gain_drop_at_swing (3 dB max)
-     - 1.25 dB
-     - 1.37 dB
-     - 1.47 dB
+     - 0.66 dB
+     - 0.96 dB
+     - 1.64 dB
      - 1.58 dB
    * - phase_margin (60 deg min)
      - 79.4 deg
@@ -239,7 +239,7 @@ TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87
 
 Code 00 leaves the least margin: its SFDR falls to 70.4 dB at ss_hot.
 
-Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 197.5 ns at tt and 372.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
+Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 222.5 ns at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
 
 Power
 -----
@@ -268,7 +268,7 @@ Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-s
 Electrical characteristics
 --------------------------
 
-The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 25 December 2026 at commit 4d28a77.
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit 597faa5.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -283,120 +283,120 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Run
    * - function_tt, held staircase error at 40 MS/s, tt only
      -
-     - 0.135 mV
+     - 0.064 mV
      -
      - 1.56 mV max
      - extracted core
      - CI
    * - function, held staircase error at 40 MS/s
-     - 0.110 mV
-     - 0.135 mV
-     - 0.135 mV
+     - 0.027 mV
+     - 0.064 mV
+     - 0.252 mV
      - 1.56 mV max
      - extracted core
      - CI
    * - settling, full-scale step, error 10 ns after the hold edge
-     - 0.032 mV
-     - 0.074 mV
-     - 0.099 mV
+     - 0.0045 mV
+     - 0.027 mV
+     - 0.176 mV
      - 0.39 mV max
      - extracted core
      - CI
    * - ota_gain, OTA DC gain
-     - 71.5 dB
-     - 78.6 dB
-     - 82.3 dB
+     - 73.0 dB
+     - 78.3 dB
+     - 81.7 dB
      - 60 dB min
      - extracted core
      - CI
    * - phase_margin, hold-state loop
-     - 79.3 deg
-     - 80.1 deg
-     - 80.6 deg
+     - 79.6 deg
+     - 80.3 deg
+     - 80.3 deg
      - 60 deg min
      - extracted core
      - CI
    * - cm_phase_margin, common-mode loop, worse of hold and track
-     - 70.9 deg
-     - 73.0 deg
-     - 76.1 deg
+     - 73.6 deg
+     - 76.3 deg
+     - 78.8 deg
      - 45 deg min
      - extracted core
      - CI
    * - boost_phase_margin, worst gain-boost loop
-     - 61.5 deg
-     - 64.8 deg
-     - 68.7 deg
+     - 55.6 deg
+     - 57.4 deg
+     - 59.2 deg
      - 45 deg min
      - extracted core
      - CI
    * - sfdr, 0.8 Vpp at 18.125 MHz, 64 samples
-     - 83.1 dB
-     - 91.5 dB
-     - 91.5 dB
-     - 63 dB min
-     - extracted core
-     - CI
-   * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
-     - 90.5 dB
-     -
+     - 80.7 dB
+     - 89.1 dB
      - 92.5 dB
      - 63 dB min
      - extracted core
      - CI
+   * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
+     - 89.1 dB
+     -
+     - 90.2 dB
+     - 63 dB min
+     - extracted core
+     - CI
    * - noise, held sample at 85 C, estimate from .noise in hold plus kT/C
-     - 271.5 uV
-     - 272.0 uV
-     - 280.5 uV
+     - 228.6 uV
+     - 232.5 uV
+     - 244.7 uV
      - 280 uV max
      - extracted core
      - CI
    * - sndr_model, SNDR at 18.125 MHz over 4096 samples, noise on
-     - 60.4 dB
-     - 61.4 dB
-     - 62.5 dB
+     - 61.9 dB
+     - 62.7 dB
+     - 63.9 dB
      - 57 dB min
      - model
      - CI
    * - model_agreement, 64-sample SFDR, model without noise against the transistors
-     - 0.15 dB
-     - 0.68 dB
-     - 1.10 dB
+     - 1.24 dB
+     - 2.17 dB
+     - 2.71 dB
      - 3 dB max
      - model against extracted core
      - CI
    * - power, supply power at 40 MS/s, tt only
      -
-     - 1.24 mW
+     - 1.47 mW
      -
      - 2 mW max
      - extracted core
      - CI
    * - startup, EN rising to the first valid sample
-     - 147.5 ns
      - 197.5 ns
-     - 372.5 ns
+     - 222.5 ns
+     - 422.5 ns
      - 1000 ns max
      - extracted core
      - CI
    * - offset (stretch), untrimmed, mean and 3 sigma of 10 samples at tt
-     - -6.27 mV
-     - -0.09 mV
-     - +6.09 mV
+     - -7.05 mV
+     - -0.66 mV
+     - +5.74 mV
      - none
      - extracted core
      - CI
    * - sfdr_stretch (stretch), tt only
      -
-     - 91.5 dB
+     - 89.1 dB
      -
      - 70 dB min
      - extracted core
      - CI
    * - settling_50msps (stretch), error 8 ns after the hold edge at 50 MS/s
-     - 0.011 mV
-     - 0.084 mV
-     - 0.218 mV
+     - 0.045 mV
+     - 0.237 mV
+     - 1.173 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -413,59 +413,66 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Source
      - Run
    * - ota_ac_operating_point, AC operating point against the settled transient
-     - 0.25 mV
-     - 0.38 mV
-     - 0.60 mV
+     - 0.239 mV
+     - 0.376 mV
+     - 0.559 mV
      - 5 mV max
      - extracted core
      - CI
    * - loop_operating_point, as above for the loop run
-     - 0.029 mV
-     - 0.076 mV
-     - 0.167 mV
+     - 0.033 mV
+     - 0.071 mV
+     - 0.152 mV
      - 5 mV max
      - extracted core
      - CI
    * - cm_loop_operating_point, as above for the common-mode loop runs
-     - 0.178 mV
-     - 0.178 mV
-     - 0.297 mV
+     - 0.204 mV
+     - 0.217 mV
+     - 0.355 mV
      - 5 mV max
      - extracted core
      - CI
    * - boost_loop_operating_point, as above for the booster loop runs
-     - 0.25 mV
-     - 0.38 mV
-     - 0.60 mV
+     - 0.239 mV
+     - 0.377 mV
+     - 0.559 mV
      - 5 mV max
      - extracted core
      - CI
    * - noise_operating_point, as above for the noise run
-     - 0.029 mV
-     - 0.076 mV
-     - 0.166 mV
+     - 0.033 mV
+     - 0.071 mV
+     - 0.152 mV
      - 5 mV max
      - extracted core
      - CI
    * - gain_drop_at_swing, OTA gain loss with the outputs 0.2 V from the common mode
-     - 0.67 dB
-     - 0.93 dB
-     - 1.47 dB
+     - 0.7 dB
+     - 1.0 dB
+     - 1.6 dB
      - 3 dB max
      - extracted core
      - CI
    * - reset_residue, output difference left by the PH1 reset
-     - 0.0003 mV
-     - 0.0026 mV
-     - 0.173 mV
+     - 0.00002 mV
+     - 0.0009 mV
+     - 0.525 mV
      - 1 mV max
      - extracted core
      - CI
    * - cascode_branch_current, least folding-cascode current on a full-scale hold edge
-     - 55.8 uA
-     - 68.7 uA
-     - 75.9 uA
+     - 37.3 uA
+     - 51.0 uA
+     - 57.3 uA
      - 10 uA min
+     - extracted core
+     - CI
+   * - settling_tail, largest error from 10 ns after the hold edge to the end of a 50 ns hold
+     - 0.0044 mV
+     - 0.026 mV
+     - 0.173 mV
+     - 0.2 mV max
      - extracted core
      - CI
    * - iref_pin_headroom, VDD less the IREF pin's peak while EN is low
@@ -476,16 +483,16 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - trim_ratio, worst trimmed current against its code's ratio
-     - 1.81 %
-     - 1.81 %
-     - 2.67 %
+     - 2.07 %
+     - 2.07 %
+     - 2.99 %
      - 3 % max
      - extracted core
      - CI
    * - disabled_current, supply current with EN low
+     - 0.14 uA
+     - 0.17 uA
      - 0.20 uA
-     - 0.24 uA
-     - 0.25 uA
      - 1 uA max
      - extracted core
      - CI
@@ -504,32 +511,34 @@ Records too long for a transistor run, such as the 4096-sample SNDR, come from t
      - Model, SNDR (4096 samples)
      - Model, noise
    * - tt
-     - 91.5 dB
-     - 92.2 dB
-     - 61.4 dB
-     - 240.7 uV
+     - 89.1 dB
+     - 91.3 dB
+     - 62.7 dB
+     - 207.1 uV
    * - ss_hot
-     - 83.1 dB
-     - 82.7 dB
-     - 60.4 dB
-     - 271.5 uV
-   * - ss_cold
-     - 86.6 dB
-     - 86.7 dB
-     - 62.5 dB
-     - 212.7 uV
-   * - ff_cold
-     - 90.6 dB
-     - 91.7 dB
+     - 80.7 dB
+     - 81.9 dB
      - 61.9 dB
-     - 229.7 uV
+     - 228.6 uV
+   * - ss_cold
+     - 88.6 dB
+     - 86.2 dB
+     - 63.9 dB
+     - 181.7 uV
+   * - ff_cold
+     - 92.5 dB
+     - 95.2 dB
+     - 63.0 dB
+     - 201.1 uV
 
-The largest spur is the third harmonic at every corner, in the transistors and in the model. In a transistor run with a 1.875 MHz tone in place of 18.125 MHz, the third harmonic fell to -108 dBc at tt but stayed at -84 dBc at ss_hot. So at tt the input switch's tracking sets most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
+The model's largest spur is the third harmonic at every corner, and so is the transistors' at ss_hot, ss_cold and ff_cold. At tt the transistors' largest spur lies in bin 30, next to the tone, at -89.1 dBc, with the third harmonic below it. At these levels the transistor figure moves by about 0.5 dB with the transient's step limit alone (see doc/failures.rst, "Simulation time on the extracted core"), and the agreement row, which compares these two SFDR figures, reads 1.2 to 2.7 dB. On the core before its resizing, a transistor run with a 1.875 MHz tone in place of 18.125 MHz put the third harmonic at -108 dBc at tt and -84 dBc at ss_hot, so at tt the input switch's tracking set most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. That run was not repeated on the resized core. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
 
 Open figures
 ------------
 
-The noise row is not met. It reads 280.5 uV at ff_cold and 85 C against 280 uV, and 272.0 uV at tt and 85 C, of which 105.7 uV is kT/C and 250.6 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
+Every row of the specification is met at every corner. The noise row, the last to close, reads 244.7 uV at ff_cold and 85 C against 280 uV, and 232.5 uV at tt and 85 C, of which 106.8 uV is kT/C and 206.6 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
+
+The stretch row at 50 MS/s (settling_50msps, error 8 ns after the hold edge, 0.39 mV) is met at tt (0.237 mV), ss_cold and ff_cold, and not at ss_hot, where it reads 1.17 mV. The output capacitors that lowered the noise slowed the hold settling that this goal needs. Use vesh at 40 MS/s.
 
 Layout
 ------
