@@ -78,15 +78,24 @@ echo "ratio_error_pct = $&ratio_error_pct"
 
 * static supply current with EN low, from an operating point at full supply, because
 * the decoupling capacitors are still charging through subthreshold devices at 100 ns.
-* The operating point needs 1 Gohm shunts, and gmin stepping from the start, to converge
-* with the bias off. The shunts' own current adds to the figure, so it reads high by at
-* most a few hundred nA.
+* The operating point needs shunts from every node, and gmin stepping from the start, to
+* converge with the bias off. The shunts' own current falls as 1/R, so the operating point
+* runs with 1 Gohm and 2 Gohm shunts and the figure is extrapolated to none.
 let supply = v(vdd)[length(time) - 1]
 alterparam vstart = $&supply
 reset
 option rshunt=1e9 noopiter
 op
-let disabled_ua = -1e6*i(vdd)
+let shunted = -1e6*i(vdd)
+set with_1g = "$&shunted"
+echo "supply current with 1 Gohm shunts $with_1g uA"
+reset
+option rshunt=2e9 noopiter
+op
+let shunted = -1e6*i(vdd)
+set with_2g = "$&shunted"
+echo "supply current with 2 Gohm shunts $with_2g uA"
+let disabled_ua = 2*$with_2g - $with_1g
 echo "disabled_ua = $&disabled_ua"
 .endc
 .end

@@ -32,7 +32,7 @@ Run them all with ``make crossings``, or one with ``signoff sim bench/blocks.tom
 Results
 -------
 
-The table below comes from ``make crossings`` of 25 December 2026 (``signoff sim bench/blocks.toml switch clock ota_ac cm_loop boost_loop trim startup function --corner ff_hot_low,ss_cold_fastpass,ff_cold_slowpass -j 8``), which took 9.8 minutes on 8 cores. Limits are those of the rows that read the same figure. Every figure meets its limit at every crossing, so no block needed a repair and no crossing stands in signoff/pending.
+The table below comes from ``make crossings`` of 26 December 2026 at commit 18d3331 (``signoff sim bench/blocks.toml switch clock ota_ac cm_loop boost_loop trim startup function --corner ff_hot_low,ss_cold_fastpass,ff_cold_slowpass -j 5``), which took 6.6 minutes on 5 cores, with the trim testbench run again after its supply current with EN low was extrapolated to no shunts (see doc/failures.rst, "Power-down current without an operating point"). Limits are those of the rows that read the same figure. Every figure meets its limit at every crossing, so no block needed a repair and no crossing stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -69,43 +69,43 @@ The table below comes from ``make crossings`` of 25 December 2026 (``signoff sim
      - 0.231 ns
    * - ota_ac, OTA DC gain
      - 60 dB min
-     - 72.7 dB
-     - 79.5 dB
-     - 82.3 dB
+     - 73.7 dB
+     - 79.6 dB
+     - 81.7 dB
    * - ota_ac, gain loss at 0.2 V from the common mode
      - 3 dB
-     - 1.67 dB
-     - 1.15 dB
-     - 0.66 dB
+     - 1.84 dB
+     - 1.17 dB
+     - 0.65 dB
    * - cm_loop, common-mode phase margin (worse of hold and track)
      - 45 deg min
-     - 77.3 deg
-     - 74.5 deg
-     - 75.1 deg
+     - 80.2 deg
+     - 75.4 deg
+     - 78.6 deg
    * - boost_loop, worst booster phase margin
      - 45 deg min
-     - 68.0 deg
-     - 62.2 deg
-     - 61.7 deg
+     - 59.1 deg
+     - 56.9 deg
+     - 55.1 deg
    * - ota_ac, cm_loop and boost_loop, AC operating point against the transient
      - 5 mV
-     - 0.59 mV
-     - 0.30 mV
-     - 0.27 mV
+     - 0.57 mV
+     - 0.29 mV
+     - 0.28 mV
    * - trim, worst current ratio error over the four codes
      - 3 %
-     - 1.48 %
-     - 2.44 %
-     - 1.86 %
+     - 1.70 %
+     - 2.82 %
+     - 2.04 %
    * - trim, supply current with EN low
      - 1 uA
-     - 0.89 uA
-     - 0.20 uA
-     - 0.25 uA
+     - 0.78 uA
+     - 0.002 uA
+     - 0.023 uA
    * - startup, EN rising to the first valid sample
      - 1000 ns
-     - 197.5 ns
-     - 372.5 ns
+     - 247.5 ns
+     - 422.5 ns
      - 122.5 ns
    * - startup, IREF pin headroom while EN is low
      - 0 V min
@@ -114,13 +114,13 @@ The table below comes from ``make crossings`` of 25 December 2026 (``signoff sim
      - 1.23 V
    * - function, held staircase error
      - 1.56 mV
-     - 0.177 mV
-     - 0.179 mV
-     - 0.071 mV
+     - 0.102 mV
+     - 0.060 mV
+     - 0.035 mV
    * - function, reset residue
      - 1 mV
-     - 0.0014 mV
-     - 0.118 mV
-     - 0.0005 mV
+     - 0.0001 mV
+     - 0.255 mV
+     - 0.00002 mV
 
-The supply current with EN low at ff_hot_low, 0.89 uA against 1 uA, has the least margin of any crossing. It is subthreshold leakage of fast transistors at 85 C, and it includes the current of the testbench's 1 Gohm shunts, so it is an upper bound.
+The supply current with EN low at ff_hot_low, 0.78 uA against 1 uA, has the least margin of any crossing. It is subthreshold leakage of fast transistors at 85 C. Before the extrapolation it read 1.005 uA there, of which the testbench's 1 Gohm shunts carried about 0.22 uA.

@@ -73,7 +73,7 @@ The first whole ``signoff run`` stopped with "timestep too small" in the first n
 Power-down current without an operating point
 ---------------------------------------------
 
-The trim testbench reads the supply current with EN low from an operating point at full supply. After the OTA was resized this operating point failed at tt ("Transient op failed, timestep too small"), because with the bias off most nodes hang on subthreshold leakage alone. The operating point now runs with 1 Gohm shunts and starts from gmin stepping (``noopiter``), which converges at every corner, with the planted trim fault too. The shunts' own current flows from the supply as well, so the 0.17 uA that it reads at tt is an upper bound.
+The trim testbench reads the supply current with EN low from an operating point at full supply. After the OTA was resized this operating point failed at tt ("Transient op failed, timestep too small"), because with the bias off most nodes hang on subthreshold leakage alone. The operating point now runs with 1 Gohm shunts and starts from gmin stepping (``noopiter``), which converges at every corner, with the planted trim fault too. The shunts' own current flows from the supply as well, so the 0.17 uA that it reads at tt is an upper bound. On the resized core the crossing ff_hot_low (ff, 1.14 V, 85 C) read 1.005 uA against the row's 1 uA. The same operating point with 1, 2 and 4 Gohm shunts read 1.005, 0.894 and 0.838 uA there, and 0.249, 0.135 and 0.077 uA at tt, so the shunts' share falls as 1/R and made up 0.23 uA of the 0.25 uA at tt. The testbench now runs the operating point with 1 Gohm and 2 Gohm shunts and extrapolates to none, which reads 0.782 uA at ff_hot_low, 0.021 uA at tt and 0.054 uA at ss_hot, the worst of the four corners (``signoff sim`` of trim, run on 26 December 2026).
 
 Trim ratio of the sinks
 -----------------------
