@@ -32,7 +32,7 @@ Run them all with ``make crossings``, or one with ``signoff sim bench/blocks.tom
 Results
 -------
 
-The table below comes from ``make crossings`` of 26 December 2026 at commit 18d3331 (``signoff sim bench/blocks.toml switch clock ota_ac cm_loop boost_loop trim startup function --corner ff_hot_low,ss_cold_fastpass,ff_cold_slowpass -j 5``), which took 6.6 minutes on 5 cores, with the trim testbench run again after its supply current with EN low was extrapolated to no shunts (see doc/failures.rst, "Power-down current without an operating point"). Limits are those of the rows that read the same figure. Every figure meets its limit at every crossing, so no block needed a repair and no crossing stands in signoff/pending.
+The table below comes from ``make crossings`` of 26 December 2026 at commit 18d3331 (``signoff sim bench/blocks.toml switch clock ota_ac cm_loop boost_loop trim startup function --corner ff_hot_low,ss_cold_fastpass,ff_cold_slowpass -j 5``), which took 6.6 minutes on 5 cores, with the trim testbench of commit 3f8f5e5 run again after its supply current with EN low was extrapolated to no shunts (see doc/failures.rst, "Power-down current without an operating point"). Limits are those of the rows that read the same figure. Every figure meets its limit at every crossing, so no block needed a repair and no crossing stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
