@@ -185,6 +185,8 @@ Device headroom at the low supply
 
 The headroom testbench (``make headroom``, bench/headroom.sp) reads the least margin of VDS over the model's saturation voltage among every OTA device, with the outputs swept from 0.37 V to 0.77 V at ss_cold. On the first sizes it read 25 mV in the NMOS-cascode boosters' sinks, 43 mV in the loads and 48 mV in the sinks, against 50 mV required. The booster cascodes were widened to gm/ID 20, which lifts the booster sinks' drains, and the divider taps moved from 0.842 and 0.171 of VDD to 0.835 and 0.174 (XR1 to XR4 of 19, 38.6, 37.55 and 20.05 um), which gives the loads and sinks the margin that the cascodes could spare. The least margin is now 50.4 mV, in XLOADN with the outputs at the ends of the swing. At ss_hot the saturation voltages are 40 to 50 mV higher and the sinks read 0 mV of margin by this measure (-3 mV on the first sizes), while the gain loss at the swing stays at 1.5 dB, so the rule is held at ss_cold only.
 
+With the PMOS-cascode boosters' tail at 32 uA (see "Gain-boost boosters below the loop crossover") the boosters hold YP and YN about 1.5 mV higher, and the loads' margin fell to 48.9 mV at ss_cold, with the outputs at the ends of the swing. XR1 and XR2 became 19.3 um and 38.3 um, which lowers VREFP from 0.835 to 0.833 of VDD and leaves VCMO at half of it. The least margin is now 51.2 mV, in XPCASP with the outputs at 0.77 V and 0.37 V, and the loads keep more than that.
+
 Gain-boost boosters below the loop crossover
 --------------------------------------------
 

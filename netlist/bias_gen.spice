@@ -52,10 +52,10 @@ XRHD VDD RS VSS rppd w=1u l=32u
 * 4 pF holds VCMT while the top plates connect at track start
 XCMT VCMT VSS cap_cmim w=51.6u l=51.6u
 
-* reference divider, 60 kohm and 20 uA, taps near 0.835, 0.5 and 0.174 of VDD, switched off with EN
+* reference divider, 60 kohm and 20 uA, taps near 0.833, 0.5 and 0.174 of VDD, switched off with EN
 XDSWP DT ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XR1 DT VREFP VSS rppd w=0.5u l=19u
-XR2 VREFP VCMO VSS rppd w=0.5u l=38.6u
+XR1 DT VREFP VSS rppd w=0.5u l=19.3u
+XR2 VREFP VCMO VSS rppd w=0.5u l=38.3u
 XR3 VCMO VREFN VSS rppd w=0.5u l=37.55u
 XR4 VREFN DB VSS rppd w=0.5u l=20.05u
 XDSWN DB EN VSS VSS sg13_lv_nmos w=2u l=0.13u
