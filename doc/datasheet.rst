@@ -490,9 +490,9 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - disabled_current, supply current with EN low
-     - 0.14 uA
-     - 0.17 uA
-     - 0.20 uA
+     - 0.0016 uA
+     - 0.020 uA
+     - 0.054 uA
      - 1 uA max
      - extracted core
      - CI

@@ -56,7 +56,7 @@ The project adds rows of its own for the findings of the design review and for t
 | settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.026 mV | 0.173 mV (ss_hot) |
 | iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
 | trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 2.07 % | 2.99 % (ss_cold) |
-| disabled_current | supply current with EN low | 1 uA | 0.17 uA | 0.20 uA (ss_hot) |
+| disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.054 uA (ss_hot) |
 
 The trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and ss_cold, whose current runs 2.99 % over its ratio. There the VCMT replica lowers the top plates by 47 mV from code 10 to code 11, so the tail's source-drain voltage widens from 0.19 V to 0.25 V (a copy of the trim testbench that also reads VCMT and the tail node, run at ss_cold).
 
