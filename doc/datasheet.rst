@@ -78,7 +78,7 @@ Clocking and the hold edge
 
 While CLK is high, PH1 and PH1E are high. The input switches connect INP and INN to the bottom plates, the top plates sit at VCMT and the reset switch shorts OUTP to OUTN, so your converter sees zero difference during track. The hold edge is the falling edge of CLK. PH1E falls first and sets the sampling instant, because the charge on the top plates is fixed once their switches open, by a gate drive that does not depend on the signal. PH1 then opens the input switches, and after a non-overlap gap PH2 connects each bottom plate to its own output. The outputs are valid 10 ns after the hold edge and stay valid until CLK rises, so at 40 MS/s with a 50 % duty you have 2.5 ns in which to sample them. On the rising edge PH2 falls first, then PH1E and PH1 rise.
 
-The table gives the phase timing from the clock testbench (bench/clock.sp, clock generator from its schematic with the real switch loads), measured at 50 % of VDD with ``signoff sim bench/blocks.toml clock --corner tt,ss_hot,ss_cold,ff_cold``.
+The table gives the phase timing from the clock testbench (bench/clock.sp, clock generator from its schematic with the real switch loads), measured at 50 % of VDD by ``make clock``, run on 26 December 2026 at commit 4ca1421 on the schematic, because the testbench contains no OTA core.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +131,9 @@ Hold EN high, drive 50 uA into IREF, set TRIM1:0 to 10 and run CLK at 40 MHz. Dr
 
 The output common mode is VCMO, at VDD/2, so at 1.14 V the outputs swing from 0.37 V to 0.77 V at full scale.
 
-The input common mode may lie anywhere from 0.30 V to 0.95 V. Over that range the full-scale step error 10 ns after the hold edge stays within 0.39 mV and the held staircase error within 1.56 mV at all four corners (bench/input_cm.sp, ``make input-cm``, run on 25 December 2026 with the OTA core extracted and the rest schematic). The low edge lies between 0.275 V and 0.30 V and is set by settling at ss_hot (0.60 mV at 0.275 V). No high edge was found up to 0.95 V, the last value swept, but keep each input within the supply: at 0.95 V the positive peak of a full-scale input is 1.15 V. The OTA's input common mode in hold moves by about -0.8 V per volt of input common mode, from 0.65 V at 0.40 V to 0.33 V at 0.80 V at tt.
+The input common mode may lie anywhere from 0.425 V to 0.95 V. Over that range the full-scale step error 10 ns after the hold edge stays within 0.39 mV and the held staircase error within 1.56 mV at all four corners (bench/input_cm.sp, ``make input-cm``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic). The low edge lies between 0.40 V and 0.425 V and is set by settling at ss_hot (0.43 mV at 0.40 V). No high edge was found up to 0.95 V, the last value swept, but keep each input within the supply: at 0.95 V the positive peak of a full-scale input is 1.15 V. The OTA's input common mode in hold moves by about -0.75 V per volt of input common mode, from 0.65 V at 0.40 V to 0.35 V at 0.80 V at tt.
 
-Your driver sees the sampled capacitance and a kick at each track edge, when the bottom plates, still at the last held sample, connect to the inputs. The table comes from bench/kickback.sp (``make kickback``, run on 25 December 2026) with the 100 ohm differential source at DC and the previous sample at the opposite full scale. The sampled capacitance is the charge drawn through each 50 ohm over one track phase, less that of a track phase after a sample at the same level, divided by the change in the bottom plate's starting voltage. Times are counted from CLK rising through VDD/2.
+Your driver sees the sampled capacitance and a kick at each track edge, when the bottom plates, still at the last held sample, connect to the inputs. The table comes from bench/kickback.sp (``make kickback``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic) with the 100 ohm differential source at DC and the previous sample at the opposite full scale. The sampled capacitance is the charge drawn through each 50 ohm over one track phase, less that of a track phase after a sample at the same level, divided by the change in the bottom plate's starting voltage. Times are counted from CLK rising through VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -145,28 +145,28 @@ Your driver sees the sampled capacitance and a kick at each track edge, when the
      - Back within 0.39 mV
      - Sampled capacitance a side
    * - tt
-     - 70.1 mV, 71.2 mV
-     - 132.3 mV
-     - 32.3 mV
-     - 3.08 ns
+     - 70.1 mV, 71.1 mV
+     - 131.7 mV
+     - 32.8 mV
+     - 3.28 ns
      - 1.07 pF
    * - ss_hot
-     - 60.9 mV, 61.8 mV
+     - 60.4 mV, 61.6 mV
      - 114.4 mV
      - 24.0 mV
-     - 3.66 ns
+     - 3.85 ns
      - 1.17 pF
    * - ss_cold
-     - 67.5 mV, 68.7 mV
-     - 125.2 mV
+     - 66.9 mV, 67.8 mV
+     - 123.8 mV
      - 25.0 mV
-     - 3.45 ns
+     - 3.66 ns
      - 1.17 pF
    * - ff_cold
-     - 77.4 mV, 78.1 mV
-     - 150.2 mV
-     - 42.4 mV
-     - 2.68 ns
+     - 77.8 mV, 78.7 mV
+     - 151.0 mV
+     - 42.6 mV
+     - 2.88 ns
      - 0.97 pF
 
 The untrimmed offset at the held output is the 3-sigma spread of 10 mismatch samples at tt. Their mean is -0.09 mV and their standard deviation 2.06 mV, so the band runs from -6.27 mV to +6.09 mV (3 sigma of 6.18 mV). TRIM does not remove it, so calibrate it out in your converter.
@@ -176,7 +176,9 @@ Enable, trim and start-up
 
 EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.25 uA (ss_hot). While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
 
-TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.67 % at every corner. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 25 December 2026), and each code meets each of those rows, as the table shows with the worst corner. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is open at code 10, is not known there.
+TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.67 % at every corner. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
+
+Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, which predates the resized OTA core, and the power at code 10 comes from ``make power-corners`` (see Power). Two loop runs stopped with a timestep too small at the PH2 falling edge that ends a hold phase (code 00 at tt, code 11 at ss_cold), so the phase margin of those codes is the worst of the other three corners. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is open at code 10, is not known there.
 
 .. list-table::
    :header-rows: 1
@@ -187,64 +189,64 @@ TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87
      - 10
      - 11
    * - settling (0.39 mV max)
-     - 0.129 mV
-     - 0.146 mV
-     - 0.099 mV
-     - 0.064 mV
+     - 1.06 mV
+     - 0.42 mV
+     - 0.099 mV (CI)
+     - 0.076 mV
    * - cascode_branch_current (10 uA min)
-     - 36.6 uA
-     - 46.2 uA
-     - 55.8 uA
-     - 65.6 uA
+     - 23.5 uA
+     - 30.6 uA
+     - 55.8 uA (CI)
+     - 44.4 uA
    * - sfdr (63 dB min)
-     - 70.4 dB
-     - 78.7 dB
-     - 83.1 dB
-     - 84.1 dB
+     - 65.0 dB
+     - 73.4 dB
+     - 83.1 dB (CI)
+     - 85.4 dB
    * - sfdr_mismatch, worst of 5 samples at tt (63 dB min)
-     - 76.1 dB
-     - 83.8 dB
-     - 90.5 dB
-     - 89.2 dB
+     - 72.9 dB
+     - 82.0 dB
+     - 89.1 dB
+     - 90.7 dB
    * - sfdr_stretch at tt (70 dB min)
-     - 77.7 dB
-     - 85.1 dB
-     - 91.5 dB
-     - 89.6 dB
+     - 74.4 dB
+     - 82.6 dB
+     - 89.1 dB
+     - 91.4 dB
    * - ota_gain (60 dB min)
-     - 74.7 dB
-     - 73.2 dB
-     - 71.5 dB
-     - 69.9 dB
+     - 75.5 dB
+     - 74.3 dB
+     - 73.0 dB
+     - 71.7 dB
    * - gain_drop_at_swing (3 dB max)
-     - 1.25 dB
-     - 1.37 dB
-     - 1.47 dB
-     - 1.58 dB
+     - 1.38 dB
+     - 1.51 dB
+     - 1.64 dB
+     - 1.77 dB
    * - phase_margin (60 deg min)
+     - 79.9 deg
+     - 79.7 deg
+     - 79.3 deg (CI)
      - 79.4 deg
-     - 79.3 deg
-     - 79.3 deg
-     - 79.3 deg
    * - power at tt (2 mW max)
-     - 0.97 mW
-     - 1.10 mW
-     - 1.24 mW
-     - 1.37 mW
+     - 1.14 mW
+     - 1.31 mW
+     - 1.47 mW
+     - 1.64 mW
    * - startup (1000 ns max)
-     - 297.5 ns
      - 347.5 ns
      - 372.5 ns
-     - 397.5 ns
+     - 372.5 ns (CI)
+     - 472.5 ns
 
-Code 00 leaves the least margin: its SFDR falls to 70.4 dB at ss_hot.
+Code 00 is the weakest: at ss_hot its settling error reaches 1.06 mV and its SFDR falls to 65.0 dB.
 
 Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 197.5 ns at tt and 372.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
 
 Power
 -----
 
-Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``signoff sim signoff/vesh.toml power --corner tt,ss_hot,ss_cold,ff_cold``, run on 25 December 2026 with the OTA core extracted and the rest schematic, which read 1.24 mW at tt as CI did. The current with EN low is an upper bound, because it includes the current of the testbench's 1 Gohm shunts.
+Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt on the resized core, against the 1.24 mW of the CI run, which predates the resize. The current with EN low is an upper bound, because it includes the current of the testbench's 1 Gohm shunts.
 
 .. list-table::
    :header-rows: 1
@@ -253,17 +255,96 @@ Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-s
      - Supply power, EN high
      - Supply current, EN low
    * - tt (1.20 V, 27 C)
-     - 1.24 mW
-     - 0.24 uA
+     - 1.47 mW
+     - 0.17 uA
    * - ss_hot (1.14 V, 85 C)
-     - 1.14 mW
-     - 0.25 uA
-   * - ss_cold (1.14 V, -20 C)
-     - 1.14 mW
+     - 1.36 mW
      - 0.20 uA
-   * - ff_cold (1.26 V, -20 C)
+   * - ss_cold (1.14 V, -20 C)
      - 1.35 mW
-     - 0.25 uA
+     - 0.14 uA
+   * - ff_cold (1.26 V, -20 C)
+     - 1.60 mW
+     - 0.18 uA
+
+Supply rejection
+----------------
+
+Supply rejection is measured in hold by bench/psrr.sp, which settles the block with the clock running and then applies an AC term to VDD (``make psrr``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic). Each figure is the supply ripple over the resulting ripple at the held outputs, differential (OUTP less OUTN) or common mode. The five mismatch samples are at tt, and the four corners are nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential, 1 kHz
+     - Differential, 1 MHz
+     - Differential, 20 MHz
+     - Common mode, 1 kHz
+     - Common mode, 20 MHz
+   * - tt, worst of 5 mismatch samples
+     - 56.0 dB
+     - 56.2 dB
+     - 49.1 dB
+     - 21.3 dB
+     - 9.9 dB
+   * - tt, sample 1
+     - 65.8 dB
+     - 65.6 dB
+     - 61.0 dB
+     - 25.3 dB
+     - 10.7 dB
+   * - tt, sample 2
+     - 90.4 dB
+     - 81.0 dB
+     - 63.7 dB
+     - 21.3 dB
+     - 9.9 dB
+   * - tt, sample 3
+     - 61.8 dB
+     - 60.7 dB
+     - 49.1 dB
+     - 21.5 dB
+     - 10.2 dB
+   * - tt, sample 4
+     - 60.6 dB
+     - 60.6 dB
+     - 54.6 dB
+     - 27.2 dB
+     - 10.6 dB
+   * - tt, sample 5
+     - 56.0 dB
+     - 56.2 dB
+     - 57.0 dB
+     - 22.7 dB
+     - 10.3 dB
+   * - tt, nominal
+     - 84.6 dB
+     - 84.6 dB
+     - 83.8 dB
+     - 23.9 dB
+     - 10.5 dB
+   * - ss_hot, nominal
+     - 85.5 dB
+     - 85.5 dB
+     - 84.1 dB
+     - 31.5 dB
+     - 9.1 dB
+   * - ss_cold, nominal
+     - 85.5 dB
+     - 85.5 dB
+     - 84.5 dB
+     - 28.3 dB
+     - 11.2 dB
+   * - ff_cold, nominal
+     - 83.7 dB
+     - 83.7 dB
+     - 83.2 dB
+     - 20.5 dB
+     - 10.9 dB
+
+The nominal differential figure of about 84 dB is set by the layout. In the extracted core INP couples to VDD with 0.706 fF and INN with 0.646 fF (``make couplings``), and that 60 aF difference against the 1 pF sampling capacitors gives 84 dB. Device mismatch sets the real figure, which is 56 dB at low frequency and 49 dB at 20 MHz in the worst of the five samples.
+
+The output common mode follows VDD by design, because VCMO is the middle tap of the divider XR1 to XR4 from VDD in the bias generator, and the common-mode feedback refreshes its capacitors to VCMO on every cycle. A converter whose reference is taken from VDD therefore sees part of the supply ripple as common mode only. The common-mode figures above are those of the hold state alone, in which the refresh capacitors are off the loop, so they do not show that tracking over many cycles.
 
 Electrical characteristics
 --------------------------
@@ -542,7 +623,7 @@ The OTA core is drawn and measures 102.64 um by 131.73 um (13,521 um²). The swi
 Plots
 -----
 
-``make plots`` runs the settle testbench at tt and ss_hot and the ota_ac, loop and noise testbenches at tt, with the OTA core from its extracted layout and the rest from its schematic, and draws the plots below from that run.
+``make plots`` runs the settle testbench at tt and ss_hot and the ota_ac, loop and noise testbenches at tt, and draws the plots below from that run. They were drawn by the run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic.
 
 .. figure:: spectrum.png
 
