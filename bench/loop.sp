@@ -18,7 +18,10 @@ ibreakn 0 TN dc 0 ac {-iinj}
 * 10 Gohm shunts from every node, because with the configuration's 1 Tohm the settling
 * transient stopped at some corners at a phase edge on the extracted core. They moved the
 * held-sample noise by under 0.01 uV.
-option reltol=1e-4 method=gear rshunt=1e10
+* The settling transient runs at ngspice's default reltol of 1e-3, because at 1e-4 it still
+* stopped at a PH2 falling edge at a corner that moved with every change to the circuit.
+* It only sets the ties, and the operating point and AC runs return to 1e-4.
+option reltol=1e-3 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
 * A 40 ps step limit, because with 100 ps and then 50 ps the extracted core stopped at
@@ -50,6 +53,7 @@ alterparam gfn_off = $&offset_gfn
 alterparam vstart = $&supply
 alterparam istart = 50u
 reset
+option reltol=1e-4
 
 * operating point against the settled transient
 op

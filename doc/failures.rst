@@ -166,7 +166,7 @@ Step collapse in the hold-state settling transients
 
 On the extracted core the settling transients of loop and noise stopped at some corners with "timestep too small" at a phase edge, on nodes PH1, PH1B, PH1E or INN, which corners depending on small changes to the testbench. Phase edges of 100 ps instead of 50 ps, a step limit of 50 ps or 25 ps instead of 100 ps, a shorter transient, gmin of 1e-10 and the trapezoidal method each cleared some of the failing cases and not others (noise at ff_cold stopped at 375 ns in most of them). Shunts of 10 Gohm from every node during the settling transient, with a 50 ps step limit, passed all six failing cases tried, with the same figures within 0.01 uV and 0.001 deg (loop at ff_cold 79.35 deg, noise at tt and 85 C 271.96 uV). loop, noise and cm_loop use both. The operating point, AC and noise analyses that follow keep the shunts they had before.
 
-On the resized core the same transients stopped again: loop at ff_cold at 437 ns on PH1 (and, with the PMOS-cascode boosters at 32 uA, at 224 ns on the gate of a PH2 switch), and noise at ss_cold and at tt and 85 C on INP. A 40 ps step limit cleared loop but not noise, which then stopped at ff_cold on INN. The inputs carried only the junctions of the off input switches behind 50 ohm, so the hold-state fixture now puts 1 pF from each input to ground, as a source and its pad would. With it noise ran at all eight points, with the same figures within 0.002 uV, and loop keeps the 40 ps limit.
+On the resized core the same transients stopped again: loop at ff_cold at 437 ns on PH1 (and, with the PMOS-cascode boosters at 32 uA, at 224 ns on the gate of a PH2 switch), and noise at ss_cold and at tt and 85 C on INP. A 40 ps step limit cleared loop but not noise, which then stopped at ff_cold on INN. The inputs carried only the junctions of the off input switches behind 50 ohm, so the hold-state fixture now puts 1 pF from each input to ground, as a source and its pad would. With it noise ran at all eight points, with the same figures within 0.002 uV, and loop keeps the 40 ps limit. The datasheet's runs at the other trim codes (``make trim-codes``) still found loop stopped on PH1 at code 00 at tt and at code 11 at ss_cold, both 12.3 ns into a cycle, where PH2 falls at the end of a hold phase. Those points are outside CI and are listed as not measured in the datasheet. The step collapse there was not cured by these changes. After VREFP moved to 0.833 of VDD (see "Device headroom at the low supply") loop stopped again at tt, 12.3 ns into a cycle on PH1, and 50 fF on each phase node made it stop at ss_cold and ff_cold instead. A deck that repeated a stopped transient with another step limit settled, but signoff voids any run whose log holds an ngspice error, so that was not kept. loop now runs its settling transient at ngspice's default reltol of 1e-3 and returns to 1e-4 for the operating point and the AC runs. It then settled at all four corners, with the phase margin within 0.005 deg of the 1e-4 runs that settled (80.306 deg at tt, 79.564 deg at ff_cold) and op_error_mv at most 0.148 mV.
 
 Settling of the behavioural model
 ---------------------------------
