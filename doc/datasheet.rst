@@ -174,11 +174,11 @@ The untrimmed offset at the held output is the 3-sigma spread of 10 mismatch sam
 Enable, trim and start-up
 -------------------------
 
-EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.25 uA (ss_hot). While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
+EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.054 uA (ss_hot), extrapolated to no testbench shunts. While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
 
-TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.67 % at every corner. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
+TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.99 % at every corner (the tail at code 11 at ss_cold, against the trim_ratio row's 3 %). Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
 
-Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, which predates the resized OTA core, and the power at code 10 comes from ``make power-corners`` (see Power). Two loop runs stopped with a timestep too small at the PH2 falling edge that ends a hold phase (code 00 at tt, code 11 at ss_cold), so the phase margin of those codes is the worst of the other three corners. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is open at code 10, is not known there.
+Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, at commit ca4d9a9, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). Two loop runs stopped with a timestep too small at the PH2 falling edge that ends a hold phase (code 00 at tt, code 11 at ss_cold), so the phase margin of those codes is the worst of the other three corners. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
 
 .. list-table::
    :header-rows: 1
@@ -191,17 +191,17 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
    * - settling (0.39 mV max)
      - 1.06 mV
      - 0.42 mV
-     - 0.099 mV (CI)
+     - 0.175 mV (CI)
      - 0.076 mV
    * - cascode_branch_current (10 uA min)
      - 23.5 uA
      - 30.6 uA
-     - 55.8 uA (CI)
+     - 37.7 uA (CI)
      - 44.4 uA
    * - sfdr (63 dB min)
      - 65.0 dB
      - 73.4 dB
-     - 83.1 dB (CI)
+     - 81.3 dB (CI)
      - 85.4 dB
    * - sfdr_mismatch, worst of 5 samples at tt (63 dB min)
      - 72.9 dB
@@ -226,7 +226,7 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
    * - phase_margin (60 deg min)
      - 79.9 deg
      - 79.7 deg
-     - 79.3 deg (CI)
+     - 79.6 deg (CI)
      - 79.4 deg
    * - power at tt (2 mW max)
      - 1.14 mW
@@ -236,17 +236,17 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
    * - startup (1000 ns max)
      - 347.5 ns
      - 372.5 ns
-     - 372.5 ns (CI)
+     - 422.5 ns (CI)
      - 472.5 ns
 
 Code 00 is the weakest: at ss_hot its settling error reaches 1.06 mV and its SFDR falls to 65.0 dB.
 
-Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 222.5 ns at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
+Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 247.5 ns at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
 
 Power
 -----
 
-Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt on the resized core, against the 1.24 mW of the CI run, which predates the resize. The current with EN low is an upper bound, because it includes the current of the testbench's 1 Gohm shunts.
+Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt, as the CI run at commit ca4d9a9 does. The current with EN low comes from that CI run's trim testbench, which extrapolates the operating point's supply current to no testbench shunts (see doc/failures.rst, "Power-down current without an operating point").
 
 .. list-table::
    :header-rows: 1
@@ -256,16 +256,16 @@ Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-s
      - Supply current, EN low
    * - tt (1.20 V, 27 C)
      - 1.47 mW
-     - 0.17 uA
+     - 0.020 uA
    * - ss_hot (1.14 V, 85 C)
      - 1.36 mW
-     - 0.20 uA
+     - 0.054 uA
    * - ss_cold (1.14 V, -20 C)
      - 1.35 mW
-     - 0.14 uA
+     - 0.0016 uA
    * - ff_cold (1.26 V, -20 C)
      - 1.60 mW
-     - 0.18 uA
+     - 0.023 uA
 
 Supply rejection
 ----------------
@@ -349,7 +349,7 @@ The output common mode follows VDD by design, because VCMO is the middle tap of 
 Electrical characteristics
 --------------------------
 
-The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit 597faa5.
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit ca4d9a9.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -372,14 +372,14 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
    * - function, held staircase error at 40 MS/s
      - 0.027 mV
      - 0.064 mV
-     - 0.252 mV
+     - 0.251 mV
      - 1.56 mV max
      - extracted core
      - CI
    * - settling, full-scale step, error 10 ns after the hold edge
-     - 0.0045 mV
+     - 0.0046 mV
      - 0.027 mV
-     - 0.176 mV
+     - 0.175 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -406,22 +406,22 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - CI
    * - boost_phase_margin, worst gain-boost loop
      - 55.6 deg
-     - 57.4 deg
-     - 59.2 deg
+     - 57.3 deg
+     - 59.1 deg
      - 45 deg min
      - extracted core
      - CI
    * - sfdr, 0.8 Vpp at 18.125 MHz, 64 samples
-     - 80.7 dB
-     - 89.1 dB
-     - 92.5 dB
+     - 81.3 dB
+     - 89.0 dB
+     - 97.5 dB
      - 63 dB min
      - extracted core
      - CI
    * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
-     - 89.1 dB
+     - 88.9 dB
      -
-     - 90.2 dB
+     - 90.6 dB
      - 63 dB min
      - extracted core
      - CI
@@ -440,9 +440,9 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - model
      - CI
    * - model_agreement, 64-sample SFDR, model without noise against the transistors
-     - 1.24 dB
-     - 2.17 dB
-     - 2.71 dB
+     - 0.62 dB
+     - 2.23 dB
+     - 2.25 dB
      - 3 dB max
      - model against extracted core
      - CI
@@ -455,7 +455,7 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - CI
    * - startup, EN rising to the first valid sample
      - 197.5 ns
-     - 222.5 ns
+     - 247.5 ns
      - 422.5 ns
      - 1000 ns max
      - extracted core
@@ -469,7 +469,7 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - CI
    * - sfdr_stretch (stretch), tt only
      -
-     - 89.1 dB
+     - 89.0 dB
      -
      - 70 dB min
      - extracted core
@@ -477,7 +477,7 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
    * - settling_50msps (stretch), error 8 ns after the hold edge at 50 MS/s
      - 0.045 mV
      - 0.237 mV
-     - 1.173 mV
+     - 1.169 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -494,65 +494,65 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Source
      - Run
    * - ota_ac_operating_point, AC operating point against the settled transient
-     - 0.239 mV
-     - 0.376 mV
-     - 0.559 mV
+     - 0.233 mV
+     - 0.371 mV
+     - 0.550 mV
      - 5 mV max
      - extracted core
      - CI
    * - loop_operating_point, as above for the loop run
-     - 0.033 mV
-     - 0.071 mV
-     - 0.152 mV
+     - 0.032 mV
+     - 0.070 mV
+     - 0.149 mV
      - 5 mV max
      - extracted core
      - CI
    * - cm_loop_operating_point, as above for the common-mode loop runs
      - 0.204 mV
-     - 0.217 mV
-     - 0.355 mV
+     - 0.219 mV
+     - 0.359 mV
      - 5 mV max
      - extracted core
      - CI
    * - boost_loop_operating_point, as above for the booster loop runs
-     - 0.239 mV
-     - 0.377 mV
-     - 0.559 mV
+     - 0.233 mV
+     - 0.371 mV
+     - 0.550 mV
      - 5 mV max
      - extracted core
      - CI
    * - noise_operating_point, as above for the noise run
-     - 0.033 mV
-     - 0.071 mV
-     - 0.152 mV
+     - 0.032 mV
+     - 0.069 mV
+     - 0.148 mV
      - 5 mV max
      - extracted core
      - CI
    * - gain_drop_at_swing, OTA gain loss with the outputs 0.2 V from the common mode
-     - 0.66 dB
-     - 0.96 dB
-     - 1.64 dB
+     - 0.67 dB
+     - 0.97 dB
+     - 1.66 dB
      - 3 dB max
      - extracted core
      - CI
    * - reset_residue, output difference left by the PH1 reset
      - 0.00002 mV
      - 0.0009 mV
-     - 0.525 mV
+     - 0.522 mV
      - 1 mV max
      - extracted core
      - CI
    * - cascode_branch_current, least folding-cascode current on a full-scale hold edge
-     - 37.3 uA
-     - 51.0 uA
-     - 57.3 uA
+     - 37.7 uA
+     - 51.3 uA
+     - 57.7 uA
      - 10 uA min
      - extracted core
      - CI
    * - settling_tail, largest error from 10 ns after the hold edge to the end of a 50 ns hold
-     - 0.0044 mV
+     - 0.0045 mV
      - 0.026 mV
-     - 0.173 mV
+     - 0.172 mV
      - 0.2 mV max
      - extracted core
      - CI
@@ -592,27 +592,27 @@ Records too long for a transistor run, such as the 4096-sample SNDR, come from t
      - Model, SNDR (4096 samples)
      - Model, noise
    * - tt
-     - 89.1 dB
-     - 91.3 dB
+     - 89.0 dB
+     - 91.2 dB
      - 62.7 dB
      - 207.1 uV
    * - ss_hot
-     - 80.7 dB
+     - 81.3 dB
      - 81.9 dB
      - 61.9 dB
      - 228.6 uV
    * - ss_cold
-     - 88.6 dB
+     - 87.6 dB
      - 86.2 dB
      - 63.9 dB
      - 181.7 uV
    * - ff_cold
-     - 92.5 dB
+     - 97.5 dB
      - 95.2 dB
      - 63.0 dB
-     - 201.1 uV
+     - 201.2 uV
 
-The model's largest spur is the third harmonic at every corner, and so is the transistors' at ss_hot, ss_cold and ff_cold. At tt the transistors' largest spur lies in bin 30, next to the tone, at -89.1 dBc, with the third harmonic below it. At these levels the transistor figure moves by about 0.5 dB with the transient's step limit alone (see doc/failures.rst, "Simulation time on the extracted core"), and the agreement row, which compares these two SFDR figures, reads 1.2 to 2.7 dB. On the core before its resizing, a transistor run with a 1.875 MHz tone in place of 18.125 MHz put the third harmonic at -108 dBc at tt and -84 dBc at ss_hot, so at tt the input switch's tracking set most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. That run was not repeated on the resized core. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
+The model's largest spur is the third harmonic at every corner, and so is the transistors' at ss_hot, ss_cold and ff_cold. At tt the transistors' largest spur lies in bin 31, two bins from the tone, at -89.0 dBc, with the third harmonic below it. At these levels the transistor figure moves by about 0.5 dB with the transient's step limit alone (see doc/failures.rst, "Simulation time on the extracted core"), and the agreement row, which compares these two SFDR figures, reads 0.6 to 2.3 dB. On the core before its resizing, a transistor run with a 1.875 MHz tone in place of 18.125 MHz put the third harmonic at -108 dBc at tt and -84 dBc at ss_hot, so at tt the input switch's tracking set most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. That run was not repeated on the resized core. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
 
 Open figures
 ------------

@@ -61,7 +61,7 @@ Attempt 8. The gain-boost boosters of attempt 7 were then placed above the loop 
 
 Attempt 9. The settling that attempt 8 freed went into the output capacitors, which became 26.2 um (about 1 pF), and the booster mirrors were shortened (see below). The noise reads 245.4 uV at ff_cold (kT/C 113.7 uV, low band 78.1 uV, hold 217.5 uV), 231.2 uV at tt and 227.2 uV at ss_hot and ss_cold, the loop crossover 130 MHz at ss_hot and 190 MHz at ff_cold, and the settle error at ss_hot 0.160 mV. The supply power at tt rose from 1.237 mW to 1.474 mW. The stretch row at 50 MS/s (error 8 ns after the hold edge) reads 1.05 mV at ss_hot on the schematic against 0.74 mV on the first sizes, both over its 0.39 mV, where the core as drawn read 0.218 mV. These sizes are in the design. The layout has not been redrawn for them, so the extracted figures of the noise row are still those of the old core.
 
-The core was then redrawn at these sizes, with the PMOS-cascode boosters' tail at 32 uA (see "Gain-boost boosters below the loop crossover"). On the extracted core the noise at 85 C reads 244.7 uV at ff_cold (kT/C 113.4 uV, hold 216.9 uV), 228.6 uV at ss_hot and ss_cold and 232.5 uV at tt, in the clean-clone CI run of commit 597faa5. The row is met at every corner with 35 uV to spare at ff_cold, inside the design target of 252 uV. Attempt 9 is the last.
+The core was then redrawn at these sizes, with the PMOS-cascode boosters' tail at 32 uA (see "Gain-boost boosters below the loop crossover"). On the extracted core the noise at 85 C reads 244.7 uV at ff_cold (kT/C 113.4 uV, hold 216.9 uV), 228.6 uV at ss_hot and ss_cold and 232.5 uV at tt, in the clean-clone CI run of commit ca4d9a9. The row is met at every corner with 35 uV to spare at ff_cold, inside the design target of 252 uV. Attempt 9 is the last.
 
 The part between 1 kHz and 1 MHz falls as 1/f squared below about 10 kHz (1.9 uV per root hertz at 1 kHz at ff_cold) and is highest at ff, so it comes from leakage current into the floating top plates rather than from flicker noise, and it grows with the gate area of the pair.
 
@@ -178,7 +178,7 @@ Planted fault of the model
 
 The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold in the clean-clone CI run of commit 4d28a77, while the model still agrees with the transistors within 0.6 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).
 
-On the resized core, whose 1 pF output capacitors slow the loop further when the sampling capacitors shrink, the fault left the full-scale step 1.2 % short of its value at the read instant at ss_hot. The model refused it ("step_v does not come within 1 % of its last value over its last tenth"), so the row gave no value at that corner and the fault counted as not caught. The model fits the step's final value within 10 % of the last recorded one, so it now accepts a step within 5 % of its last value over the last tenth of the record, and test_slow_step_still_moving_at_read checks that a step still about 4 % from its end at the read instant is read exactly. On the normal design the check passes either way and the figures do not move. From the fault run's own parameters the model's SNDR now reads 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold.
+On the resized core, whose 1 pF output capacitors slow the loop further when the sampling capacitors shrink, the fault left the full-scale step 1.2 % short of its value at the read instant at ss_hot. The model refused it ("step_v does not come within 1 % of its last value over its last tenth"), so the row gave no value at that corner and the fault counted as not caught. The model fits the step's final value within 10 % of the last recorded one, so it now accepts a step within 5 % of its last value over the last tenth of the record, and test_slow_step_still_moving_at_read checks that a step still about 4 % from its end at the read instant is read exactly. On the normal design the check passes either way and the figures do not move. From the fault run's own parameters the model's SNDR now reads 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, and the clean-clone CI run of commit ca4d9a9 reads the same, so the fault is caught.
 
 Device headroom at the low supply
 ---------------------------------

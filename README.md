@@ -22,25 +22,25 @@ In track (PH1 high) the bootstrapped input switches connect INP and INN to the b
 
 ## Results
 
-Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit 597faa5. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS, and signoff/pending is empty.
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit ca4d9a9. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
-| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.064 mV | 0.252 mV (ss_hot) | met |
-| settling | error 10 ns after the hold edge | 0.39 mV | 0.027 mV | 0.176 mV (ss_hot) | met |
+| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.064 mV | 0.251 mV (ss_hot) | met |
+| settling | error 10 ns after the hold edge | 0.39 mV | 0.027 mV | 0.175 mV (ss_hot) | met |
 | ota_gain | OTA DC gain | 60 dB min | 78.3 dB | 73.0 dB (ss_hot) | met |
 | phase_margin | hold-state loop | 60 deg min | 80.3 deg | 79.6 deg (ff_cold) | met |
 | cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 76.3 deg | 73.6 deg (ss_hot) | met |
-| boost_phase_margin | worst gain-boost loop | 45 deg min | 57.4 deg | 55.6 deg (ff_cold) | met |
-| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 89.1 dB | 80.7 dB (ss_hot) | met |
-| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 89.1 dB (worst sample) | | met |
+| boost_phase_margin | worst gain-boost loop | 45 deg min | 57.3 deg | 55.6 deg (ff_cold) | met |
+| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 89.0 dB | 81.3 dB (ss_hot) | met |
+| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 88.9 dB (worst sample) | | met |
 | noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 232.5 uV | 244.7 uV (ff_cold) | met |
 | sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 62.7 dB | 61.9 dB (ss_hot) | met, model |
-| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 2.17 dB | 2.71 dB (ff_cold) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 2.23 dB | 2.25 dB (ff_cold) | met, model |
 | power | supply power at 40 MS/s | 2 mW | 1.47 mW | | met |
-| startup | EN rising to the first valid sample | 1000 ns | 222.5 ns | 422.5 ns (ss_cold) | met |
+| startup | EN rising to the first valid sample | 1000 ns | 247.5 ns | 422.5 ns (ss_cold) | met |
 | offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.4 mV | | reported |
-| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 89.1 dB | | met |
+| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 89.0 dB | | met |
 | settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.237 mV | 1.17 mV (ss_hot) | not met, stretch |
 
 The noise at ff_cold and 85 C splits into 113.4 uV of kT/C and 216.9 uV of hold noise, of which 69.1 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 106.8 uV and 206.6 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification. It read 0.218 mV at ss_hot on the core before it was resized for noise, and the larger output capacitors now leave 1.17 mV there.
@@ -49,11 +49,11 @@ The project adds rows of its own for the findings of the design review and for t
 
 | Row | Figure | Limit | tt | Worst |
 |---|---|---|---|---|
-| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.38 mV | 0.56 mV (ss_hot) |
-| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.96 dB | 1.64 dB (ss_hot) |
-| reset_residue | output difference left by the PH1 reset | 1 mV | 0.001 mV | 0.525 mV (ss_cold) |
-| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 51.0 uA | 37.3 uA (ss_cold) |
-| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.026 mV | 0.173 mV (ss_hot) |
+| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.37 mV | 0.55 mV (ss_hot) |
+| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.97 dB | 1.66 dB (ss_hot) |
+| reset_residue | output difference left by the PH1 reset | 1 mV | 0.001 mV | 0.522 mV (ss_cold) |
+| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 51.3 uA | 37.7 uA (ss_cold) |
+| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.026 mV | 0.172 mV (ss_hot) |
 | iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
 | trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 2.07 % | 2.99 % (ss_cold) |
 | disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.054 uA (ss_hot) |
@@ -62,7 +62,7 @@ The trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and s
 
 Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, while the model still agrees with the transistors within 1.0 dB. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-That whole `bash .ci/run` took 21.4 minutes on 8 cores and 102 minutes of CPU time (1283 s wall and 6090 + 27 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone), against 26.6 and 186 minutes before the fingers were merged. Other simulations shared the machine during the run (a load average of about 12), so both are upper bounds. On a 2-core machine the CPU time alone comes to about 51 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
+That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
 
 ## Ports
 
