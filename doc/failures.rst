@@ -178,7 +178,7 @@ Planted fault of the model
 
 The first planted fault for the model rows gave both sampling capacitors 12.91 um sides (0.25 pF each). At tt the model's SNDR fell from 61.5 dB only to 57.8 dB, inside the 57 dB row, so the fault would have been caught, if at all, by a fraction of a decibel at the hot corner. It was run at tt only and was not adopted. The planted fault is now tests/faults/sampling_capacitor_short.patch, which draws both capacitors 2.582 um long in place of 25.82 um (about 0.1 pF). It moves the model's SNDR to 53.3 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.5 dB at ff_cold in the clean-clone CI run of commit 4d28a77, while the model still agrees with the transistors within 0.6 dB (SFDR 72.97 dB on the transistors at tt, 62.61 dB at ss_hot).
 
-On the resized core, whose 1 pF output capacitors slow the loop further when the sampling capacitors shrink, the fault left the full-scale step 1.2 % short of its value at the read instant at ss_hot. The model refused it ("step_v does not come within 1 % of its last value over its last tenth"), so the row gave no value at that corner and the fault counted as not caught. The model fits the step's final value within 10 % of the last recorded one, so it now accepts a step within 5 % of its last value over the last tenth of the record, and test_slow_step_still_moving_at_read checks that a step still about 4 % from its end at the read instant is read exactly. On the normal design the check passes either way and the figures do not move. From the fault run's own parameters the model's SNDR now reads 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, and the clean-clone CI run of commit ca4d9a9 reads the same, so the fault is caught.
+On the resized core, whose 1 pF output capacitors slow the loop further when the sampling capacitors shrink, the fault left the full-scale step 1.2 % short of its value at the read instant at ss_hot. The model refused it ("step_v does not come within 1 % of its last value over its last tenth"), so the row gave no value at that corner and the fault counted as not caught. The model fits the step's final value within 10 % of the last recorded one, so it now accepts a step within 5 % of its last value over the last tenth of the record, and test_settling_in_record checks that a step still about 4 % from its end at the read instant is read exactly. On the normal design the check passes either way and the figures do not move. From the fault run's own parameters the model's SNDR now reads 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, and the clean-clone CI run of commit ca4d9a9 reads the same, so the fault is caught.
 
 Device headroom at the low supply
 ---------------------------------

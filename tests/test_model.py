@@ -292,17 +292,20 @@ def test_slow_residue_carries_the_rest_of_the_read_error(tmp_path):
         assert value == pytest.approx(known, rel=0.01)
 
 
-def test_settling_in_record(tmp_path):
+# A fast step settles long before the read instant, and a slow one is still about 4 % from
+# its end there, which the model must read as well.
+@pytest.mark.parametrize("tau_s, exact_v, least_error_v", [(0.8e-9, 1e-12, 1e-7), (3e-9, 1e-9, 1e-3)], ids=["fast", "slow"])
+def test_settling_in_record(tmp_path, tau_s, exact_v, least_error_v):
     data = ideal()
-    truth = (0.5e9, 0.8e-9, 0.15e-9)
+    truth = (0.5e9, tau_s, 0.15e-9)
     data["hold"] = hold_section(HOLD_LEVELS, settling=truth, times=np.arange(401) * 25e-12)
     parameters = load(tmp_path, data)
     settled = record(load(tmp_path, ideal(), "settled.toml"))
     samples = record(parameters)
     expected = settled - np.array([closed_form_error(value, *truth, 10e-9) for value in settled])
     print(f"largest read error {1e6 * np.max(np.abs(settled - samples)):.3f} uV, model off by {np.max(np.abs(samples - expected)):.2e} V")
-    assert np.max(np.abs(samples - expected)) < 1e-12
-    assert np.max(np.abs(settled - samples)) > 1e-7
+    assert np.max(np.abs(samples - expected)) < exact_v
+    assert np.max(np.abs(settled - samples)) > least_error_v
 
 
 def test_step_waveform_that_does_not_settle(tmp_path):
@@ -310,19 +313,6 @@ def test_step_waveform_that_does_not_settle(tmp_path):
     data["hold"]["step_v"] = list(0.4 - 0.6 * np.abs(np.linspace(-0.5, 0.5, len(FAST_TIMES))))
     with pytest.raises(ModelError, match="does not come within 5 %"):
         fit_settling(load(tmp_path, data))
-
-
-def test_slow_step_still_moving_at_read(tmp_path):
-    data = ideal()
-    truth = (0.5e9, 3e-9, 0.15e-9)
-    data["hold"] = hold_section(HOLD_LEVELS, settling=truth, times=np.arange(401) * 25e-12)
-    parameters = load(tmp_path, data)
-    settled = record(load(tmp_path, ideal(), "settled.toml"))
-    samples = record(parameters)
-    expected = settled - np.array([closed_form_error(value, *truth, 10e-9) for value in settled])
-    print(f"largest read error {1e6 * np.max(np.abs(settled - samples)):.1f} uV, model off by {np.max(np.abs(samples - expected)):.2e} V")
-    assert np.max(np.abs(samples - expected)) < 1e-9
-    assert np.max(np.abs(settled - samples)) > 1e-3
 
 
 # noise
