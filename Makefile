@@ -56,7 +56,7 @@ rules: layout
 # coupling capacitances of the extracted core, P side against N side
 # It reads the flat netlist that the merged netlist's rule extracts.
 couplings: $(MERGED)
-	$(PYTHON) -m vesh.couplings build/extracted/ota_core.spice
+	$(PYTHON) -m vesh.couplings $(EXTRACTED)
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py

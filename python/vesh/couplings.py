@@ -1,17 +1,17 @@
 # Coupling capacitances of an extracted netlist
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from vesh.spice import number_pattern, scaled
+
 # Bias nets named for the device type that they bias, not for a side of the core
 NOT_SIDES = ("VB", "VREF")
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-          "a": 1e-18}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
+# a capacitance may end in the unit F
+VALUE = number_pattern("f?")
 
 
 class CouplingError(RuntimeError):
@@ -42,8 +42,7 @@ def farads(text):
     match = VALUE.match(text)
     if not match:
         raise ValueError(text)
-    number, scale = match.groups()
-    return float(number) * (SCALES[scale.lower()] if scale else 1.0)
+    return scaled(match)
 
 
 def logical_lines(text):

@@ -6,11 +6,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vesh.spice import number_pattern, scaled
+
 # kit MOS subcircuits, d g s b
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+# any unit letters may follow the scale suffix
+NUMBER = number_pattern("[a-z]*")
 
 JUNCTION = ("as", "ad", "ps", "pd")
 
@@ -27,8 +29,7 @@ def number(text, where):
     match = NUMBER.match(text.strip())
     if not match:
         raise MergeError(f"{where}: {text!r} is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    return scaled(match)
 
 
 def spice_number(value, unit):
