@@ -23,7 +23,7 @@ Xswp INP XP PH1 PH1B VDD 0 bootstrap_switch
 Xswn INN XN PH1 PH1B VDD 0 bootstrap_switch
 Xfbp OUTP XP PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
 Xfbn OUTN XN PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-Xsamp XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD 0 sampler
+Xsamp XP XN TP TN OUTP OUTN VCMT VCMT PH1 PH1B PH1E VDD 0 sampler
 Vcmt VCMT 0 0.45
 
 * OTA output stand-in with the DAC load

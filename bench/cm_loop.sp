@@ -68,7 +68,7 @@ foreach state 0 1
   set t_cmfbg = "$&settled"
   let offset_tp = v(tp)[n] - v(xdut.xp)[n]
   let offset_tn = v(tn)[n] - v(xdut.xn)[n]
-  let offset_cm = v(xdut.xcore.vcmfb)[n] - v(xdut.vbn)[n] + v(xdut.vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
+  let offset_cm = v(xdut.xcore.vcmfb)[n] - v(vbn)[n] + v(vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
   let offset_gip = v(xdut.xsip.g)[n] - v(xdut.xsip.bb)[n]
   let offset_gin = v(xdut.xsin.g)[n] - v(xdut.xsin.bb)[n]
   let offset_gfp = v(xdut.xsfp.g)[n] - v(xdut.xsfp.bb)[n]

@@ -45,9 +45,11 @@ vph2b PH2BDRV PH2BRAMP pulse(0 {(1-2*state)*vdd} {12.3n+state*12.65n} 50p 50p {1
 rph2bdrv PH2BDRV PH2B 100
 vph2bramp PH2BRAMP 0 pwl(0 {state*vstart} 10n {state*vdd})
 
-* switched core and converter DAC load
+* switched core, its bias and the converter DAC load
 * The deck joins the top plates TP and TN to the OTA inputs OTAN and OTAP.
-xdut INP INN OUTP OUTN TP TN OTAN OTAP PH1 PH1B PH1E PH2 PH2B EN IREF TRIM1 TRIM0 VDD 0 switched_core
+xdut INP INN OUTP OUTN TP TN OTAN OTAP VCMT VCMT PH1 PH1B PH1E PH2 PH2B
++ VCMO VBP VBPC VBNC VBN VREFP VREFN VDD 0 switched_core
+xbias IREF EN TRIM1 TRIM0 VCMT VCMO VBP VBPC VBNC VBN VREFP VREFN VDD 0 bias_gen
 xloadp OUTP 0 cap_cmim w=18.2u l=18.2u
 xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
 
@@ -62,6 +64,6 @@ ltiegfp xdut.xsfp.g TIEGFP 1G
 ltiegfn xdut.xsfn.g TIEGFN 1G
 etiep TIEP 0 vol='v(xdut.xp) + tp_off'
 etien TIEN 0 vol='v(xdut.xn) + tn_off'
-etiecm TIECM 0 vol='v(xdut.vbn) - v(xdut.vcmo) + 0.5*(v(outp) + v(outn)) + cm_off'
+etiecm TIECM 0 vol='v(vbn) - v(vcmo) + 0.5*(v(outp) + v(outn)) + cm_off'
 etiegfp TIEGFP 0 vol='v(xdut.xsfp.bb) + gfp_off'
 etiegfn TIEGFN 0 vol='v(xdut.xsfn.bb) + gfn_off'

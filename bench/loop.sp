@@ -40,7 +40,7 @@ let t_cmfb = v(xdut.xcore.vcmfb)[n]
 let t_xp = v(xdut.xp)[n]
 let offset_tp = v(tp)[n] - v(xdut.xp)[n]
 let offset_tn = v(tn)[n] - v(xdut.xn)[n]
-let offset_cm = v(xdut.xcore.vcmfb)[n] - v(xdut.vbn)[n] + v(xdut.vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
+let offset_cm = v(xdut.xcore.vcmfb)[n] - v(vbn)[n] + v(vcmo)[n] - 0.5*(v(outp)[n] + v(outn)[n])
 let offset_gfp = v(xdut.xsfp.g)[n] - v(xdut.xsfp.bb)[n]
 let offset_gfn = v(xdut.xsfn.g)[n] - v(xdut.xsfn.bb)[n]
 let supply = v(vdd)[n]

@@ -31,7 +31,7 @@ xsip INP XP PH1 PH1B VDD 0 bootstrap_switch
 xsin INN XN PH1 PH1B VDD 0 bootstrap_switch
 xsfp OUTP XP PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
 xsfn OUTN XN PH2 PH2B VDD 0 bootstrap_switch wsw=8u cboot_w=17u
-xsamp XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD 0 sampler
+xsamp XP XN TP TN OUTP OUTN VCMT VCMT PH1 PH1B PH1E VDD 0 sampler
 
 * bottom plate of side P driven at the level under test, side N held at the common mode
 vxp XP 0 dc {level} ac 1

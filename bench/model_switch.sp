@@ -26,7 +26,7 @@ rinp INSP INP 50
 rinn INSN INN 50
 xsip INP XP PH1 PH1B VDD 0 bootstrap_switch
 xsin INN XN PH1 PH1B VDD 0 bootstrap_switch
-xsamp XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD 0 sampler
+xsamp XP XN TP TN OUTP OUTN VCMT VCMT PH1 PH1B PH1E VDD 0 sampler
 
 * flip-around switches from the OTA output stand-in with its DAC load
 voutp OUTSP 0 0.6

@@ -19,7 +19,7 @@ vsp SP 0 {cm+0.2}
 vsn SN 0 {cm-0.2}
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(iref) v(vdd) v(xdut.xswitched.vcmo)
+.save v(outp) v(outn) v(iref) v(vdd) v(xdut.vcmo)
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
@@ -34,7 +34,7 @@ echo "iref_headroom_v = $&iref_headroom_v"
 
 * first held sample after which every sample stays within 2 LSB and 10 mV of VCMO
 let vd = v(outp) - v(outn)
-let cm_error = 0.5*(v(outp) + v(outn)) - v(xdut.xswitched.vcmo)
+let cm_error = 0.5*(v(outp) + v(outn)) - v(xdut.vcmo)
 let first_valid = -1
 let k = 47
 let settled = 1

@@ -40,8 +40,8 @@ xdut INP INN OUTP OUTN CLK EN IREF TRIM1 TRIM0 VDD 0 vesh_th
 * Extraction renumbers the core's devices, so the currents come from these copies, whose sizes
 * must follow netlist/ota_core.spice. They draw nothing from VDD, so i(vdd) stays vesh's own.
 breplicavdd REPLICAVDD 0 v=v(vdd)
-breplicavbp REPLICAVBP 0 v=v(xdut.xswitched.vbp)
-breplicavbn REPLICAVBN 0 v=v(xdut.xswitched.vbn)
+breplicavbp REPLICAVBP 0 v=v(xdut.vbp)
+breplicavbn REPLICAVBN 0 v=v(xdut.vbn)
 breplicatail REPLICATAIL 0 v=v(xdut.xswitched.xcore.tail)
 xreplicatail REPLICATAIL REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=213.7u l=0.5u ng=20
 breplicasink REPLICASINK 0 v=v(xdut.xswitched.xcore.xp)

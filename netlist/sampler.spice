@@ -1,14 +1,14 @@
 * Sampling capacitors and track switches
-.subckt sampler XP XN TP TN OUTP OUTN VCMT PH1 PH1B PH1E VDD VSS
+.subckt sampler XP XN TP TN OUTP OUTN TPS TNS PH1 PH1B PH1E VDD VSS
 
 * sampling capacitors, top plate on the OTA input
 Xcsp TP XP cap_cmim w=25.82u l=25.82u    $ 1.00 pF at typical
 Xcsn TN XN cap_cmim w=25.82u l=25.82u    $ as Xcsp
 
-* top-plate switches to VCMT
+* top-plate switches, far ends on VCMT or on the shared sample switch
 * Both sides are identical so their charge injection stays common mode.
-Xtopp TP PH1E VCMT VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ about 150 ohm at ss_cold, in series with the input path, settles a 0.3 V kick within 2 ns
-Xtopn TN PH1E VCMT VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ as Xtopp
+Xtopp TP PH1E TPS VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ about 150 ohm at ss_cold, in series with the input path, settles a 0.3 V kick within 2 ns
+Xtopn TN PH1E TNS VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ as Xtopp
 
 * output reset
 * Both devices have only about 0.57 V of drive at mid-rail at ss_cold.
