@@ -8,11 +8,14 @@ vesh function: held staircase at 40 MS/s
 .include ../netlist/vesh_th.spice
 .include th_fixture.inc
 
-* clock, hold edges at 12.525 ns + k 25 ns, four cycles to start up
+* clock, high for duty times 25 ns, hold edges at duty 25 ns + 25 ps + k 25 ns, four cycles to start up
+.param duty=0.5
+.csparam duty={duty}
 ven EN 0 pwl(0 0 1n {vdd})
-vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+vck CK 0 pulse(0 {vdd} 0 50p 50p {duty*25n-50p} 25n)
 
 * staircase, each step just after the read and before the next track phase
+* The steps fall 23 ns into each period, so a duty above 0.51 would move the read past them.
 .param cm=0.6
 vsp SP 0 pwl(0 {cm-0.175}
 + 123n {cm-0.175} 123.5n {cm-0.125} 148n {cm-0.125} 148.5n {cm-0.075} 173n {cm-0.075} 173.5n {cm-0.025}
@@ -36,7 +39,7 @@ let worst = 0
 let worst_residue = 0
 let k = 4
 foreach level -0.35 -0.25 -0.15 -0.05 0.05 0.15 0.25 0.35
-  let tread = 22.525e-9 + k*25e-9
+  let tread = duty*25e-9 + 10.025e-9 + k*25e-9
   meas tran held find vd at=$&tread
   let error = abs(held - $level)
   echo "sample $&k level $level held $&held"

@@ -9,10 +9,13 @@ vesh settle: full-scale steps with 50 ns holds
 .include th_fixture.inc
 
 * eight cycles at 40 MS/s to start up, then holds A (+FS) at 212.525 ns and B (-FS) at 276.025 ns
+* CLK is high for duty times 25 ns in every track phase, and each track before A and B
+* ends on the same hold edge whatever the duty.
+.param duty=0.5
 ven EN 0 pwl(0 0 1n {vdd})
-vck CK CKHOLD pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
-vckhold CKHOLD 0 pwl(0 0 200n 0 200.05n {vdd} 212.5n {vdd} 212.55n 0
-+ 263.5n 0 263.55n {vdd} 276n {vdd} 276.05n 0 326.5n 0 326.55n {vdd})
+vck CK CKHOLD pulse(0 {vdd} 0 50p 50p {duty*25n-50p} 25n 8)
+vckhold CKHOLD 0 pwl(0 0 {212.5n-duty*25n} 0 {212.55n-duty*25n} {vdd} 212.5n {vdd} 212.55n 0
++ {276n-duty*25n} 0 {276.05n-duty*25n} {vdd} 276n {vdd} 276.05n 0 326.5n 0 326.55n {vdd})
 
 * -FS while starting up, +FS for A, -FS for B, each change in hold after the reads
 .param cm=0.6
