@@ -46,7 +46,9 @@ XNM3 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u
 
 * VCMT replica, a quarter of one input device at its density (30 uA), below a 0.25 V drop in 8.3 kohm
-XNM4 VCMT VBN VSS VSS sg13_lv_nmos w=7.6u l=1u
+* The replica is fed from IREF ahead of the trim, so that VCMT and the tail's drain voltage
+* stay put when the code changes. Fed from VBN, VCMT fell 47 mV from code 10 to code 11 at ss_cold.
+XNM4 VCMT IREF VSS VSS sg13_lv_nmos w=9.6u l=4u ng=5
 XREP VCMT VCMT RS RS sg13_lv_pmos w=18u l=0.2u ng=2
 XRHD VDD RS VSS rppd w=1u l=32u
 * 4 pF holds VCMT while the top plates connect at track start
