@@ -6,17 +6,18 @@ Xenb_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1     $ static input, minim
 Xenb_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * early phase, PH1EI = not((CLK or ENB) and PH2 released)
-* The series PMOS pair carries the hold edge, so it is five times the NMOS width to keep CLK to PH1E within 0.3 ns.
+* The series PMOS pair carries the hold edge. It is ten times the NMOS width, because every
+* picosecond it gains moves PH2 and the start of settling earlier at every corner.
 Xoai_na PH1EI CLK OAIX VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ track edge, waits on RELEASE anyway
 Xoai_nb PH1EI ENB OAIX VSS sg13_lv_nmos w=1u l=0.13u ng=1
 Xoai_nc OAIX RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-Xoai_pa OAIY CLK VDD VDD sg13_lv_pmos w=5u l=0.13u ng=3     $ hold edge, timed
-Xoai_pb PH1EI ENB OAIY VDD sg13_lv_pmos w=5u l=0.13u ng=3
+Xoai_pa OAIY CLK VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5    $ hold edge, timed
+Xoai_pb PH1EI ENB OAIY VDD sg13_lv_pmos w=10u l=0.13u ng=5
 Xoai_pc PH1EI RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * drive PH1E and PH1EB
-Xph1e_n PH1E PH1EI VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2   $ two 16 um top-plate gates and wiring, about 80 fF
-Xph1e_p PH1E PH1EI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+Xph1e_n PH1E PH1EI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ two 32 um top-plate gates and wiring, about 140 fF
+Xph1e_p PH1E PH1EI VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 Xph1eb_n PH1EB PH1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ spare complement, wiring only
 Xph1eb_p PH1EB PH1E VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 

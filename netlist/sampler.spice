@@ -7,13 +7,16 @@ Xcsn TN XN cap_cmim w=25.82u l=25.82u    $ as Xcsp
 
 * top-plate switches, far ends on VCMT or on the shared sample switch
 * Both sides are identical so their charge injection stays common mode.
-Xtopp TP PH1E TPS VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ about 150 ohm at ss_cold, in series with the input path, settles a 0.3 V kick within 2 ns
-Xtopn TN PH1E TNS VSS sg13_lv_nmos w=16u l=0.13u ng=8   $ as Xtopp
+* Their Ron sets most of the track bandwidth mismatch between interleaved channels, so they are
+* twice the width that settling alone needs. Their junctions on TP and TN cost settling in hold.
+Xtopp TP PH1E TPS VSS sg13_lv_nmos w=32u l=0.13u ng=16   $ about 81 ohm at ss_cold, Ron spread 0.7 times that of 16 um
+Xtopn TN PH1E TNS VSS sg13_lv_nmos w=32u l=0.13u ng=16   $ as Xtopp
 
 * output reset
-* Both devices have only about 0.57 V of drive at mid-rail at ss_cold.
-Xresetn OUTP PH1 OUTN VSS sg13_lv_nmos w=24u l=0.13u ng=12   $ with Xresetp about 1.5 kohm, so 0.8 V on 1.1 pF a side decays below 1 mV within the track phase
-Xresetp OUTP PH1B OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=12  $ as Xresetn
+* Both devices have only about 0.57 V of drive at mid-rail at ss_cold, and both are needed.
+* The residue falls steeply with width, from 10.7 mV at 24 um to 0.66 mV at 48 um in a 25 % track.
+Xresetn OUTP PH1 OUTN VSS sg13_lv_nmos w=48u l=0.13u ng=24   $ with Xresetp about 0.82 kohm at ss_cold, leaves under 1 mV after the 5.2 ns reset of a 25 % track
+Xresetp OUTP PH1B OUTN VDD sg13_lv_pmos w=48u l=0.13u ng=24  $ as Xresetn
 
 * wire load estimates
 * The cap_cmim model has no plate parasitic, so about 5 % of Cs is added on each bottom plate.
