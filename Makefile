@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock psrr headroom crossings plots input-cm kickback trim-codes power-corners clean
+.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock psrr headroom crossings plots input-cm kickback trim-codes power-corners track-duty clean
 
 all: typical
 
@@ -113,6 +113,10 @@ trim-codes: merged
 
 power-corners: merged
 	$(SIM) power trim --corner $(DATASHEET_CORNERS) -j 3 --out build/power_corners
+
+# function and settle with CLK high for a quarter and for half of the 25 ns period
+track-duty: merged
+	$(SIM) function settle --corner $(DATASHEET_CORNERS) --at duty=0.25,0.5 -j 2 --out build/track_duty
 
 # datasheet plots from fresh runs, outside CI
 # The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.

@@ -8,9 +8,9 @@ Xenb_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * early phase, PH1EI = not((CLK or ENB) and PH2 released)
 * The series PMOS pair carries the hold edge. It is ten times the NMOS width, because every
 * picosecond it gains moves PH2 and the start of settling earlier at every corner.
-Xoai_na PH1EI CLK OAIX VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ track edge, waits on RELEASE anyway
+Xoai_na PH1EI CLK OAIX VSS sg13_lv_nmos w=2u l=0.13u ng=1    $ track edge, an earlier PH1 lengthens the reset of a 25 % track
 Xoai_nb PH1EI ENB OAIX VSS sg13_lv_nmos w=1u l=0.13u ng=1
-Xoai_nc OAIX RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+Xoai_nc OAIX RELEASE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ as Xoai_na
 Xoai_pa OAIY CLK VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5    $ hold edge, timed
 Xoai_pb PH1EI ENB OAIY VDD sg13_lv_pmos w=10u l=0.13u ng=5
 Xoai_pc PH1EI RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
