@@ -124,3 +124,82 @@ The table below comes from ``make crossings`` of 26 December 2026 at commit 18d3
      - 0.00002 mV
 
 The supply current with EN low at ff_hot_low, 0.78 uA against 1 uA, has the least margin of any crossing. It is subthreshold leakage of fast transistors at 85 C. Before the extrapolation it read 1.005 uA there, of which the testbench's 1 Gohm shunts carried about 0.22 uA.
+
+Quarter-period track
+--------------------
+
+In the two-channel interleaved mode each channel's CLK is high for only 6.25 ns of its 25 ns period. The function and settle testbenches take the track duty as a parameter (``duty``, CLK high for duty times 25 ns, 0.5 unless set), which keeps every hold edge and read instant where it is at 50 %. ``make track-duty`` runs both testbenches at 25 % and 50 % at the four corners of the rows. At 25 % the function testbench reads the reset residue 0.1 ns before the hold edge, at the end of the quarter-period track, and the staircase still steps 23 ns into each period, after the read and inside the hold.
+
+The table comes from ``signoff sim signoff/vesh.toml function settle --corner tt,ss_hot,ss_cold,ff_cold --at duty=0.25,0.5 -j 2`` at commit e379547, with the OTA core extracted and the rest schematic. It took 4.1 minutes on 2 cores and 476 s of CPU time. The limits are those of the rows that read the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, duty
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - function, held staircase error, 25 %
+     - 1.56 mV
+     - 0.056 mV
+     - 0.281 mV
+     - 0.066 mV
+     - 0.024 mV
+   * - function, held staircase error, 50 %
+     - 1.56 mV
+     - 0.068 mV
+     - 0.275 mV
+     - 0.097 mV
+     - 0.026 mV
+   * - function, reset residue, 25 %
+     - 1 mV
+     - 0.054 mV
+     - 0.267 mV
+     - 0.686 mV
+     - 0.009 mV
+   * - function, reset residue, 50 %
+     - 1 mV
+     - 0.0001 mV
+     - 0.005 mV
+     - 0.038 mV
+     - 0.00002 mV
+   * - settle, error 10 ns after the hold edge, 25 %
+     - 0.39 mV
+     - 0.031 mV
+     - 0.191 mV
+     - 0.035 mV
+     - 0.005 mV
+   * - settle, error 10 ns after the hold edge, 50 %
+     - 0.39 mV
+     - 0.030 mV
+     - 0.193 mV
+     - 0.037 mV
+     - 0.005 mV
+   * - settle, largest error to the end of the hold, 25 %
+     - 0.2 mV
+     - 0.030 mV
+     - 0.188 mV
+     - 0.035 mV
+     - 0.005 mV
+   * - settle, largest error to the end of the hold, 50 %
+     - 0.2 mV
+     - 0.030 mV
+     - 0.188 mV
+     - 0.037 mV
+     - 0.005 mV
+   * - settle, least folding-cascode current, 25 %
+     - 10 uA min
+     - 49.8 uA
+     - 45.0 uA
+     - 37.0 uA
+     - 55.4 uA
+   * - settle, least folding-cascode current, 50 %
+     - 10 uA min
+     - 50.1 uA
+     - 45.3 uA
+     - 37.3 uA
+     - 55.5 uA
+
+The reset residue at ss_cold and 25 % is the figure that sized the output reset (see doc/failures.rst, "Output reset in a quarter-period track"). At 25 % the held error and the settling figures are at most 2 % above those at 50 %, so the top plates and the bootstrap capacitors settle within the shorter track.

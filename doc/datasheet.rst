@@ -27,7 +27,7 @@ Block diagram
    CLK, EN ───────────> clock_gen ──> PH1E, PH1, PH2 (non-overlapping)
    IREF, TRIM1:0, EN ─> bias_gen ───> cascode bias, booster references, VCMT (replica), VCMO
 
-The input switches and the PH2 flip-around switches are gate-bootstrapped NMOS devices. The sampling capacitors Cs+ and Cs- are cap_cmim devices of 1.00 pF at typical, with the PLUS plate on the top plate (TP, TN). The OTA is a folded cascode with a PMOS input pair, gain-boosted NMOS and PMOS cascodes and a switched-capacitor common-mode feedback, with 0.4 pF on each output inside the core. The bias generator derives every OTA current from IREF through cascoded mirrors, sets VCMT from a replica of the input pair and VCMO from a divider at VDD/2. The clock generator makes the early phase PH1E, which opens the top-plate switches first, and the non-overlapping phases PH1 and PH2.
+The input switches and the PH2 flip-around switches are gate-bootstrapped NMOS devices. The sampling capacitors Cs+ and Cs- are cap_cmim devices of 1.00 pF at typical, with the PLUS plate on the top plate (TP, TN). The OTA is a folded cascode with a PMOS input pair, gain-boosted NMOS and PMOS cascodes and a switched-capacitor common-mode feedback, with about 1 pF (1.03 pF at typical) on each output inside the core. The bias generator derives every OTA current from IREF through cascoded mirrors, sets VCMT from a replica of the input pair, fed from IREF ahead of the trim so that VCMT does not move with TRIM1:0, and VCMO from a divider at VDD/2. The clock generator makes the early phase PH1E, which opens the top-plate switches first, and the non-overlapping phases PH1 and PH2.
 
 Ports
 -----
@@ -78,7 +78,7 @@ Clocking and the hold edge
 
 While CLK is high, PH1 and PH1E are high. The input switches connect INP and INN to the bottom plates, the top plates sit at VCMT and the reset switch shorts OUTP to OUTN, so your converter sees zero difference during track. The hold edge is the falling edge of CLK. PH1E falls first and sets the sampling instant, because the charge on the top plates is fixed once their switches open, by a gate drive that does not depend on the signal. PH1 then opens the input switches, and after a non-overlap gap PH2 connects each bottom plate to its own output. The outputs are valid 10 ns after the hold edge and stay valid until CLK rises, so at 40 MS/s with a 50 % duty you have 2.5 ns in which to sample them. On the rising edge PH2 falls first, then PH1E and PH1 rise.
 
-The table gives the phase timing from the clock testbench (bench/clock.sp, clock generator from its schematic with the real switch loads), measured at 50 % of VDD by ``make clock``, run on 26 December 2026 at commit 4ca1421 on the schematic, because the testbench contains no OTA core.
+The table gives the phase timing from the clock testbench (bench/clock.sp, clock generator from its schematic with the real switch loads), measured at 50 % of VDD by ``make clock`` at commit e379547 on the schematic, because the testbench contains no OTA core. It loads the clock generator with the 32 um top-plate switches and the 48 um output reset.
 
 .. list-table::
    :header-rows: 1
@@ -89,40 +89,40 @@ The table gives the phase timing from the clock testbench (bench/clock.sp, clock
      - ss_cold
      - ff_cold
    * - CLK falling to PH1E falling (sampling instant)
-     - 0.147 ns
-     - 0.199 ns
-     - 0.193 ns
-     - 0.111 ns
+     - 0.138 ns
+     - 0.187 ns
+     - 0.181 ns
+     - 0.104 ns
    * - PH1E falling to PH1 falling
-     - 0.169 ns
-     - 0.236 ns
+     - 0.164 ns
      - 0.230 ns
-     - 0.125 ns
+     - 0.224 ns
+     - 0.121 ns
    * - PH1 falling to PH2 rising (non-overlap)
-     - 0.232 ns
-     - 0.322 ns
-     - 0.316 ns
-     - 0.169 ns
+     - 0.234 ns
+     - 0.325 ns
+     - 0.319 ns
+     - 0.170 ns
    * - CLK falling to PH2 rising
-     - 0.549 ns
-     - 0.757 ns
-     - 0.738 ns
-     - 0.405 ns
+     - 0.536 ns
+     - 0.741 ns
+     - 0.723 ns
+     - 0.396 ns
    * - PH2 falling to PH1E rising (non-overlap)
-     - 0.310 ns
-     - 0.434 ns
-     - 0.420 ns
-     - 0.231 ns
+     - 0.275 ns
+     - 0.382 ns
+     - 0.368 ns
+     - 0.204 ns
    * - PH2 falling to PH1 rising
-     - 0.508 ns
-     - 0.703 ns
-     - 0.681 ns
-     - 0.379 ns
+     - 0.458 ns
+     - 0.633 ns
+     - 0.612 ns
+     - 0.340 ns
    * - clock generator supply current
-     - 56.8 uA
-     - 52.8 uA
-     - 52.7 uA
-     - 61.3 uA
+     - 61.4 uA
+     - 56.9 uA
+     - 56.9 uA
+     - 66.4 uA
 
 Normal operation
 ----------------
@@ -176,9 +176,9 @@ Enable, trim and start-up
 
 EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.054 uA (ss_hot), extrapolated to no testbench shunts. While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
 
-TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 2.99 % at every corner (the tail at code 11 at ss_cold, against the trim_ratio row's 3 %). Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
+TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 0.98 % at every corner (ss_cold, against the trim_ratio row's 3 %), by ``signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit e379547. VCMT does not follow the code. A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae (the same bias generator), finds it within 0.64 mV over the four codes, at 0.491 V at tt and 0.347 V at ss_cold. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
 
-Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, at commit ca4d9a9, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). Two loop runs stopped with a timestep too small at the PH2 falling edge that ends a hold phase (code 00 at tt, code 11 at ss_cold), so the phase margin of those codes is the worst of the other three corners. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
+Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, at commit ca4d9a9, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). The phase margins at codes 00, 01 and 11 come instead from the loop testbench alone on the circuit of commit e379547, at every corner (``signoff sim signoff/vesh.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at trim1=0 --at trim0=0,1 --samples 0 -j 2``, and the same with ``--at trim1=1 --at trim0=1``). Every run of that testbench settled but the one at code 01 and ss_hot, whose settling transient stopped with a timestep too small on PH1B at a PH1E falling edge (249.55 ns), so the phase margin of code 01 is the worst of the other three corners (ff_cold). Every other figure of the table at codes 00, 01 and 11 comes from the earlier run of ``make trim-codes`` at commit 4ca1421, on the earlier circuit, whose top-plate switches were 16 um, whose output reset was 24 um and whose VCMT fell with the code. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
 
 .. list-table::
    :header-rows: 1
@@ -224,10 +224,10 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
      - 1.64 dB
      - 1.77 dB
    * - phase_margin (60 deg min)
-     - 79.9 deg
-     - 79.7 deg
+     - 79.8 deg
+     - 79.8 deg
      - 79.6 deg (CI)
-     - 79.4 deg
+     - 79.6 deg
    * - power at tt (2 mW max)
      - 1.14 mW
      - 1.31 mW

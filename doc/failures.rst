@@ -232,3 +232,18 @@ Drawn at these sizes (commit 5c7986f) and extracted, the PMOS-cascode boosters c
 
 Raising the sources would have taken the supply power at tt over 1.5 mW. The tail now carries 32 uA (9.36 um), which leaves 16 uA in each input device and 10 uA in each cascode branch, and lowers the supply current. The settle error at ss_hot rose from 0.153 mV to 0.176 mV with every change that cut the tail, whatever the crossover, so it is set by how fast the booster can slew the 171 um cascode gates rather than by the doublet. Both stay inside 0.2 mV.
 
+
+VCMT with the trim code
+-----------------------
+
+The trim_ratio row read 2.99 % at ss_cold against 3 %, from the tail at code 11. The VCMT replica's mirror took its gate from VBN, whose current follows the trim code, so VCMT fell 47 mV from code 10 to code 11 at ss_cold and widened the tail's source-drain voltage. The mirror also carried only 24 uA at ss_cold and 26.5 uA at tt at code 10, against the 30 uA that puts the replica at the input pair's density, which left VCMT at 0.419 V at ss_cold. The replica's mirror now takes its gate from IREF ahead of the trim (9.6 um at L 4 um, 30 uA). A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae, puts VCMT at 0.491 V at tt and 0.347 V at ss_cold at code 10, within 0.64 mV over the four codes at every corner, and reads trim_ratio at 0.54 % at tt and 0.99 % at ss_cold. The lower VCMT also widens the tail's source-drain voltage at code 10, which raises the tail current by about 2 % (321 uA at tt), and it lowers the top-plate switches' Ron (81 ohm at ss_cold for 32 um, against 142 ohm at 0.419 V).
+
+Output reset in a quarter-period track
+--------------------------------------
+
+With CLK high for 25 % of the period (``signoff sim signoff/vesh.toml function --corner ss_cold --at duty=0.25``, commit 152ca26), the PH1 reset left 10.7 mV of output difference at ss_cold against 1 mV allowed, because PH1 rises about 1 ns after CLK and leaves about 5.2 ns of reset, and the 24 um pair is about 1.64 kohm at mid-rail there. The residue falls steeply with width. Copies of that run's deck with 32 um top-plate switches and the reset widths edited left 1.59 mV at 40 um, 0.66 mV at 48 um and 0.31 mV at 56 um for both devices. Both devices count: with 80 um in all, 48 um NMOS and 32 um PMOS left 2.50 mV, and 24 um NMOS and 56 um PMOS 2.29 mV. The pair is now 48 um each (0.82 kohm), and the clock generator's track-edge pull-down is twice as wide, so that PH1 rises 0.16 ns earlier at ss_cold than with the 1 um pull-down and the heavier PH1EI node. ``make track-duty`` at commit e379547 reads 0.686 mV at ss_cold and 25 % (see doc/corners.rst, "Quarter-period track").
+
+Settling with the wider switches
+--------------------------------
+
+The 48 um reset loads each output, and the 32 um top-plate switches load TP and TN, which lowers the feedback factor. Copies of the settle testbench's deck at ss_hot on the netlists of commit 152ca26 read a settling_tail of 0.172 mV before, 0.186 mV with the top-plate switches alone, 0.190 mV with the reset alone and 0.204 mV with both, against 0.2 mV allowed. The error at the read instant is that of the main pole (a time constant of about 1.05 ns at ss_hot), so each percent of added load costs about a tenth of the error. Two changes bring it back. The clock generator's hold-edge PMOS pair is twice as wide (10 um), so that PH2 rises 16 ps earlier at ss_hot than before the change, in spite of the heavier PH1E and PH1 loads, and the PH1E driver grew from 3 and 6 um to 4 and 8 um. The replica of VCMT fed from IREF (see "VCMT with the trim code") raises the tail current. ``make track-duty`` at commit e379547 reads a settling_tail of 0.188 mV at ss_hot. A PH1E driver twice as wide moved PH2 later, because the driver's gates load the hold-edge node, and a 10 um PH2 flip-around switch read 0.209 mV, because its own junctions load the outputs.

@@ -45,6 +45,26 @@ Every figure below comes from the extracted OTA core, with the rest of the circu
 
 The noise at ff_cold and 85 C splits into 113.4 uV of kT/C and 216.9 uV of hold noise, of which 69.1 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 106.8 uV and 206.6 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification. It read 0.218 mV at ss_hot on the core before it was resized for noise, and the larger output capacitors now leave 1.17 mV there.
 
+The whole run has not been repeated since the output reset was widened to 48 um, the top-plate switches to 32 um, the clock generator's hold and track edges were made faster and the VCMT replica was fed from IREF, all for the quarter-period track of the interleaved mode (doc/failures.rst). The testbenches that these changes touch were run at commit e379547 at the corners where each is worst, with `signoff sim signoff/vesh.toml BENCH --corner CORNER`:
+
+| Row | Corner | ca4d9a9 (CI) | e379547 |
+|---|---|---|---|
+| settling | ss_hot | 0.175 mV | 0.193 mV |
+| settling_tail | ss_hot | 0.172 mV | 0.188 mV |
+| sfdr | ss_hot, tt | 81.3 dB, 89.0 dB | 80.4 dB, 88.5 dB |
+| noise (85 C) | ff_cold | 244.7 uV | 244.8 uV |
+| function | ss_hot | 0.251 mV | 0.275 mV |
+| reset_residue | ss_cold | 0.522 mV | 0.038 mV |
+| phase_margin | ff_cold | 79.6 deg | 79.7 deg |
+| cm_phase_margin | ss_hot | 73.6 deg | 73.6 deg |
+| boost_phase_margin | ff_cold | 55.6 deg | 55.6 deg |
+| ota_gain, gain_drop_at_swing | ss_hot | 73.0 dB, 1.66 dB | 73.0 dB, 1.64 dB |
+| power | tt | 1.47 mW | 1.49 mW |
+| startup | tt, ss_cold | 247.5 ns, 422.5 ns | 247.5 ns, 447.5 ns |
+| trim_ratio | ss_cold | 2.99 % | 0.98 % |
+
+With CLK high for only 25 % of the period, `make track-duty` reads the reset residue at 0.686 mV at ss_cold (doc/corners.rst, "Quarter-period track").
+
 The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
 
 | Row | Figure | Limit | tt | Worst |
@@ -58,7 +78,7 @@ The project adds rows of its own for the findings of the design review and for t
 | trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 2.07 % | 2.99 % (ss_cold) |
 | disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.054 uA (ss_hot) |
 
-The trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and ss_cold, whose current runs 2.99 % over its ratio. There the VCMT replica lowers the top plates by 47 mV from code 10 to code 11, so the tail's source-drain voltage widens from 0.19 V to 0.25 V (a copy of the trim testbench that also reads VCMT and the tail node, run at ss_cold).
+In that run the trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and ss_cold, whose current runs 2.99 % over its ratio, because the VCMT replica then lowered the top plates by 47 mV from code 10 to code 11 and widened the tail's source-drain voltage. The replica is now fed from IREF ahead of the trim (doc/failures.rst, "VCMT with the trim code"), and `signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit e379547 reads trim_ratio at 0.53 % at tt and 0.98 % at worst (ss_cold).
 
 Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, while the model still agrees with the transistors within 1.0 dB. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
