@@ -14,7 +14,7 @@ Xtopn TN PH1E TNS VSS sg13_lv_nmos w=32u l=0.13u ng=16   $ as Xtopp
 
 * output reset
 * Both devices have only about 0.57 V of drive at mid-rail at ss_cold, and both are needed.
-* The residue falls steeply with width, from 10.7 mV at 24 um to 0.66 mV at 48 um in a 25 % track.
+* The residue falls steeply with width, from 10.7 mV at 24 um to about 0.7 mV at 48 um in a 25 % track.
 Xresetn OUTP PH1 OUTN VSS sg13_lv_nmos w=48u l=0.13u ng=24   $ with Xresetp about 0.82 kohm at ss_cold, leaves under 1 mV after the 5.2 ns reset of a 25 % track
 Xresetp OUTP PH1B OUTN VDD sg13_lv_pmos w=48u l=0.13u ng=24  $ as Xresetn
 
