@@ -1,0 +1,113 @@
+vesh ti_staircase: held staircase through both channels at 80 MS/s
+.include ../netlist/bootstrap_switch.spice
+.include ../netlist/sampler.spice
+.include ../netlist/bias_gen.spice
+.include ../netlist/clock_gen.spice
+.include ../netlist/ota_core.spice
+.include ../netlist/switched_core.spice
+.include ../netlist/sample_switch.spice
+.include ../netlist/ti_clock.spice
+.include ../netlist/vesh_ti.spice
+.include ti_fixture.inc
+
+* master clock, falling edges at 8.775 ns + k 12.5 ns
+* Channel A holds first at 33.775 ns. The staircase starts at 83.775 ns (A), once the bias and
+* the CMFB have settled, and alternates between the channels to 171.275 ns (B).
+vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
+ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
+
+* staircase, each level set 1 ns after the previous hold edge, before the next track starts
+.param cm=0.6
+vsp SP 0 pwl(0 {cm-0.175}
++ 84.775n {cm-0.175} 85.275n {cm-0.125}
++ 97.275n {cm-0.125} 97.775n {cm-0.075}
++ 109.775n {cm-0.075} 110.275n {cm-0.025}
++ 122.275n {cm-0.025} 122.775n {cm+0.025}
++ 134.775n {cm+0.025} 135.275n {cm+0.075}
++ 147.275n {cm+0.075} 147.775n {cm+0.125}
++ 159.775n {cm+0.125} 160.275n {cm+0.175})
+vsn SN 0 pwl(0 {cm+0.175}
++ 84.775n {cm+0.175} 85.275n {cm+0.125}
++ 97.275n {cm+0.125} 97.775n {cm+0.075}
++ 109.775n {cm+0.075} 110.275n {cm+0.025}
++ 122.275n {cm+0.025} 122.775n {cm-0.025}
++ 134.775n {cm-0.025} 135.275n {cm-0.075}
++ 147.275n {cm-0.075} 147.775n {cm-0.125}
++ 159.775n {cm-0.125} 160.275n {cm-0.175})
+
+.option method=gear reltol=1e-4
+.save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
+
+.control
+tran 20p 181.5n 0 50p uic
+let half = vecmax(v(vdd))/2
+let out_a = v(outap) - v(outan)
+let out_b = v(outbp) - v(outbn)
+
+* held output 10 ns after each hold edge, and the reset residue just before it
+let levels = vector(8)
+let levels[0] = -0.35
+let levels[1] = -0.25
+let levels[2] = -0.15
+let levels[3] = -0.05
+let levels[4] = 0.05
+let levels[5] = 0.15
+let levels[6] = 0.25
+let levels[7] = 0.35
+let worst_a = 0
+let worst_b = 0
+let residue = 0
+let k = 0
+let on_a = 1
+while k < 8
+  let edge = 83.775e-9 + k*12.5e-9
+  let t_read = edge + 10e-9
+  let t_end = edge - 0.1e-9
+  let from = edge - 1e-9
+  if on_a = 1
+    meas tran t_ph1e when v(xdut.ph1e_a)=$&half fall=1 from=$&from
+    meas tran held find out_a at=$&t_read
+    meas tran left find out_a at=$&t_end
+    let error = abs(held - levels[k])
+    if error > worst_a
+      let worst_a = error
+    end
+    echo "channel A level $&levels[k] held $&held, reset left $&left"
+  else
+    meas tran t_ph1e when v(xdut.ph1e_b)=$&half fall=1 from=$&from
+    meas tran held find out_b at=$&t_read
+    meas tran left find out_b at=$&t_end
+    let error = abs(held - levels[k])
+    if error > worst_b
+      let worst_b = error
+    end
+    echo "channel B level $&levels[k] held $&held, reset left $&left"
+  end
+  if t_ph1e - edge > 1e-9
+    echo "no hold edge of the expected channel at $&edge"
+    let worst_a = 1
+    let worst_b = 1
+  end
+  if abs(left) > residue
+    let residue = abs(left)
+  end
+  unlet t_ph1e
+  unlet held
+  unlet left
+  let on_a = 1 - on_a
+  let k = k + 1
+end
+let error_a_mv = worst_a*1000
+let error_b_mv = worst_b*1000
+let reset_residue_mv = residue*1000
+echo "error_a_mv = $&error_a_mv"
+echo "error_b_mv = $&error_b_mv"
+echo "reset_residue_mv = $&reset_residue_mv"
+
+* supply power over the staircase, IREF included because it is drawn from VDD
+meas tran supply_current avg i(vdd) from=83.775n to=171.275n
+meas tran supply_voltage avg v(vdd) from=83.775n to=171.275n
+let power_mw = -supply_current*supply_voltage*1000
+echo "power_mw = $&power_mw"
+.endc
+.end
