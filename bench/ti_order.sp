@@ -133,6 +133,10 @@ if cha_before > half
   echo "CHA high before the first hold"
   let ok = 0
 end
+if b_t[0] < a_t[0]
+  echo "channel A does not hold first"
+  let ok = 0
+end
 let pairs = b_falls
 if a_falls < b_falls
   let pairs = a_falls

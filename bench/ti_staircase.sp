@@ -64,6 +64,7 @@ while k < 8
   let t_read = edge + 10e-9
   let t_end = edge - 0.1e-9
   let from = edge - 1e-9
+  let level = levels[k]
   if on_a = 1
     meas tran t_ph1e when v(xdut.ph1e_a)=$&half fall=1 from=$&from
     meas tran held find out_a at=$&t_read
@@ -72,7 +73,7 @@ while k < 8
     if error > worst_a
       let worst_a = error
     end
-    echo "channel A level $&levels[k] held $&held, reset left $&left"
+    echo "channel A level $&level held $&held, reset left $&left"
   else
     meas tran t_ph1e when v(xdut.ph1e_b)=$&half fall=1 from=$&from
     meas tran held find out_b at=$&t_read
@@ -81,7 +82,7 @@ while k < 8
     if error > worst_b
       let worst_b = error
     end
-    echo "channel B level $&levels[k] held $&held, reset left $&left"
+    echo "channel B level $&level held $&held, reset left $&left"
   end
   if t_ph1e - edge > 1e-9
     echo "no hold edge of the expected channel at $&edge"
