@@ -213,3 +213,37 @@ The netlists, the layout picture, the configuration and the pending list were re
      - moderate
      - The kit's outer fringe capacitance is divided by ``ng``, so an ``ng`` merge drops fringe that the drawn fingers have. The merge writes ``m`` copies, which the model multiplies in full.
      - doc/failures.rst, "Finger merge of the extracted core", tests/test_merge.py, and the flat extraction against the merged one in the same entry
+
+Review of the interleaved mode
+------------------------------
+
+The section of the plan on the two-channel interleaved mode was read by a reviewer who had no part in it, with short ngspice runs of the clock path and the switches on the kit's mismatch models. The table gives the serious findings and the testbench that covers each. The rows are in signoff/vesh.toml, and README.md, "Interleaved mode", gives the first figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - Each channel's own clock path to PH1E has 2.6 ps (tt) to 4.0 ps (ss_cold) of random delay at one sigma, 11 to 17 ps of skew between two channels at 3 sigma.
+     - One shared NMOS switch a side (sample_switch) joins both channels' top-plate switches to VCMT and opens on every falling edge of MCLK, before the tracking channel's PH1E falls.
+     - ti_timing: rows ti_sample_margin at every corner and ti_sample_margin_mismatch on 16 samples at tt and ss_cold
+   * - T2
+     - The top-plate switch's Ron mismatch gives more equivalent skew than the budget, and a bandwidth read to the bottom plate alone cannot see it.
+     - The bandwidth is read across Cs, and skew and bandwidth mismatch are read together as one delay.
+     - ti_bandwidth (row ti_track_bandwidth) and ti_timing (rows ti_skew and ti_skew_mismatch)
+   * - T3
+     - EN times a hold edge of its own, and both channels can hold at EN.
+     - ti_clock synchronises EN and releases each channel's clock generator while its clock is high.
+     - ti_order (row ti_channel_order, EN rising with MCLK low and high) and the planted fault channel_b_unsynchronised_enable
+   * - T4
+     - Two switched cores would put two bias generators on one IREF pin.
+     - bias_gen is placed once in each top cell.
+     - vesh_ti places one bias_gen, and ti_staircase runs both channels from it
+   * - T5
+     - The 24 um output reset leaves about 2.8 mV at the end of a quarter-period track at ss_cold.
+     - The reset pair is widened to about 48 um each.
+     - ti_staircase (row ti_reset_residue) at every corner

@@ -232,3 +232,25 @@ Drawn at these sizes (commit 5c7986f) and extracted, the PMOS-cascode boosters c
 
 Raising the sources would have taken the supply power at tt over 1.5 mW. The tail now carries 32 uA (9.36 um), which leaves 16 uA in each input device and 10 uA in each cascode branch, and lowers the supply current. The settle error at ss_hot rose from 0.153 mV to 0.176 mV with every change that cut the tail, whatever the crossover, so it is set by how fast the booster can slew the 171 um cascode gates rather than by the doublet. Both stay inside 0.2 mV.
 
+
+Track bandwidth of the interleaved channels
+-------------------------------------------
+
+The ti_bandwidth testbench reads 0.256 GHz at tt and 0.134 GHz at ss_cold for the worse channel, against 0.6 GHz, with a time constant across Cs of about 0.6 ns at tt. Each top plate reaches VCMT through its 16 um top-plate switch and the shared 128 um switch, both NMOS with their sources at VCMT and their gates at VDD. Where VCMT sits high their gate drive is small. An operating point of the 16 um switch with 1 mV across it reads 338 ohm at tt with its source at 0.55 V, 295 ohm at ss_hot (0.45 V), 237 ohm at ff_cold (0.6 V) and 123 ohm at ss_cold (0.3 V). The ss_cold figure is the least, not the most, so sizing the switch at ss_cold left it about three times too weak. During the first 70 ns after EN, VCMT reads 0.50 V at ss_cold and 0.55 to 0.57 V at tt, which leaves about 0.07 V and 0.15 V of overdrive.
+
+The shared switch was widened from 64 um to 128 um (42 ohm at tt), which moved the bandwidth at tt from 0.266 to 0.271 GHz for channel A. Not fixed yet: a total of about 230 ohm from the source to VCMT is needed at tt (50 ohm of source, about 40 ohm of input switch), so the top-plate switches need about 64 um at tt, or more gate drive.
+
+Random timing difference between the interleaved channels
+----------------------------------------------------------
+
+Long runs of the ti_timing ramps over eighteen hold edges (to 282 ns, reltol 1e-3) at tt give each channel's delay at each of its edges, so the difference between the channels can be read at one time by interpolating the other channel's delays. On the nominal circuit it is within 0.3 ps from the fifth edge on. On mismatch sample 1 it is -20 to -24 ps and settles near -20 ps, against 4.5 ps at 3 sigma. The top-plate switch at 0.15 V of overdrive turns a threshold mismatch of a few millivolts into a Ron error of a few per cent, and the top-plate path is about 0.4 ns of each channel's 0.5 ns delay. Not fixed yet: a wider top-plate switch lowers both its share of the delay and its relative mismatch.
+
+VCMT start-up in the interleaved mode
+-------------------------------------
+
+After EN rises, VCMT overshoots and then settles with a time constant of about 120 ns. At tt it reads 0.552 V at the first edge that ti_timing reads (58.8 ns), 0.562 V at the second (71.3 ns) and 0.540 V at 271 ns, still falling by 0.7 mV an edge. At ss_cold a 400 ns run with a steady mid-scale input reads 0.50 V at 70 ns and 0.39 V at 390 ns, still falling, with about 30 mV of ripple at the channel rate, against the 0.3 V that vesh_th's top plates see there. The charge that the shared switches inject into VCMT on every edge of MCLK, twice that of the 64 um switch, may be part of the ripple and of the raised level, which was not checked. Each channel's delay follows it through the top-plate switch's Ron (545 ps at 71 ns, 443 ps at 271 ns), so the difference read between two successive edges is mostly this drift: -38.6 ps at tt and -390 ps at ss_cold in ti_timing, and -116 to -53 ps on mismatch samples 1 to 4 at tt. Not fixed yet: the timing rows need VCMT settled within about 0.04 mV between two edges, which with this time constant takes over 300 ns of transient before the edges that are read, beyond the CPU budget of the testbench.
+
+Reset residue of the quarter-period track
+-----------------------------------------
+
+The ti_staircase testbench reads 2.74 mV of output difference at the end of the 6.25 ns track at ss_cold, against 1 mV, and 0.126 mV at tt. The 24 um reset pair is too weak for a quarter-period track at ss_cold. The fix is the wider output reset (about 48 um each) that the plan gives for the sampler.

@@ -87,8 +87,56 @@ That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU tim
 | ota_core | netlist/ota_core.spice, layout/ota_core.tcl | gain-boosted folded-cascode OTA with four boosters and its switched-capacitor CMFB, drawn |
 | bias_gen | netlist/bias_gen.spice | cascode bias from IREF, trim, booster references, VCMT replica, VCMO divider, power-down |
 | clock_gen | netlist/clock_gen.spice | non-overlapping two-phase clock with early PH1E |
+| vesh_ti | netlist/vesh_ti.spice | interleaved top level, wiring only: two clock generators and switched cores, one bias generator, ti_clock and sample_switch |
+| ti_clock | netlist/ti_clock.spice | EN synchroniser, divide-by-two and the channel clocks, from the kit's standard cells |
+| sample_switch | netlist/sample_switch.spice | shared NMOS switches from TPS and TNS to VCMT and their driver from MCLK |
 
 The OTA's widths come from gm/ID tables of the PDK models. `make sizes` sweeps both core devices in ngspice (`python3 -m vesh.gmid`), then turns the plan in sizing/ota_plan.toml into sizing/ota_sizes.csv (`python3 -m vesh.size`). Each OTA device in netlist/ota_core.spice carries the same gm/ID, ID/W, L, W and current in its comment.
+
+## Interleaved mode
+
+vesh_ti runs two channels from one input, one bias generator and one master clock (MCLK, 80 MHz). Each channel is a switched core with its own clock generator, and the channels hold on alternate falling edges of MCLK, channel A first after EN rises, for 80 MS/s in all. Each channel tracks for a quarter of its 25 ns period, while MCLK is high, and holds for 18.75 ns. Its outputs are valid from 10 ns after its hold edge until its next track starts.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | as vesh_th |
+| INP, INN | input | shared by both channels, 100 ohm differential source |
+| MCLK | input | 80 MHz, 50 % duty, 50 ps edges, each falling edge is a hold edge of channel A and channel B in turn |
+| OUTAP, OUTAN, OUTBP, OUTBN | output | each channel's held sample, 0.5 pF a side |
+| CHA | output | high from channel A's hold edge until channel B's, so it names the channel that held last |
+| EN | input | low powers both channels down; after it rises, channel A holds first, on a falling edge of MCLK |
+| IREF, TRIM1, TRIM0 | input | as vesh_th, shared |
+
+The sampling instant of both channels is set by one pair of shared switches (sample_switch). The top-plate switches of both channels end on TPS and TNS, and a 128 um NMOS switch on each side joins these nodes to VCMT while MCLK is high. A two-inverter driver opens them about 65 ps after each falling edge of MCLK at tt, about 165 ps before the tracking channel's PH1E falls, so the charge on that channel's top plates is fixed by the same devices and the same edge for both channels.
+
+ti_clock is built from the kit's standard cells (sg13g2_dfrbp_1, sg13g2_and2_2, sg13g2_and2_1, sg13g2_inv_1), which signoff takes from the kit's netlist, so the project holds no copy of them. Two flip-flops on the rising edge of MCLK synchronise EN, and EN low clears every flip-flop at once. A flip-flop toggling on the falling edge of MCLK makes QA and QB, and the channel clocks are CLKA = MCLK and QA and CLKB = MCLK and QB. The synchronised enable releases the divider while MCLK is high. A flip-flop on CLKA releases channel A's clock generator while CLKA is high, and one on CLKB, whose data is channel A's enable, releases channel B's one MCLK period later. A clock generator enabled while its clock is high makes no edge, so every hold edge is a falling edge of MCLK. The first A hold comes three falling edges after the first rising edge of MCLK that sees EN high. Each channel's first hold after EN charges its bootstrap capacitors, so its first sample is not valid.
+
+The interleaved testbenches use bench/ti_fixture.inc (sources, loads and vesh_ti as xdut) and start from zero supply with `uic`:
+
+| Testbench | What it runs | Figures |
+|---|---|---|
+| ti_timing | two transients with a differential ramp of 45.5 mV/ns through zero at each hold edge, of either sign, read on the held outputs 10 ns after each channel's second hold edge | margin_ps, delay_a_ps, delay_b_ps, skew_ps, skew_abs_ps |
+| ti_bandwidth | a 20 mV differential step 8 ns into a 15 ns track of each channel, read across Cs (XP less TP, differential) | bw_a_ghz, bw_b_ghz, bw_ghz |
+| ti_order | EN rising while MCLK is low (en_high 0) or high (en_high 1) | order_ok and the hold times |
+| ti_staircase | eight levels over full scale at 80 MS/s, alternating between the channels, from the sixth hold edge | error_a_mv, error_b_mv, reset_residue_mv, power_mw |
+
+The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. The equivalent delay of a channel is (sample at +S less sample at -S)/(2S), with the held output's gain taken as one, which it is within the OTA's finite-gain error. A planted fault, tests/faults/channel_b_unsynchronised_enable.patch, enables channel B's clock generator from the EN pin, and ti_channel_order catches it.
+
+The figures below come from `signoff sim signoff/vesh.toml BENCH --corner CORNER` on the netlists of commit 1ae8418 (testbenches of cf01a59), with the OTA core extracted and the rest from its schematic. They are a first cut on the sampler as it stands, with 16 um top-plate switches and a 24 um output reset.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot |
+|---|---|---|---|---|---|
+| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 166 ps | 225 ps | 231 ps |
+| ti_sample_margin_mismatch | as above, mismatch samples | 50 ps min | 161.8 to 164.4 ps (samples 1 to 4) | not run | |
+| ti_skew | channel timing difference at the second hold edges | 0.5 ps | 38.6 ps | 390 ps | 1042 ps |
+| ti_skew_mismatch | 3 sigma over 16 samples | 4.5 ps | not run (samples 1 to 4 read -116 to -53 ps) | not run | |
+| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.256 GHz | 0.134 GHz | 0.186 GHz |
+| ti_channel_order | EN rising with MCLK low and high | 1 | 1 | 1 | 1 |
+| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.146, 0.097 mV | 0.376, 0.283 mV | 0.510, 0.385 mV |
+| ti_reset_residue | end of each quarter-period track | 1 mV | 0.126 mV | 2.74 mV | 1.32 mV |
+| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.70 mW | | |
+
+Three rows are not met, and doc/failures.rst gives the causes. The top-plate switches have little gate drive where VCMT sits high, which limits the track bandwidth and sets a large random skew between the channels. VCMT also settles over a few hundred nanoseconds after EN, so the skew read at the second hold edges is mostly that drift. The reset residue at ss_cold and ss_hot needs the wider output reset that the plan gives. ff_cold was not run. With the planted fault the channel-order row reads 0 in both EN cases at tt. The CPU time at tt is 125 s a run for ti_timing, 29 s for each run of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase.
 
 ## Layout
 
