@@ -124,19 +124,19 @@ The margin is taken at the crossing of VCMT plus the tracking channel's top-plat
 
 The figures below come from `signoff sim signoff/vesh.toml BENCH --corner CORNER` on the netlists of commit 1ae8418 (testbenches of cf01a59), with the OTA core extracted and the rest from its schematic. They are a first cut on the sampler as it stands, with 16 um top-plate switches and a 24 um output reset.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot |
-|---|---|---|---|---|---|
-| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 166 ps | 225 ps | 231 ps |
-| ti_sample_margin_mismatch | as above, mismatch samples | 50 ps min | 161.8 to 164.4 ps (samples 1 to 4) | not run | |
-| ti_skew | channel timing difference at the second hold edges | 0.5 ps | 38.6 ps | 390 ps | 1042 ps |
-| ti_skew_mismatch | 3 sigma over 16 samples | 4.5 ps | not run (samples 1 to 4 read -116 to -53 ps) | not run | |
-| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.256 GHz | 0.134 GHz | 0.186 GHz |
-| ti_channel_order | EN rising with MCLK low and high | 1 | 1 | 1 | 1 |
-| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.146, 0.097 mV | 0.376, 0.283 mV | 0.510, 0.385 mV |
-| ti_reset_residue | end of each quarter-period track | 1 mV | 0.126 mV | 2.74 mV | 1.32 mV |
-| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.70 mW | | |
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 166 ps | 225 ps | 231 ps | 121 ps |
+| ti_sample_margin_mismatch | as above, mismatch samples | 50 ps min | 161.8 to 164.4 ps (samples 1 to 4) | not run | | |
+| ti_skew | channel timing difference at the second hold edges | 0.5 ps | 38.6 ps | 390 ps | 1042 ps | 46.9 ps |
+| ti_skew_mismatch | 3 sigma over 16 samples | 4.5 ps | not run (samples 1 to 4 read -116 to -53 ps) | not run | | |
+| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.256 GHz | 0.134 GHz | 0.186 GHz | 0.319 GHz |
+| ti_channel_order | EN rising with MCLK low and high | 1 | 1 | 1 | 1 | 1 |
+| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.146, 0.097 mV | 0.376, 0.283 mV | 0.510, 0.385 mV | 0.031, 0.041 mV |
+| ti_reset_residue | end of each quarter-period track | 1 mV | 0.126 mV | 2.74 mV | 1.32 mV | 0.032 mV |
+| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.70 mW | 2.44 mW | 2.46 mW | 2.96 mW |
 
-Three rows are not met, and doc/failures.rst gives the causes. The top-plate switches have little gate drive where VCMT sits high, which limits the track bandwidth and sets a large random skew between the channels. VCMT also settles over a few hundred nanoseconds after EN, so the skew read at the second hold edges is mostly that drift. The reset residue at ss_cold and ss_hot needs the wider output reset that the plan gives. ff_cold was not run. With the planted fault the channel-order row reads 0 in both EN cases at tt. The CPU time at tt is 125 s a run for ti_timing, 29 s for each run of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase.
+Three rows are not met, and doc/failures.rst gives the causes. The top-plate switches have little gate drive where VCMT sits high, which limits the track bandwidth and sets a large random skew between the channels. VCMT also settles over a few hundred nanoseconds after EN, so the skew read at the second hold edges is mostly that drift. The reset residue at ss_cold and ss_hot needs the wider output reset that the plan gives. With the planted fault the channel-order row reads 0 in both EN cases at tt. The CPU time at tt is 125 s a run for ti_timing, 29 s for each run of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase.
 
 ## Layout
 
