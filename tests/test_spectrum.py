@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from vesh import spectrum
-from vesh.spectrum import SpectrumError, analyse, read_samples
+from vesh.spectrum import SpectrumError, analyse, read_samples, startup_residue
 
 AMPLITUDE = 0.4
 SEED = 20261225
@@ -129,6 +129,61 @@ def test_sndr_sums_spurs_and_noise():
 def test_bad_samples_fail(samples, message):
     with pytest.raises(SpectrumError, match=message):
         analyse(samples)
+
+
+# start-up residue of a record
+
+def skirt(count, first_uv, ratio=-0.6):
+    """Return an error of first_uv on sample 0 that alternates and decays by ratio a sample."""
+    return 1e-6 * first_uv * ratio ** np.arange(count)
+
+
+def test_stationary_record_leaves_no_residue():
+    samples = tone(64, 29, [(58, -75.0), (87, -70.0), (116, -90.0), (145, -85.0)])
+    residue = startup_residue(samples, 29)
+    print(f"residue of a stationary record with four harmonics: {1e6 * residue:.4f} uV")
+    assert residue < 1e-9
+
+
+def test_known_skirt_is_read():
+    samples = tone(64, 29, [(87, -70.0)]) + skirt(64, 150.0)
+    residue = startup_residue(samples, 29)
+    print(f"residue of a 150 uV skirt: {1e6 * residue:.3f} uV")
+    assert 1e6 * residue == pytest.approx(150.0, abs=1.0)
+
+
+def test_doubled_skirt_reads_twice_as_large():
+    base = startup_residue(tone(64, 29) + skirt(64, -80.0), 29)
+    doubled = startup_residue(tone(64, 29) + skirt(64, -160.0), 29)
+    assert doubled / base == pytest.approx(2.0, rel=0.01)
+
+
+def test_late_error_is_outside_the_head():
+    samples = tone(64, 29)
+    samples[8] += 100e-6
+    samples[7] += 30e-6
+    residue = startup_residue(samples, 29)
+    assert 1e6 * residue == pytest.approx(30.0, abs=0.5)
+
+
+def test_harmonic_fit_is_needed():
+    samples = tone(64, 29, [(87, -60.0)])
+    assert startup_residue(samples, 29) < 1e-9
+    assert startup_residue(samples, 29, harmonics=1) > 50e-6
+
+
+@pytest.mark.parametrize("samples, tone_bin, message", [
+    (tone(64, 29)[:60], 29, "power of two"),
+    (np.where(np.arange(64) == 40, np.nan, tone(64, 29)), 29, "NaN"),
+    (np.full((8, 8), 0.5), 29, "one-dimensional"),
+    (tone(64, 29), 0, "tone bin"),
+    (tone(64, 29), 32, "tone bin"),
+    (tone(32, 13), 13, "overlap"),
+    (tone(64, 16), 16, "alias"),
+])
+def test_bad_record_fails(samples, tone_bin, message):
+    with pytest.raises(SpectrumError, match=message):
+        startup_residue(samples, tone_bin)
 
 
 # files and command line

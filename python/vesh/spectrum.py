@@ -75,6 +75,43 @@ def analyse(samples, expected_bin=None):
     )
 
 
+def startup_residue(samples, tone_bin, harmonics=5, head=8, fitted=48):
+    """Return the largest residue of the first head samples against a fit on the last fitted.
+
+    The fit holds dc and the tone's harmonics up to the given order, so that a record that
+    starts before the held output is stationary shows its start-up error here.
+    """
+    data = check_samples(samples)
+    count = len(data)
+    if not 0 < tone_bin < count / 2:
+        raise SpectrumError(f"tone bin {tone_bin} is not between 0 and {count // 2} exclusive")
+    if harmonics < 1 or head < 1 or fitted < 1:
+        raise SpectrumError("harmonics, head and fitted samples must each be at least one")
+    if 2 * harmonics + 1 > fitted:
+        raise SpectrumError(f"{fitted} fitted samples cannot fix {2 * harmonics + 1} terms")
+    if head + fitted > count:
+        raise SpectrumError(f"{head} head and {fitted} fitted samples overlap in a record of {count}")
+
+    # basis of dc and harmonics, each aliased into the record
+    n = np.arange(count)
+    columns = [np.ones(count)]
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * tone_bin * n / count
+        if np.allclose(np.sin(phase), 0.0):
+            columns.append(np.cos(phase))
+        else:
+            columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+
+    # fit the tail, then read the head against it
+    tail = slice(count - fitted, count)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis[tail], data[tail], rcond=None)
+    if rank < basis.shape[1]:
+        raise SpectrumError("the harmonics alias onto one another, so the fit is not unique")
+    residue = data[:head] - basis[:head] @ coefficients
+    return float(np.max(np.abs(residue)))
+
+
 def sfdr_db(samples):
     return analyse(samples).sfdr_db
 
