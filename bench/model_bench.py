@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model testbench: block runs, the 64-sample transistor run and the behavioural model at one corner."""
+import argparse
 import math
 import os
 import sys
@@ -121,19 +122,21 @@ def write_parameters(path, sections, top):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="run the block runs and the model, without the 64-sample transistor run")
+    args = parser.parse_args(argv)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # run the long transients side by side, then the capacitances at the switch run's VCMT
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {
-            "transistors": pool.submit(simulate, env, "sfdr.sp", "transistors"),
-            "hold": pool.submit(simulate, env, "model_hold.sp", "hold"),
-            "noise": pool.submit(simulate, env, "noise.sp", "noise"),
-            "switch": pool.submit(simulate, env, "model_switch.sp", "switch"),
-        }
+    # run the long transients two at a time, then the capacitances at the switch run's VCMT
+    decks = {"hold": "model_hold.sp", "noise": "noise.sp", "switch": "model_switch.sp"}
+    if not args.blocks_only:
+        decks = {"transistors": "sfdr.sp", **decks}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(simulate, env, deck, name) for name, deck in decks.items()}
         logs = {name: job.result() for name, job in jobs.items()}
     level, switch_ohm, mirror, track_s, lag_s, vcmt = switch_table(logs["switch"])
     logs["caps"] = simulate(env, "model_caps.sp", "caps", [(".param vcmt=0.44 ", f".param vcmt={vcmt:.6f} ")])
@@ -152,16 +155,19 @@ def main():
         "noise": {"hold_v": hold_v},
     }, {"corner": env["SIGNOFF_CORNER"], "temperature_k": float(env["SIGNOFF_TEMP"]) + 273.15})
 
-    # transistors, then the model
-    transistors = analyse(transistor_samples(folder), expected_bin=TONE_BIN)
+    # model, then the transistors against it
     model = figures(load_parameters(parameters), seed=seed)
+    values = {"sndr_db": model.sndr_4096_db}
+    if not args.blocks_only:
+        transistors = analyse(transistor_samples(folder), expected_bin=TONE_BIN)
+        values.update({
+            "sfdr_agreement_db": abs(model.sfdr_64_db - transistors.sfdr_db),
+            "transistor_sfdr_db": transistors.sfdr_db,
+            "transistor_spur_bin": transistors.spur_bin,
+        })
 
     # figures
-    values = {
-        "sndr_db": model.sndr_4096_db,
-        "sfdr_agreement_db": abs(model.sfdr_64_db - transistors.sfdr_db),
-        "transistor_sfdr_db": transistors.sfdr_db,
-        "transistor_spur_bin": transistors.spur_bin,
+    values.update({
         "model_sfdr_db": model.sfdr_64_db,
         "model_spur_bin": model.spur_bin_64,
         "model_hd3_dbc": model.hd3_64_dbc,
@@ -186,7 +192,7 @@ def main():
         "settle_fit_uv": model.settle_fit_uv,
         "hold_gain": model.hold_gain,
         "hold_offset_mv": model.offset_mv,
-    }
+    })
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"figure {name} is not finite")

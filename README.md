@@ -120,7 +120,7 @@ Every parameter comes from block runs that the model testbench (bench/model_benc
 
 The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
 
-A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors.
+A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors. The fault is judged on the project's row model_sndr, which holds the same 57 dB at tt on the testbench model_sndr (`bench/model_bench.py --blocks-only`). That testbench makes the same block runs and prints the same model figures as model, without the transistor run, so the fault reruns no transistor record. At tt it reads 62.74 dB on the design and 53.22 dB under the fault, in 129 s and 127 s of CPU time against 283 s for the model testbench (`signoff sim signoff/vesh.toml model_sndr --corner tt` on the commit that adds the row, and on a copy of it with the fault's patch).
 
 ## Set-up
 
