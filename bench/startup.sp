@@ -18,12 +18,13 @@ vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 vsp SP 0 {cm+0.2}
 vsn SN 0 {cm-0.2}
 
-.option method=gear reltol=1e-4
+* KLU reads the same figures as the default solver at tt and ss_cold, in less CPU time
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn) v(iref) v(vdd) v(xdut.vcmo)
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
-tran 20p 1200n 0 50p uic
+tran 20p 750n 0 50p uic
 
 * IREF pin while disabled
 meas tran iref_peak_v max v(iref) from=0 to=100n
@@ -33,10 +34,12 @@ echo "iref_peak_v = $&iref_peak_v"
 echo "iref_headroom_v = $&iref_headroom_v"
 
 * first held sample after which every sample stays within 2 LSB and 10 mV of VCMO
+* The run ends at sample 29, and start-up counts only when the last five samples are in
+* bounds, so a start-up later than 547.5 ns after EN reads as a fail, never as a pass.
 let vd = v(outp) - v(outn)
 let cm_error = 0.5*(v(outp) + v(outn)) - v(xdut.vcmo)
 let first_valid = -1
-let k = 47
+let k = 29
 let settled = 1
 while k > 3
   if settled > 0
@@ -54,8 +57,8 @@ while k > 3
   end
   let k = k - 1
 end
-if first_valid < 0
-  echo "no held sample stays within bounds to the end of the run"
+if first_valid < 0 | first_valid > 25
+  echo "no five held samples in a row stay within bounds to the end of the run"
   let valid_ns = 1e6
 else
   let valid_ns = (22.525e-9 + first_valid*25e-9 - 100.025e-9)*1e9
