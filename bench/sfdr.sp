@@ -17,18 +17,21 @@ vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 vsp SP 0 sin({cm} 0.2 {fin})
 vsn SN 0 sin({cm} -0.2 {fin})
 
-* reltol 1e-4 gave the same spectrum as 1e-5 within 1 dB in two thirds of the time. On the extracted
-* core at tt a 60 ps step limit gave 88.85 dB against 88.31 dB at 20 ps in 58 % of the time.
-.option method=gear reltol=1e-4
+* reltol 1e-4 with a 60 ps step limit left about 8 uV rms of numerical error on the held samples
+* at the ss corners, enough to fail the 20 uV start-up residue on a single sample. reltol 3e-5 with
+* a 100 ps step limit leaves about 1 uV in about the same CPU time (KLU both).
+.option method=gear reltol=3e-5 klu
 .save v(outp) v(outn)
 
 .control
-tran 10p 1900n 0 60p
+tran 10p 2100n 0 100p
 
-* held samples 12 to 75, 10 ns after each hold edge, after twelve cycles to start up
+* held samples 20 to 83, 10 ns after each hold edge
+* The bias nodes and the output common mode settle by about 0.6 a cycle after EN rises, and
+* the held error that follows them was still 124 uV at tt and 208 uV at ss_hot on sample 12.
 let vd = v(outp) - v(outn)
-let k = 12
-while k < 76
+let k = 20
+while k < 84
   let tread = 22.525e-9 + k*25e-9
   meas tran held find vd at=$&tread
   echo "held_sample $&k $&held"

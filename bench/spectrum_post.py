@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from vesh.spectrum import SpectrumError, analyse, read_held_samples  # noqa: E402
+from vesh.spectrum import SpectrumError, analyse, read_held_samples, startup_residue  # noqa: E402
 
 # 18.125 MHz at 40 MS/s: 29 cycles in 64 samples
 SAMPLES = 64
@@ -19,11 +19,13 @@ def main():
     try:
         samples = read_held_samples(os.path.join(run_folder, "run.log"), count=SAMPLES)
         result = analyse(samples, expected_bin=TONE_BIN)
+        residue = startup_residue(samples, TONE_BIN, harmonics=5, head=8, fitted=48)
     except SpectrumError as error:
         sys.exit(f"error: {error}")
     print(f"spur_bin = {result.spur_bin}")
     print(f"sfdr_db = {result.sfdr_db:.2f}")
     print(f"sndr_db = {result.sndr_db:.2f}")
+    print(f"startup_residue_uv = {1e6 * residue:.2f}")
 
 
 if __name__ == "__main__":

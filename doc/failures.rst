@@ -232,3 +232,83 @@ Drawn at these sizes (commit 5c7986f) and extracted, the PMOS-cascode boosters c
 
 Raising the sources would have taken the supply power at tt over 1.5 mW. The tail now carries 32 uA (9.36 um), which leaves 16 uA in each input device and 10 uA in each cascode branch, and lowers the supply current. The settle error at ss_hot rose from 0.153 mV to 0.176 mV with every change that cut the tail, whatever the crossover, so it is set by how fast the booster can slew the 171 um cascode gates rather than by the doublet. Both stay inside 0.2 mV.
 
+
+Start-up error in the SFDR record
+---------------------------------
+
+The sfdr testbench read its 64 held samples from sample 12, twelve clock cycles after EN rises. Against a least-squares fit of dc and the tone's first five harmonics on the last 48 samples, the first samples of that record carried an error that alternated with the signal and fell by about 0.6 a sample: 124 uV at worst over the first eight samples at tt and 208 uV at ss_hot. At tt the largest spur (bin 31, -89.0 dBc) was the skirt of this error and not a harmonic, so the sfdr row read the start-up, and the model_agreement row compared the model's third harmonic against it.
+
+Cause. A transistor run of 3400 ns that reads held samples 4 to 135 together with the bias nodes at each read instant (a copy of bench/sfdr.sp, ``signoff sim`` at tt and ss_hot on commit 9b3c23d, default solver) shows one slow mode in the whole bias network after start-up. The output common mode, VCMT, VCMO, VREFP, VREFN, VBN and VBNC all settle by 0.62 a cycle at tt (a time constant of about 50 ns), and the held error falls with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Output common mode
+     - VCMT
+     - VCMO
+     - VREFN
+     - VBN
+   * - 4
+     - +68.0 mV
+     - -41.4 mV
+     - +16.1 mV
+     - +11.3 mV
+     - -2.11 mV
+   * - 8
+     - +9.6 mV
+     - -6.9 mV
+     - +2.3 mV
+     - +1.6 mV
+     - -0.34 mV
+   * - 12
+     - +1.3 mV
+     - -1.1 mV
+     - +0.33 mV
+     - +0.17 mV
+     - -0.08 mV
+   * - 16
+     - +0.13 mV
+     - -0.31 mV
+     - +0.06 mV
+     - +0.09 mV
+     - +0.02 mV
+
+Each figure is the node's distance from its value at sample 135. VCMT holds 4 pF behind the replica diode and its 8.3 kohm, about 10 kohm in all, which alone is a time constant of about 40 ns. The CMFB's refresh capacitors are charged from VCMO and VBN in every hold, so the output common-mode error of the first cycles is pumped into both, and VBN's error moves VREFN through the current of XNBS. Which of these couplings turns the common-mode error into the differential one was not isolated. A faster VCMT or divider would move the trim and noise rows, whose margins are small (trim_ratio 2.99 % against 3 % at ss_cold), so the circuit was not changed.
+
+Fix. The record now starts at sample 20 (held samples 20 to 83, a run of 2100 ns). From the same long runs, the record's start moves its figures as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First sample
+     - tt: start-up residue, SFDR, spur
+     - ss_hot: start-up residue, SFDR, spur
+   * - 12
+     - 124.1 uV, 89.01 dB, bin 31
+     - 208.0 uV, 81.30 dB, bin 23
+   * - 16
+     - 39.6 uV, 99.27 dB, bin 23
+     - 71.0 uV, 85.27 dB, bin 23
+   * - 20
+     - 15.5 uV, 96.61 dB, bin 23
+     - 8.8 uV, 84.00 dB, bin 23
+   * - 24
+     - 15.2 uV, 96.73 dB, bin 23
+     - 13.0 uV, 84.01 dB, bin 23
+   * - 28
+     - 11.1 uV, 96.38 dB, bin 23
+     - 20.4 uV, 83.61 dB, bin 23
+
+With four and eight more start-up cycles than the record now has, the largest spur (the third harmonic, bin 23) moves by at most 0.23 dB at tt and 0.39 dB at ss_hot. Spurs below -97 dBc move by up to 3 dB from one window to another, in the steady state too, because the transient's own numerical error is about 4 uV rms at tt and 7 uV rms at ss_hot outside the first five harmonics. The same error sets the start-up residue of a stationary record, which reads up to 15.5 uV at tt and up to 26.3 uV at ss_hot over windows that start between samples 20 and 72. With the record at sample 20, reltol 1e-4, a 60 ps step limit and KLU, the residue read 5.3 uV at tt but 24.5 uV at ss_hot and 29.0 uV at ss_cold, each set by one sample, with 7 to 8 uV rms left in the last 48 samples. At ss_cold reltol 3e-5 read 5.2 uV (1.2 uV rms) in 232 s of CPU time against 190 s, and reltol 3e-5 with a 100 ps step limit read 5.7 uV in 193 s, so the sfdr testbench now runs at reltol 3e-5 with a 100 ps step limit and KLU.
+
+On that deck the sfdr testbench reads 94.29 dB and a start-up residue of 2.6 uV at tt, 83.57 dB and 9.1 uV at ss_hot, 90.23 dB and 5.7 uV at ss_cold and 100.1 dB and 0.8 uV at ff_cold, the largest spur being the third harmonic at every corner (``signoff sim signoff/vesh.toml sfdr`` at each corner on the change that starts the record at sample 20, ss_cold on a copy of the same deck). The five mismatch samples were not run.
+
+The sfdr testbench now prints this start-up residue (startup_residue_uv, from python/vesh/spectrum.py through bench/spectrum_post.py), and the project rows sfdr_startup_residue and sfdr_startup_residue_mismatch hold it to 20 uV at every corner and on every mismatch sample. The model testbench runs the same deck for its transistor record.
+
+Model agreement on a stationary record
+--------------------------------------
+
+With the record stationary, the transistors' largest spur at tt is the third harmonic at -96.4 dBc, while the model's is at -91.2 dBc, so model_agreement reads 5.13 dB at tt against 3 dB (``signoff sim signoff/vesh.toml model --corner tt`` with the record from sample 20, reltol 1e-4 and KLU). Before, the model's third harmonic happened to lie within 2.23 dB of the start-up skirt.
+
+In the model the third harmonic comes from the input switch's R_on(v) in the track phase. The track phase alone reads -92.2 dBc, and with R_on held at its mean the model's third harmonic falls below -130 dBc. As phasors against the fundamental, the transistors' third harmonic is 14.8 ppm at 130 degrees, the model's track part 24.4 ppm at 89 degrees and its settling part 11.9 ppm at 180 degrees. The model's settling part plus half of its track part comes to -95.5 dBc at 134 degrees, close to the transistors, so the model's track distortion reads about 6 dB high. A switch run read in the seventh track phase instead of the third moved R_on by 0.3 ohm at every level and left its shape, so the bootstrap capacitors' charging is not the cause. On the sfdr deck as it now stands (reltol 3e-5, 100 ps) the transistors read 94.29 dB at tt, 3.04 dB from the model's 91.25 dB, so the row still fails there. The cause is not found yet, and the row stands in signoff/pending.

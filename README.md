@@ -62,7 +62,7 @@ The trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and s
 
 Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, while the model still agrees with the transistors within 1.0 dB. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
+That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. In that run the model testbench ran at every corner, and again under its planted fault, and each run repeated the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, ran 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
 
 ## Ports
 
