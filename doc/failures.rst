@@ -312,3 +312,71 @@ Model agreement on a stationary record
 With the record stationary, the transistors' largest spur at tt is the third harmonic at -96.4 dBc, while the model's is at -91.2 dBc, so model_agreement reads 5.13 dB at tt against 3 dB (``signoff sim signoff/vesh.toml model --corner tt`` with the record from sample 20, reltol 1e-4 and KLU). Before, the model's third harmonic happened to lie within 2.23 dB of the start-up skirt.
 
 In the model the third harmonic comes from the input switch's R_on(v) in the track phase. The track phase alone reads -92.2 dBc, and with R_on held at its mean the model's third harmonic falls below -130 dBc. As phasors against the fundamental, the transistors' third harmonic is 14.8 ppm at 130 degrees, the model's track part 24.4 ppm at 89 degrees and its settling part 11.9 ppm at 180 degrees. The model's settling part plus half of its track part comes to -95.5 dBc at 134 degrees, close to the transistors, so the model's track distortion reads about 6 dB high. A switch run read in the seventh track phase instead of the third moved R_on by 0.3 ohm at every level and left its shape, so the bootstrap capacitors' charging is not the cause. On the sfdr deck as it now stands (reltol 3e-5, 100 ps) the transistors read 94.29 dB at tt, 3.04 dB from the model's 91.25 dB, so the row still fails there. The cause is not found yet, and the row stands in signoff/pending.
+
+CI cost
+-------
+
+CI must end within 350 yardsticks of CPU time with the interleaved mode's testbenches, and should end near 300, so that a 2-core machine finishes well inside its limit. A yardstick is the CPU time of ../shared/tools/cpu-yardstick, 22.0 s on the machine of the runs below. The clean-clone run of commit ca4d9a9 took 95 CPU minutes on the machine that built it, about 260 yardsticks here. A planted fault reruns its row's testbench at every corner of that row, so a fault must name a row of a short testbench.
+
+Each testbench below was run alone at tt with ``/usr/bin/time signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`` on two cores shared with nothing of this project, before (commit 9b3c23d) and after the changes of this section. The trim fault was run on a copy of the project with its patch. CPU time is user plus system time, and it varies by about 10 % from run to run on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs in CI
+     - CPU before
+     - CPU after
+     - Figures before, after
+   * - sfdr
+     - 4 corners, 5 mismatch samples
+     - 169.7 s
+     - 188.9 s
+     - sfdr_db 89.01, 94.29 dB; start-up residue 124.1, 2.6 uV
+   * - sfdr at ss_hot
+     -
+     - 151.3 s
+     - 183.7 s
+     - sfdr_db 81.30, 83.57 dB; start-up residue 208.0, 9.1 uV
+   * - model
+     - 4 corners
+     - 282.6 s
+     - about 302 s (from the sfdr deck's increase)
+     - sndr_db 62.74, 62.74 dB
+   * - model_sndr (new)
+     - tt
+     -
+     - 129.5 s
+     - sndr_db 62.74 dB
+   * - sampling-capacitor fault
+     - model at 4 corners, then model_sndr at tt
+     - 4 runs of about 283 s
+     - 126.7 s
+     - model SNDR 53.22 dB at tt under the fault
+   * - startup
+     - 4 corners
+     - 112.4 s (ss_cold 116.7 s)
+     - 61.7 s (ss_cold 74.4 s)
+     - valid_ns 247.5, 247.5 ns (ss_cold 422.5, 422.5 ns); iref_headroom_v 1.164, 1.164 V (ss_cold 1.100, 1.100 V)
+   * - trim
+     - 4 corners
+     - 82.6 s
+     - 82.6 s
+     - unchanged
+   * - trim fault
+     - trim at 4 corners, then at tt
+     - 338.5 s over the 4 corners
+     - 83.0 s
+     - trim_ratio 25.96 % at tt under the fault
+
+The other testbenches are unchanged: function 29.5 s, settle 30.0 s, settle50 37.4 s, power 25.7 s (tt only), offset 16.0 s (10 mismatch samples), ota_ac 20.8 s, loop 32.6 s, cm_loop 52.8 s, boost_loop 22.4 s and noise 75.8 s.
+
+The sampling-capacitor fault named the locked row sndr_model, so it reran the whole model testbench, with its 64-sample transistor run, at every corner. It now names the project row model_sndr, held at 57 dB at tt on the testbench model_sndr, which makes the same block runs and prints the same model figures without the transistor run. The block runs (hold, noise, switch and caps) cost about 130 s against about 170 s for the transistor run, so a row at every corner would have saved only about 40 s a corner.
+
+The trim fault was expected to cost 2.3 times the trim testbench. On this machine the faulted run took 83.0, 80.2, 94.6 and 80.7 s at tt, ss_hot, ss_cold and ff_cold against 82.6, 76.7, 84.2 and 87.6 s for the clean one, and its transient and its two operating points with EN low took 79.1, 0.18 and 0.17 s at tt, as the clean ones do. No crawling transient or slow operating point was found. The fault now names the project row trim_ratio_tt, which repeats trim_ratio at tt, where the fault reads 25.96 % against 3 %.
+
+The start-up testbench runs to 750 ns instead of 1200 ns, with KLU. The worst start-up reads 422.5 ns at ss_cold. A start-up counts only when the last five held samples of the run (samples 25 to 29) are within bounds, so one later than 547.5 ns after EN reads 1e6 ns and fails the row, never passes it.
+
+KLU is used in the sfdr and startup decks only. The sfdr record on KLU at tt took 157.5 s against 169.7 s and read 88.71 dB against 89.01 dB, and 80.69 dB against 81.30 dB at ss_hot. The other transient decks were not tried, and no deck that runs .noise uses it.
+
+Counting every run of every testbench and fault, with each testbench's tt time standing for the corners that were not measured, the whole of signoff/vesh.toml comes to about 6280 s (286 yardsticks) before and 5230 s (238 yardsticks) after, 17 % less. The two faults save about 1130 s with the model_sndr run counted, and the start-up testbench about 190 s. The SFDR record, which now starts at sample 20 and runs at reltol 3e-5 (see "Start-up error in the SFDR record"), adds about 21 s to each of its 13 transistor runs, about 270 s in all (the sfdr runs at ss_cold and ff_cold took 194.1 s and 191.7 s after). The cut of a third was not reached.
