@@ -302,7 +302,7 @@ Fix. The record now starts at sample 20 (held samples 20 to 83, a run of 2100 ns
 
 With four and eight more start-up cycles than the record now has, the largest spur (the third harmonic, bin 23) moves by at most 0.23 dB at tt and 0.39 dB at ss_hot. Spurs below -97 dBc move by up to 3 dB from one window to another, in the steady state too, because the transient's own numerical error is about 4 uV rms at tt and 7 uV rms at ss_hot outside the first five harmonics. The same error sets the start-up residue of a stationary record, which reads up to 15.5 uV at tt and up to 26.3 uV at ss_hot over windows that start between samples 20 and 72. With the record at sample 20, reltol 1e-4, a 60 ps step limit and KLU, the residue read 5.3 uV at tt but 24.5 uV at ss_hot and 29.0 uV at ss_cold, each set by one sample, with 7 to 8 uV rms left in the last 48 samples. At ss_cold reltol 3e-5 read 5.2 uV (1.2 uV rms) in 232 s of CPU time against 190 s, and reltol 3e-5 with a 100 ps step limit read 5.7 uV in 193 s, so the sfdr testbench now runs at reltol 3e-5 with a 100 ps step limit and KLU.
 
-On that deck the sfdr testbench reads 94.29 dB and a start-up residue of 2.6 uV at tt, 83.57 dB and 9.1 uV at ss_hot, 90.23 dB and 5.7 uV at ss_cold and 100.1 dB and 0.8 uV at ff_cold, the largest spur being the third harmonic at every corner (``signoff sim signoff/vesh.toml sfdr`` at each corner on the change that starts the record at sample 20, ss_cold on a copy of the same deck). The five mismatch samples were not run.
+On that deck the sfdr testbench reads 94.29 dB and a start-up residue of 2.6 uV at tt, 83.57 dB and 9.1 uV at ss_hot, 90.23 dB and 5.7 uV at ss_cold and 100.1 dB and 0.8 uV at ff_cold, the largest spur being the third harmonic at every corner (``signoff sim signoff/vesh.toml sfdr`` at each corner on the change that starts the record at sample 20, ss_cold on a copy of the same deck). The five mismatch samples at tt read 90.38 to 95.17 dB and 1.2 to 3.7 uV (``signoff sim signoff/vesh.toml sfdr --corner tt --samples 5``, 207 s of CPU time a run).
 
 The sfdr testbench now prints this start-up residue (startup_residue_uv, from python/vesh/spectrum.py through bench/spectrum_post.py), and the project rows sfdr_startup_residue and sfdr_startup_residue_mismatch hold it to 20 uV at every corner and on every mismatch sample. The model testbench runs the same deck for its transistor record.
 
@@ -318,7 +318,7 @@ CI cost
 
 CI must end within 350 yardsticks of CPU time with the interleaved mode's testbenches, and should end near 300, so that a 2-core machine finishes well inside its limit. A yardstick is the CPU time of ../shared/tools/cpu-yardstick, 22.0 s on the machine of the runs below. The clean-clone run of commit ca4d9a9 took 95 CPU minutes on the machine that built it, about 260 yardsticks here. A planted fault reruns its row's testbench at every corner of that row, so a fault must name a row of a short testbench.
 
-Each testbench below was run alone at tt with ``/usr/bin/time signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`` on two cores shared with nothing of this project, before (commit 9b3c23d) and after the changes of this section. The trim fault was run on a copy of the project with its patch. CPU time is user plus system time, and it varies by about 10 % from run to run on this machine.
+Each testbench below was run alone at tt with ``/usr/bin/time signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`` on two cores of a machine shared with other work, at most two runs at a time, before (commit 9b3c23d) and after the changes of this section. The trim fault was run on a copy of the project with its patch. CPU time is user plus system time, and it varies by about 10 % from run to run on this machine.
 
 .. list-table::
    :header-rows: 1
