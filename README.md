@@ -82,7 +82,7 @@ In that run the trim_ratio row is met by 0.01 %. Its worst case is the tail at c
 
 Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, while the model still agrees with the transistors within 1.0 dB. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. The model testbench runs at every corner, and again under its planted fault, and each run repeats the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, runs 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
+That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. In that run the model testbench ran at every corner, and again under its planted fault, and each run repeated the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, ran 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
 
 ## Ports
 
@@ -188,7 +188,7 @@ Every parameter comes from block runs that the model testbench (bench/model_benc
 
 The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
 
-A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors.
+A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors. The fault is judged on the project's row model_sndr, which holds the same 57 dB at tt on the testbench model_sndr (`bench/model_bench.py --blocks-only`). That testbench makes the same block runs and prints the same model figures as model, without the transistor run, so the fault reruns no transistor record. At tt it reads 62.74 dB on the design and 53.22 dB under the fault, in 129 s and 127 s of CPU time against 283 s for the model testbench (`signoff sim signoff/vesh.toml model_sndr --corner tt` on the commit that adds the row, and on a copy of it with the fault's patch).
 
 ## Set-up
 
