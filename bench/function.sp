@@ -26,7 +26,7 @@ vsn SN 0 pwl(0 {cm+0.175}
 + 198n {cm+0.025} 198.5n {cm-0.025} 223n {cm-0.025} 223.5n {cm-0.075} 248n {cm-0.075} 248.5n {cm-0.125}
 + 273n {cm-0.125} 273.5n {cm-0.175})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn) v(inp) v(inn)
 
 .control

@@ -29,7 +29,7 @@ vsn SN 0 pwl(0 {cm}
 
 * the sfdr testbench's tolerance, with a 100 ps step limit, which at ss_hot read every level
 * within 1 uV of 60 ps in 80 % of the time
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn)
 
 .control

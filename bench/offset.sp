@@ -13,7 +13,7 @@ vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 vsp SP 0 0.6
 vsn SN 0 0.6
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn)
 
 .control

@@ -15,7 +15,7 @@ vck CK 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
 vsp SP 0 sin({cm} 0.2 {fin})
 vsn SN 0 sin({cm} -0.2 {fin})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save i(vdd) v(vdd)
 
 .control

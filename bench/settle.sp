@@ -22,7 +22,7 @@ vckhold CKHOLD 0 pwl(0 0 {212.5n-duty*25n} 0 {212.55n-duty*25n} {vdd} 212.5n {vd
 vsp SP 0 pwl(0 {cm-0.2} 198n {cm-0.2} 198.5n {cm+0.2} 262.6n {cm+0.2} 263.1n {cm-0.2})
 vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 262.6n {cm-0.2} 263.1n {cm+0.2})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn) @n.xreplicap.nsg13_lv_nmos[ids] @n.xreplican.nsg13_lv_nmos[ids]
 
 * replicas of the folding cascodes XNCASP and XNCASN at their terminal voltages

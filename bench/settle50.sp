@@ -19,7 +19,7 @@ vckhold CKHOLD 0 pwl(0 0 200n 0 200.05n {vdd} 210n {vdd} 210.05n 0
 vsp SP 0 pwl(0 {cm-0.2} 198n {cm-0.2} 198.5n {cm+0.2} 260.6n {cm+0.2} 261.1n {cm-0.2})
 vsn SN 0 pwl(0 {cm+0.2} 198n {cm+0.2} 198.5n {cm-0.2} 260.6n {cm-0.2} 261.1n {cm+0.2})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn) @n.xreplicap.nsg13_lv_nmos[ids] @n.xreplican.nsg13_lv_nmos[ids]
 
 * replicas of the folding cascodes XNCASP and XNCASN at their terminal voltages

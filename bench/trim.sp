@@ -32,7 +32,7 @@ xloadp OUTP 0 cap_cmim w=18.2u l=18.2u
 xloadn OUTN 0 cap_cmim w=18.2u l=18.2u
 xdut INP INN OUTP OUTN CLK EN IREF TRIM1 TRIM0 VDD 0 vesh_th
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save i(vdd) v(vdd) @n.xreplicatail.nsg13_lv_pmos[ids] @n.xreplicasink.nsg13_lv_nmos[ids]
 + @n.xreplicaload.nsg13_lv_pmos[ids]
 

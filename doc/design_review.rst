@@ -214,36 +214,112 @@ The netlists, the layout picture, the configuration and the pending list were re
      - The kit's outer fringe capacitance is divided by ``ng``, so an ``ng`` merge drops fringe that the drawn fingers have. The merge writes ``m`` copies, which the model multiplies in full.
      - doc/failures.rst, "Finger merge of the extracted core", tests/test_merge.py, and the flat extraction against the merged one in the same entry
 
-Review of the interleaved mode
-------------------------------
+Review of the interleaved mode and the drawn front end
+------------------------------------------------------
 
-The section of the plan on the two-channel interleaved mode was read by a reviewer who had no part in it, with short ngspice runs of the clock path and the switches on the kit's mismatch models. The table gives the serious findings and the testbench that covers each. The rows are in signoff/vesh.toml, and README.md, "Interleaved mode", gives the first figures.
+The plan of the two-channel interleaved mode and of the drawn front end was read by a reviewer who had no part in it, against the specification, the netlists and the kit's standard cells, with short ngspice runs of the clock path and the switches on 16 and 32 mismatch copies. Every finding was fixed in the plan before the cells were built. The drawn front end is not built yet, so only the interleaved mode's findings have a test today.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 35 8 30 22
 
    * - ID
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - T1
-     - Each channel's own clock path to PH1E has 2.6 ps (tt) to 4.0 ps (ss_cold) of random delay at one sigma, 11 to 17 ps of skew between two channels at 3 sigma.
-     - One shared NMOS switch a side (sample_switch) joins both channels' top-plate switches to VCMT and opens on every falling edge of MCLK, before the tracking channel's PH1E falls.
-     - ti_timing: rows ti_sample_margin at every corner and ti_sample_margin_mismatch on 16 samples at tt and ss_cold
+     - A channel's own path from MCLK through its AND gate and clock generator to the top-plate switch varies by 2.56 ps at tt and 4.03 ps at ss_cold at one sigma, so two channels differ by 10.9 and 17.1 ps at 3 sigma, against a 5.5 ps budget.
+     - serious
+     - One shared NMOS switch a side (sample_switch, nodes TPS and TNS) joins both channels' top-plate switches to VCMT and opens on every falling edge of MCLK, before the tracking channel's PH1E falls.
+     - ti_timing: rows ti_sample_margin at every corner and ti_sample_margin_mismatch on 16 mismatch samples at tt and at ss_cold
    * - T2
-     - The top-plate switch's Ron mismatch gives more equivalent skew than the budget, and a bandwidth read to the bottom plate alone cannot see it.
-     - The bandwidth is read across Cs, and skew and bandwidth mismatch are read together as one delay.
-     - ti_bandwidth (row ti_track_bandwidth) and ti_timing (rows ti_skew and ti_skew_mismatch)
+     - The 16 um top-plate switch is 122.6 ohm with 1.1 % sigma at ss_cold, 4.5 ps of equivalent skew between channels at 3 sigma against 1 ps. A bandwidth read from the input to the bottom plate levels off and cannot see it.
+     - serious
+     - The track bandwidth is read across Cs (XP less TP), skew, bandwidth and gain mismatch share one budget in the image bin, and the top-plate switch is widened.
+     - ti_timing: rows ti_track_bandwidth at every corner and on the mismatch samples, ti_skew (systematic) at every corner and ti_skew_mismatch (3 sigma of 16 samples at tt and at ss_cold)
    * - T3
-     - EN times a hold edge of its own, and both channels can hold at EN.
-     - ti_clock synchronises EN and releases each channel's clock generator while its clock is high.
-     - ti_order (row ti_channel_order, EN rising with MCLK low and high) and the planted fault channel_b_unsynchronised_enable
+     - With the divider reset into the wrong state, channel B's clock generator sees CLK low when EN rises and holds at once, so both channels can hold at EN and channel A does not hold first.
+     - serious
+     - Two kit flip-flops synchronise EN to MCLK. The divider is released while MCLK is high, channel A's clock generator while CLKA is high and channel B's one period later while CLKB is high.
+     - ti_order: row ti_channel_order with EN rising while MCLK is low and while it is high, at every corner, and the planted fault tests/faults/channel_b_unsynchronised_enable.patch
    * - T4
-     - Two switched cores would put two bias generators on one IREF pin.
-     - bias_gen is placed once in each top cell.
-     - vesh_ti places one bias_gen, and ti_staircase runs both channels from it
+     - Two switched cores on one IREF pin put two reference diodes in parallel and halve every mirrored current, so the pair's gm falls to about 1.1 mS and row 1 fails.
+     - serious
+     - bias_gen moved out of switched_core into the top cells, and the switched core takes the bias nodes as ports.
+     - the whole run of the refactor alone (README, "Results"), and ti_staircase, which runs both channels from one bias generator
    * - T5
-     - The 24 um output reset leaves about 2.8 mV at the end of a quarter-period track at ss_cold.
-     - The reset pair is widened to about 48 um each.
-     - ti_staircase (row ti_reset_residue) at every corner
+     - The 24 um output reset pair is 1.63 kohm at mid-rail at ss_cold and leaves about 2.8 mV of a 0.35 V difference after 5.2 ns of reset.
+     - serious
+     - The reset pair is widened.
+     - ti_staircase: row ti_reset_residue at every corner, and ``make track-duty`` for vesh_th at 25 % track (doc/corners.rst)
+   * - T6
+     - The image-bin terms add: 5.5 ps of random skew, 1 ps systematic, 1 ps of bandwidth mismatch and -75 dBc of gain mismatch come to -67.6 dBc.
+     - minor
+     - One -70 dBc budget for the image bin, with 4.5 ps of timing in all and at most 0.5 ps systematic.
+     - rows ti_skew and ti_skew_mismatch hold the timing part; the image spur itself needs the interleaved model, which is not built yet
+   * - T7
+     - A mismatch run at tt alone misses the worst corner, and five samples pin a sigma only to within 0.6 to 2.9 times.
+     - minor
+     - The timing and bandwidth runs use 16 samples at tt and at ss_cold.
+     - rows ti_sample_margin_mismatch, ti_skew_mismatch and ti_track_bandwidth_mismatch
+   * - T8
+     - MCLK to PH2 rising is about 0.86 ns at ss_cold against the 0.8 ns loop closure of the settling budget.
+     - minor
+     - Row 1 keeps its margin, and vesh_ti's timing is stated from MCLK.
+     - row settling (row 1 of the specification) on vesh_th; the datasheet's timing of vesh_ti from MCLK is not written yet
+   * - T9
+     - Rows judged on vesh_ti would break row 7 (about 2.2 mW) and row 1's 50 ns hold.
+     - minor
+     - The specification's rows stay on vesh_th, and vesh_ti has rows of its own.
+     - rows of their own for vesh_ti (ti_ in signoff/vesh.toml); row 7 and row 1 stay on vesh_th
+   * - T10
+     - CHA as "high while channel A holds" overlaps channel B's valid window.
+     - minor
+     - CHA names the channel that held last.
+     - ti_order, which checks CHA after every hold edge
+   * - T11
+     - 18.125 MHz is 29/128 of 80 MS/s, so the transistor spectrum of the interleaved mode needs 128 samples, about 1.65 us of both channels.
+     - minor
+     - The interleaved spectrum comes from the model, checked against one 128-sample transistor run at tt, counted in CI's budget.
+     - not built yet: the interleaved model and its transistor spectrum are the next step
+
+Review of the noise landing
+---------------------------
+
+The netlists, the settling plot, the configuration, the lock and the pending list were read, and the whole CI was run on a clean clone of the noise landing with an empty HOME. It passed, and the extracted core settled monotonically. The same run took 210 CPU minutes on the review's machine and 95 on the machine that built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - CI's CPU time differs by more than two times between machines of one kind. At 210 CPU minutes a 2-core machine needs 80 to 105 minutes of CI's 120 before the interleaved benches are added.
+     - serious
+     - CI's cost is stated in yardsticks, CPU seconds over those of one fixed single-threaded ngspice run measured in the same session, and held at 350 with the interleaved mode in. The planted model fault names a project row whose testbench makes the model's block runs alone, the start-up testbench stops at 750 ns, and the long transients use the KLU solver.
+     - the clean-clone run's CPU time and yardstick, stated in the README
+   * - N2
+     - The first four to six held samples of the sfdr record carry a decaying, signal-following error (208 uV at ss_hot, 124 uV at tt), which sets the SFDR at tt and the model's agreement.
+     - serious
+     - The record starts at the twentieth held sample, once the bias nodes have settled from start-up, and runs at a tighter tolerance, which leaves about 1 uV of numerical noise on the held samples. Four or eight more start-up cycles move no spur by more than 0.4 dB.
+     - project rows sfdr_startup_residue at every corner and sfdr_startup_residue_mismatch on the five mismatch samples, at most 20 uV
+   * - N3
+     - trim_ratio read 2.99 % against 3 % at ss_cold, because the VCMT replica's current followed the trim code and VCMT fell 47 mV at code 11.
+     - minor
+     - The VCMT replica is fed from IREF ahead of the trim, so VCMT moves by under 1 mV over the four codes at every corner.
+     - row trim_ratio, at most 2.5 % at every corner (N3_FIG)
+   * - N4
+     - The stretch row settling_50msps reads 1.17 mV at ss_hot since the output capacitors that narrow the noise bandwidth were added.
+     - minor
+     - None. The trade of settling against noise stays, and the row stays a stretch.
+     - stretch row settling_50msps, printed
+   * - N5
+     - The datasheet's design section gave 0.4 pF on each output inside the core, where the netlist has about 1 pF.
+     - minor
+     - Corrected.
+     - doc/datasheet.rst
