@@ -1,4 +1,4 @@
-vesh ti_order: channel order and hold edges after EN rises
+vesh ti_order: channel order and hold edges after EN rises with MCLK low and with MCLK high
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
 .include ../netlist/bias_gen.spice
@@ -10,36 +10,40 @@ vesh ti_order: channel order and hold edges after EN rises
 .include ../netlist/vesh_ti.spice
 .include ti_fixture.inc
 
-* master clock, rising edges at 3.15 ns + k 12.5 ns
+* master clock, rising edges at 3.15 ns + k 12.5 ns, falling edges at 9.4 ns + k 12.5 ns
 vck CK 0 pulse(0 {vdd} 3.125n 50p 50p 6.2n 12.5n)
 
-* EN rises while MCLK is low (en_high 0, 2 ns) or high (en_high 1, 4 ns)
-.param en_high=0
-ven EN 0 pwl(0 0 {2n + en_high*2n} 0 {2.05n + en_high*2n} {vdd})
+* EN rises while MCLK is low (2 ns), falls after three hold edges and rises again while MCLK is high
+* (70 ns), so that one run covers both cases
+ven EN 0 pwl(0 0 2n 0 2.05n {vdd} 66.5n {vdd} 66.55n 0 70n 0 70.05n {vdd})
 
 * mid-scale input
 vsp SP 0 0.6
 vsn SN 0 0.6
 
-.option method=gear
+.option method=gear klu
 .save v(vdd) v(mclk) v(en) v(cha) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-tran 20p 79n 0 50p uic
-let t_stop = 79e-9
+tran 20p 141n 0 500p uic
+let t_stop = 141e-9
 
 let half = vecmax(v(vdd))/2
 let period = 12.5e-9
 * a PH1E fall must follow a falling edge of MCLK within this window
 let window = 0.8e-9
-meas tran t_en when v(en)=$&half rise=1
-echo "en_rise_ns = $&t_en"
+meas tran t_on1 when v(en)=$&half rise=1
+meas tran t_off when v(en)=$&half fall=1
+meas tran t_on2 when v(en)=$&half rise=2
+let on1_ns = t_on1*1e9
+let off_ns = t_off*1e9
+let on2_ns = t_on2*1e9
+echo "EN rises at $&on1_ns ns, falls at $&off_ns ns and rises again at $&on2_ns ns"
 
 * count the falling edges at the half supply, from 1 ns when the supply is up
 let n = length(time)
 let last = n - 1
 let before = n - 2
-let start = 0
 let k = 0
 while time[k] < 1e-9
   let k = k + 1
@@ -58,15 +62,15 @@ let b_falls = floor(mean(b_step gt 0.5)*count + 0.5)
 echo "falling edges: MCLK $&mclk_falls, PH1E_A $&a_falls, PH1E_B $&b_falls"
 
 let ok = 1
-if a_falls < 2 | b_falls < 1 | a_falls > 8 | b_falls > 8 | mclk_falls > 10
+if a_falls < 4 | b_falls < 2 | a_falls > 8 | b_falls > 8 | mclk_falls > 12
   echo "unexpected count of hold edges"
   let ok = 0
 end
 
 * time of each falling edge
-let mclk_t = vector(10)
+let mclk_t = vector(12)
 let k = 1
-while k <= mclk_falls & k <= 10
+while k <= mclk_falls & k <= 12
   meas tran t_fall when v(mclk)=$&half fall=$&k from=1n
   let mclk_t[k - 1] = t_fall
   unlet t_fall
@@ -103,7 +107,7 @@ while channel < 2
   while k < count & k < 8
     let delay = 1
     let j = 0
-    while j < mclk_falls & j < 10
+    while j < mclk_falls & j < 12
       if mclk_t[j] < edges[k]
         let delay = edges[k] - mclk_t[j]
       end
@@ -125,56 +129,100 @@ while channel < 2
   let channel = channel + 1
 end
 
-* channel A first, then alternate on consecutive falling edges of MCLK
+* in each stretch of EN high, channel A first, then alternate on consecutive falling edges of MCLK
 * CHA is read 6 ns after each hold edge, and 1 ns before the first.
-let t_before = a_t[0] - 1e-9
-meas tran cha_before find v(cha) at=$&t_before
-if cha_before > half
-  echo "CHA high before the first hold"
-  let ok = 0
-end
-if b_t[0] < a_t[0]
-  echo "channel A does not hold first"
-  let ok = 0
-end
-let pairs = b_falls
-if a_falls < b_falls
-  let pairs = a_falls
-end
-let k = 0
-while k < pairs & k < 8
-  let gap_ab = b_t[k] - a_t[k]
-  if abs(gap_ab - period) > window
-    echo "channel B does not hold one period after channel A"
-    let ok = 0
+let found = 0
+let stretch = 0
+while stretch < 2
+  if stretch = 0
+    let t_from = t_on1
+    let t_to = t_off
+  else
+    let t_from = t_on2
+    let t_to = t_stop
   end
-  if k + 1 < a_falls
-    let gap_ba = a_t[k + 1] - b_t[k]
-    if abs(gap_ba - period) > window
-      echo "channel A does not hold one period after channel B"
+  let sa = vector(8)
+  let sb = vector(8)
+  let na = 0
+  let nb = 0
+  let k = 0
+  while k < a_falls & k < 8
+    if a_t[k] > t_from & a_t[k] < t_to
+      let sa[na] = a_t[k]
+      let na = na + 1
+    end
+    let k = k + 1
+  end
+  let k = 0
+  while k < b_falls & k < 8
+    if b_t[k] > t_from & b_t[k] < t_to
+      let sb[nb] = b_t[k]
+      let nb = nb + 1
+    end
+    let k = k + 1
+  end
+  let found = found + na + nb
+  let number = stretch + 1
+  echo "EN high stretch $&number: $&na holds of channel A, $&nb of channel B"
+
+  if na < 2 | nb < 1 | na < nb | na > nb + 1
+    echo "the channels do not alternate"
+    let ok = 0
+  else
+    let t_before = sa[0] - 1e-9
+    meas tran cha_before find v(cha) at=$&t_before
+    if cha_before > half
+      echo "CHA high before the first hold"
       let ok = 0
     end
-  end
-  let t_a = a_t[k] + 6e-9
-  meas tran cha_a find v(cha) at=$&t_a
-  if cha_a < half
-    echo "CHA low after channel A held"
-    let ok = 0
-  end
-  unlet cha_a
-  let t_b = b_t[k] + 6e-9
-  if t_b < t_stop
-    meas tran cha_b find v(cha) at=$&t_b
-    if cha_b > half
-      echo "CHA high after channel B held"
+    unlet cha_before
+    if sb[0] < sa[0]
+      echo "channel A does not hold first"
       let ok = 0
     end
-    unlet cha_b
+    let k = 0
+    while k < na & k < 8
+      if k < nb
+        let gap_ab = sb[k] - sa[k]
+        if abs(gap_ab - period) > window
+          echo "channel B does not hold one period after channel A"
+          let ok = 0
+        end
+      end
+      if k + 1 < na
+        let gap_ba = sa[k + 1] - sb[k]
+        if abs(gap_ba - period) > window
+          echo "channel A does not hold one period after channel B"
+          let ok = 0
+        end
+      end
+      let t_a = sa[k] + 6e-9
+      meas tran cha_a find v(cha) at=$&t_a
+      if cha_a < half
+        echo "CHA low after channel A held"
+        let ok = 0
+      end
+      unlet cha_a
+      if k < nb
+        let t_b = sb[k] + 6e-9
+        if t_b < t_to
+          meas tran cha_b find v(cha) at=$&t_b
+          if cha_b > half
+            echo "CHA high after channel B held"
+            let ok = 0
+          end
+          unlet cha_b
+        end
+      end
+      let k = k + 1
+    end
   end
-  let k = k + 1
+  let stretch = stretch + 1
 end
-if a_falls < b_falls | a_falls > b_falls + 1
-  echo "the channels do not alternate"
+
+* no hold edge while EN is low
+if found < a_falls + b_falls
+  echo "a hold edge outside the stretches of EN high"
   let ok = 0
 end
 let order_ok = ok

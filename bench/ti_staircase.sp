@@ -11,35 +11,36 @@ vesh ti_staircase: held staircase through both channels at 80 MS/s
 .include ti_fixture.inc
 
 * master clock, falling edges at 8.775 ns + k 12.5 ns
-* Channel A holds first at 33.775 ns. The staircase starts at 83.775 ns (A), once the bias and
-* the CMFB have settled, and alternates between the channels to 171.275 ns (B).
+* Channel A holds first at 33.775 ns. The staircase starts at 108.775 ns (A) and alternates between
+* the channels to 196.275 ns (B). At ss_cold the output common mode is still 0.18 V high at
+* 83.775 ns, which cost the first held level 3.9 mV, and 0.1 V high at 108.775 ns.
 vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
 ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * staircase, each level set 1 ns after the previous hold edge, before the next track starts
 .param cm=0.6
 vsp SP 0 pwl(0 {cm-0.175}
-+ 84.775n {cm-0.175} 85.275n {cm-0.125}
-+ 97.275n {cm-0.125} 97.775n {cm-0.075}
-+ 109.775n {cm-0.075} 110.275n {cm-0.025}
-+ 122.275n {cm-0.025} 122.775n {cm+0.025}
-+ 134.775n {cm+0.025} 135.275n {cm+0.075}
-+ 147.275n {cm+0.075} 147.775n {cm+0.125}
-+ 159.775n {cm+0.125} 160.275n {cm+0.175})
++ 109.775n {cm-0.175} 110.275n {cm-0.125}
++ 122.275n {cm-0.125} 122.775n {cm-0.075}
++ 134.775n {cm-0.075} 135.275n {cm-0.025}
++ 147.275n {cm-0.025} 147.775n {cm+0.025}
++ 159.775n {cm+0.025} 160.275n {cm+0.075}
++ 172.275n {cm+0.075} 172.775n {cm+0.125}
++ 184.775n {cm+0.125} 185.275n {cm+0.175})
 vsn SN 0 pwl(0 {cm+0.175}
-+ 84.775n {cm+0.175} 85.275n {cm+0.125}
-+ 97.275n {cm+0.125} 97.775n {cm+0.075}
-+ 109.775n {cm+0.075} 110.275n {cm+0.025}
-+ 122.275n {cm+0.025} 122.775n {cm-0.025}
-+ 134.775n {cm-0.025} 135.275n {cm-0.075}
-+ 147.275n {cm-0.075} 147.775n {cm-0.125}
-+ 159.775n {cm-0.125} 160.275n {cm-0.175})
++ 109.775n {cm+0.175} 110.275n {cm+0.125}
++ 122.275n {cm+0.125} 122.775n {cm+0.075}
++ 134.775n {cm+0.075} 135.275n {cm+0.025}
++ 147.275n {cm+0.025} 147.775n {cm-0.025}
++ 159.775n {cm-0.025} 160.275n {cm-0.075}
++ 172.275n {cm-0.075} 172.775n {cm-0.125}
++ 184.775n {cm-0.125} 185.275n {cm-0.175})
 
-.option method=gear reltol=1e-4
+.option method=gear klu
 .save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-tran 20p 181.5n 0 50p uic
+tran 20p 206.5n 0 50p uic
 let half = vecmax(v(vdd))/2
 let out_a = v(outap) - v(outan)
 let out_b = v(outbp) - v(outbn)
@@ -60,7 +61,7 @@ let residue = 0
 let k = 0
 let on_a = 1
 while k < 8
-  let edge = 83.775e-9 + k*12.5e-9
+  let edge = 108.775e-9 + k*12.5e-9
   let t_read = edge + 10e-9
   let t_end = edge - 0.1e-9
   let from = edge - 1e-9
@@ -106,8 +107,8 @@ echo "error_b_mv = $&error_b_mv"
 echo "reset_residue_mv = $&reset_residue_mv"
 
 * supply power over the staircase, IREF included because it is drawn from VDD
-meas tran supply_current avg i(vdd) from=83.775n to=171.275n
-meas tran supply_voltage avg v(vdd) from=83.775n to=171.275n
+meas tran supply_current avg i(vdd) from=108.775n to=196.275n
+meas tran supply_voltage avg v(vdd) from=108.775n to=196.275n
 let power_mw = -supply_current*supply_voltage*1000
 echo "power_mw = $&power_mw"
 .endc

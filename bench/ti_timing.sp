@@ -1,4 +1,4 @@
-vesh ti_timing: sampling instant, margin to PH1E and channel timing difference
+vesh ti_timing: sampling instant, margin to PH1E, channel timing difference and track bandwidth
 .include ../netlist/bootstrap_switch.spice
 .include ../netlist/sampler.spice
 .include ../netlist/bias_gen.spice
@@ -12,120 +12,144 @@ vesh ti_timing: sampling instant, margin to PH1E and channel timing difference
 
 * master clock, falling edges at 8.775 ns + k 12.5 ns
 * EN rises before the first rising edge, so channel A holds first at 33.775 ns and channel B at
-* 46.275 ns. Each channel's first hold charges its bootstrap capacitors, so the edges read are the
-* second ones, 58.775 ns (A) and 71.275 ns (B).
+* 46.275 ns. Each channel's first hold charges its bootstrap capacitors.
 vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
 ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
-* differential ramp of the full-scale peak slope through zero at each hold edge, sign sense
-* It runs from 7 ns before the edge, so the whole track phase sees it, and returns while neither channel tracks.
-.param cm=0.6 slope=45.5e6 sense=1 lead=7n lag=1.5n
+* differential ramp of the full-scale peak slope at six read edges, signs + + - - + +
+* The read edges are A at 108.775, 133.775 and 158.775 ns and B at 121.275, 146.275 and 171.275 ns.
+* Each ramp runs from 7 ns before its edge, so the whole track sees it, and returns while neither
+* channel tracks. It crosses zero 0.13 ns before the edge, near the instant that the channels hold,
+* so the held values stay small and a gain difference between the channels adds almost nothing.
+.param cm=0.6 slope=45.5e6 lead=7n lag=1.5n zero=-0.13n
+.param low={slope*(lead + zero)/2} high={slope*(lag - zero)/2}
 vsp SP 0 pwl(0 {cm}
-+ 26.775n {cm - sense*slope*lead/2} 35.275n {cm + sense*slope*lag/2}
-+ 39.275n {cm - sense*slope*lead/2} 47.775n {cm + sense*slope*lag/2}
-+ 51.775n {cm - sense*slope*lead/2} 60.275n {cm + sense*slope*lag/2}
-+ 64.275n {cm - sense*slope*lead/2} 72.775n {cm + sense*slope*lag/2})
++ 98n {cm} 101.775n {cm - low} 110.275n {cm + high}
++ 114.275n {cm - low} 122.775n {cm + high}
++ 126.775n {cm + low} 135.275n {cm - high}
++ 139.275n {cm + low} 147.775n {cm - high}
++ 151.775n {cm - low} 160.275n {cm + high}
++ 164.275n {cm - low} 172.775n {cm + high})
 vsn SN 0 pwl(0 {cm}
-+ 26.775n {cm + sense*slope*lead/2} 35.275n {cm - sense*slope*lag/2}
-+ 39.275n {cm + sense*slope*lead/2} 47.775n {cm - sense*slope*lag/2}
-+ 51.775n {cm + sense*slope*lead/2} 60.275n {cm - sense*slope*lag/2}
-+ 64.275n {cm + sense*slope*lead/2} 72.775n {cm - sense*slope*lag/2})
++ 98n {cm} 101.775n {cm + low} 110.275n {cm - high}
++ 114.275n {cm + low} 122.775n {cm - high}
++ 126.775n {cm - low} 135.275n {cm + high}
++ 139.275n {cm - low} 147.775n {cm + high}
++ 151.775n {cm + low} 160.275n {cm - high}
++ 164.275n {cm + low} 172.775n {cm - high})
 
-.option method=gear reltol=1e-4
-.save v(vdd) v(mclk) v(xdut.xshared.sg) v(xdut.ph1e_a) v(xdut.ph1e_b) v(xdut.vcmt)
+.option method=gear klu
+.save v(vdd) v(sp) v(sn) v(mclk) v(xdut.xshared.sg) v(xdut.ph1e_a) v(xdut.ph1e_b) v(xdut.vcmt)
 + v(outap) v(outan) v(outbp) v(outbn)
++ v(xdut.xchana.xp) v(xdut.xchana.xn) v(xdut.tpa) v(xdut.tna)
++ v(xdut.xchanb.xp) v(xdut.xchanb.xn) v(xdut.tpb) v(xdut.tnb)
 + @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth]
 
 .control
 * step limit, checked against half of it
-let tmax = 20e-12
-let run = 0
-while run < 2
-  if run = 1
-    alterparam sense=-1
-    reset
-  end
-  tran 5p 81.5n 0 $&tmax uic
-  let half = vecmax(v(vdd))/2
+let tmax = 50e-12
+tran 5p 181.6n 0 $&tmax uic
+let half = vecmax(v(vdd))/2
+let source = v(sp) - v(sn)
+let out_a = v(outap) - v(outan)
+let out_b = v(outbp) - v(outbn)
+let cs_a = v(xdut.xchana.xp) - v(xdut.tpa) - v(xdut.xchana.xn) + v(xdut.tna)
+let cs_b = v(xdut.xchanb.xp) - v(xdut.tpb) - v(xdut.xchanb.xn) + v(xdut.tnb)
 
-  * each channel's hold edge, the tracking channel's PH1E and the shared gate
-  * Both switches are NMOS with their sources at VCMT, so each opens as its gate passes VCMT
-  * plus the threshold of the tracking channel's top-plate switch, read 0.5 ns before the edge.
-  let margin = 1
-  let held = vector(2)
-  let channel = 0
-  while channel < 2
-    if channel = 0
-      let edge = 58.775e-9
-      let t_vth = edge - 0.5e-9
-      meas tran vth find @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
-      let t_read = edge + 10e-9
-      let out_a = v(outap) - v(outan)
-      meas tran out find out_a at=$&t_read
-    else
-      let edge = 71.275e-9
-      let t_vth = edge - 0.5e-9
-      meas tran vth find @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
-      let t_read = edge + 10e-9
-      let out_b = v(outbp) - v(outbn)
-      meas tran out find out_b at=$&t_read
-    end
-    meas tran vcmt find v(xdut.vcmt) at=$&t_vth
-    let level = vcmt + vth
-    let from = edge - 1e-9
-    meas tran t_mclk when v(mclk)=$&half fall=1 from=$&from
-    meas tran t_shared when v(xdut.xshared.sg)=$&level fall=1 from=$&from
-    if channel = 0
-      meas tran t_ph1e when v(xdut.ph1e_a)=$&level fall=1 from=$&from
-    else
-      meas tran t_ph1e when v(xdut.ph1e_b)=$&level fall=1 from=$&from
-    end
-    let shared_ps = (t_shared - t_mclk)*1e12
-    let ph1e_ps = (t_ph1e - t_mclk)*1e12
-    let gap = t_ph1e - t_shared
-    echo "run $&run channel $&channel: level $&level V, shared gate $&shared_ps ps and PH1E $&ph1e_ps ps after MCLK, held $&out V"
-    if gap < margin
-      let margin = gap
-    end
-    let held[channel] = out
-    unlet out
-    unlet t_shared
-    unlet t_ph1e
-    unlet vth
-    unlet vcmt
-    let channel = channel + 1
-  end
-
-  * keep the figures across the second run, which starts a new plot
-  let held_a = held[0]
-  let held_b = held[1]
-  if run = 0
-    set held_a_rising = "$&held_a"
-    set held_b_rising = "$&held_b"
-    set margin_rising = "$&margin"
+* each read edge, channels A and B in turn
+* The margin is taken where the shared gate and the tracking channel's PH1E pass VCMT plus the
+* threshold of its top-plate switch, read 0.5 ns before the edge, because both switches are NMOS
+* with their sources at VCMT. The lag of the voltage across Cs behind the source is read 0.2 ns
+* before the edge, while the shared switch still conducts.
+let held = vector(6)
+let lag = vector(6)
+let margin = 1
+let k = 0
+while k < 6
+  let edge = 108.775e-9 + k*12.5e-9
+  let t_vth = edge - 0.5e-9
+  let t_lag = edge - 0.2e-9
+  let t_read = edge + 10e-9
+  let from = edge - 1e-9
+  if k % 2 = 0
+    meas tran vth find @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
+    meas tran out find out_a at=$&t_read
+    meas tran across find cs_a at=$&t_lag
   else
-    set held_a_falling = "$&held_a"
-    set held_b_falling = "$&held_b"
-    set margin_falling = "$&margin"
+    meas tran vth find @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
+    meas tran out find out_b at=$&t_read
+    meas tran across find cs_b at=$&t_lag
   end
-  let run = run + 1
+  meas tran input find source at=$&t_lag
+  meas tran vcmt find v(xdut.vcmt) at=$&t_vth
+  let level = vcmt + vth
+  meas tran t_mclk when v(mclk)=$&half fall=1 from=$&from
+  meas tran t_shared when v(xdut.xshared.sg)=$&level fall=1 from=$&from
+  if k % 2 = 0
+    meas tran t_ph1e when v(xdut.ph1e_a)=$&level fall=1 from=$&from
+  else
+    meas tran t_ph1e when v(xdut.ph1e_b)=$&level fall=1 from=$&from
+  end
+  let shared_ps = (t_shared - t_mclk)*1e12
+  let ph1e_ps = (t_ph1e - t_mclk)*1e12
+  let gap = t_ph1e - t_shared
+  if gap < margin
+    let margin = gap
+  end
+  let held[k] = out
+  let lag[k] = input - across
+  let edge_ns = edge*1e9
+  echo "edge $&edge_ns ns: VCMT $&vcmt V, level $&level V, shared gate $&shared_ps ps and PH1E $&ph1e_ps ps after MCLK, held $&out V"
+  unlet vth
+  unlet out
+  unlet across
+  unlet input
+  unlet vcmt
+  unlet t_mclk
+  unlet t_shared
+  unlet t_ph1e
+  let k = k + 1
 end
 
-* equivalent delay of each channel behind the falling edge of MCLK at the source
-* The held output's gain is one within the OTA's finite-gain error, about 1e-4.
+* aperture delay of each channel, from the falling edge of MCLK at the source to the instant
+* whose input the channel holds, and its track time constant
+* Each channel's signs + - + cancel its offset and any linear drift. The held output's gain is
+* taken as one, which it is within the OTA's finite-gain error of about 1e-4.
 let slope = 45.5e6
-let delay_a_ps = -($held_a_rising - $held_a_falling)/(2*slope)*1e12
-let delay_b_ps = -($held_b_rising - $held_b_falling)/(2*slope)*1e12
-let skew_ps = delay_a_ps - delay_b_ps
+let zero = -0.13e-9
+let aperture_a_ps = (zero + ((held[0] + held[4])/2 - held[2])/(2*slope))*1e12
+let aperture_b_ps = (zero + ((held[1] + held[5])/2 - held[3])/(2*slope))*1e12
+let tau_a_ps = ((lag[0] + lag[4])/2 - lag[2])/(2*slope)*1e12
+let tau_b_ps = ((lag[1] + lag[5])/2 - lag[3])/(2*slope)*1e12
+
+* timing difference from all six edges
+* VCMT and with it both channels' apertures still drift by about a picosecond an edge after EN,
+* so the weights also cancel a drift common to both channels up to its second order, as well as
+* each channel's offset.
+let weight = vector(6)
+let weight[0] = 0.125
+let weight[1] = -0.375
+let weight[2] = -0.5
+let weight[3] = 0.5
+let weight[4] = 0.375
+let weight[5] = -0.125
+let skew_ps = mean(weight*held)*length(held)/slope*1e12
 let skew_abs_ps = abs(skew_ps)
-let margin_ps = $margin_rising*1e12
-if $margin_falling < $margin_rising
-  let margin_ps = $margin_falling*1e12
+let margin_ps = margin*1e12
+let bw_a_ghz = 1e3/(2*pi*tau_a_ps)
+let bw_b_ghz = 1e3/(2*pi*tau_b_ps)
+let bw_ghz = bw_a_ghz
+if bw_b_ghz < bw_ghz
+  let bw_ghz = bw_b_ghz
 end
-echo "delay_a_ps = $&delay_a_ps"
-echo "delay_b_ps = $&delay_b_ps"
+echo "track time constants: A $&tau_a_ps ps, B $&tau_b_ps ps"
+echo "aperture_a_ps = $&aperture_a_ps"
+echo "aperture_b_ps = $&aperture_b_ps"
 echo "skew_ps = $&skew_ps"
 echo "skew_abs_ps = $&skew_abs_ps"
 echo "margin_ps = $&margin_ps"
+echo "bw_a_ghz = $&bw_a_ghz"
+echo "bw_b_ghz = $&bw_b_ghz"
+echo "bw_ghz = $&bw_ghz"
 .endc
 .end

@@ -234,7 +234,7 @@ The section of the plan on the two-channel interleaved mode was read by a review
    * - T2
      - The top-plate switch's Ron mismatch gives more equivalent skew than the budget, and a bandwidth read to the bottom plate alone cannot see it.
      - The bandwidth is read across Cs, and skew and bandwidth mismatch are read together as one delay.
-     - ti_bandwidth (row ti_track_bandwidth) and ti_timing (rows ti_skew and ti_skew_mismatch)
+     - ti_timing, which reads the track bandwidth from the lag across Cs behind the same ramps (rows ti_track_bandwidth and ti_track_bandwidth_mismatch) and skew and bandwidth mismatch as one delay (rows ti_skew and ti_skew_mismatch)
    * - T3
      - EN times a hold edge of its own, and both channels can hold at EN.
      - ti_clock synchronises EN and releases each channel's clock generator while its clock is high.
