@@ -40,7 +40,7 @@ vsn SN 0 pwl(0 {cm+0.175}
 .save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-tran 20p 206.5n 0 50p uic
+tran 20p 206.5n 0 100p uic
 let half = vecmax(v(vdd))/2
 let out_a = v(outap) - v(outan)
 let out_b = v(outbp) - v(outbn)
