@@ -127,7 +127,7 @@ vesh_ti runs two channels from one input, one bias generator and one master cloc
 | EN | input | low powers both channels down; after it rises, channel A holds first, on a falling edge of MCLK |
 | IREF, TRIM1, TRIM0 | input | as vesh_th, shared |
 
-The sampling instant of both channels is set by one pair of shared switches (sample_switch). The top-plate switches of both channels end on TPS and TNS, and a 128 um NMOS switch on each side joins these nodes to VCMT while MCLK is high. A two-inverter driver opens them about 65 ps after each falling edge of MCLK at tt, about 165 ps before the tracking channel's PH1E falls, so the charge on that channel's top plates is fixed by the same devices and the same edge for both channels.
+The sampling instant of both channels is set by one pair of shared switches (sample_switch). The top-plate switches of both channels end on TPS and TNS, and a 128 um NMOS switch on each side joins these nodes to VCMT while MCLK is high. A two-inverter driver opens them about 70 ps after each falling edge of MCLK at tt, about 170 ps before the tracking channel's PH1E falls, so the charge on that channel's top plates is fixed by the same devices and the same edge for both channels.
 
 ti_clock is built from the kit's standard cells (sg13g2_dfrbp_1, sg13g2_and2_2, sg13g2_and2_1, sg13g2_inv_1), which signoff takes from the kit's netlist, so the project holds no copy of them. Two flip-flops on the rising edge of MCLK synchronise EN, and EN low clears every flip-flop at once. A flip-flop toggling on the falling edge of MCLK makes QA and QB, and the channel clocks are CLKA = MCLK and QA and CLKB = MCLK and QB. The synchronised enable releases the divider while MCLK is high. A flip-flop on CLKA releases channel A's clock generator while CLKA is high, and one on CLKB, whose data is channel A's enable, releases channel B's one MCLK period later. A clock generator enabled while its clock is high makes no edge, so every hold edge is a falling edge of MCLK. The first A hold comes three falling edges after the first rising edge of MCLK that sees EN high. Each channel's first hold after EN charges its bootstrap capacitors, so its first sample is not valid.
 
@@ -135,28 +135,32 @@ The interleaved testbenches use bench/ti_fixture.inc (sources, loads and vesh_ti
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| ti_timing | two transients with a differential ramp of 45.5 mV/ns through zero at each hold edge, of either sign, read on the held outputs 10 ns after each channel's second hold edge | margin_ps, delay_a_ps, delay_b_ps, skew_ps, skew_abs_ps |
-| ti_bandwidth | a 20 mV differential step 8 ns into a 15 ns track of each channel, read across Cs (XP less TP, differential) | bw_a_ghz, bw_b_ghz, bw_ghz |
-| ti_order | EN rising while MCLK is low (en_high 0) or high (en_high 1) | order_ok and the hold times |
-| ti_staircase | eight levels over full scale at 80 MS/s, alternating between the channels, from the sixth hold edge | error_a_mv, error_b_mv, reset_residue_mv, power_mw |
+| ti_timing | one transient to 181.6 ns with a differential ramp of 45.5 mV/ns at six hold edges from 108.8 ns (A, B, A, B, A, B, signs + + - - + +), read on the held outputs 10 ns after each edge and across Cs (XP less TP, differential) 0.2 ns before it | margin_ps, aperture_a_ps, aperture_b_ps, skew_ps, skew_abs_ps, bw_a_ghz, bw_b_ghz, bw_ghz |
+| ti_order | one transient to 141 ns in which EN rises while MCLK is low, falls after three hold edges and rises again while MCLK is high | order_ok and the hold times |
+| ti_staircase | eight levels over full scale at 80 MS/s, alternating between the channels, from 108.8 ns | error_a_mv, error_b_mv, reset_residue_mv, power_mw |
 
-The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. The equivalent delay of a channel is (sample at +S less sample at -S)/(2S), with the held output's gain taken as one, which it is within the OTA's finite-gain error. A planted fault, tests/faults/channel_b_unsynchronised_enable.patch, enables channel B's clock generator from the EN pin, and ti_channel_order catches it.
+The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. A channel's aperture delay is the time from the falling edge of MCLK to the instant whose input it holds, with the held output's gain taken as one, which it is within the OTA's finite-gain error. It is about -150 ps, because the voltage across Cs lags the input by the track time constant (about 225 ps at tt) and the shared switch opens about 70 ps after the edge. Each ramp crosses zero 0.13 ns before its edge, so the held values stay within about 1 mV and a gain difference between the channels reads as almost no timing difference. The timing difference (skew_ps, A less B) weighs the six held values with 1/8, -3/8, -1/2, 1/2, 3/8 and -1/8, which cancels each channel's offset and any drift common to both channels up to the second order. The track bandwidth is 1/(2 pi tau), with tau each channel's lag of the voltage across Cs behind the source, over the slope. The lag of a ramp through the path is the sum of its time constants, so it reads a little lower than a 20 % to 80 % step would (0.707 GHz here against 0.718 GHz from the former step testbench at tt).
 
-The figures below come from `signoff sim signoff/vesh.toml BENCH --corner CORNER` on the netlists of commit 1ae8418 (testbenches of cf01a59), with the OTA core extracted and the rest from its schematic. They are a first cut on the sampler as it stands, with 16 um top-plate switches and a 24 um output reset.
+The channels' timing still drifts when they are read. After EN, VCMT moves by a few millivolts an edge for about 400 ns, and each channel's aperture follows it by about 1 ps per millivolt at tt (doc/failures.rst, "VCMT start-up in the interleaved mode"). The drift is common to both channels, and a 346 ns run of the nominal circuit with the same weights over later edges gives the same difference within 0.02 ps at tt and 0.1 ps at ss_cold. On mismatch sample 1 at tt the difference reads 2.70 ps here and about 2.9 ps after 300 ns.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+The figures below come from `signoff sim signoff/vesh.toml ti_timing ti_order --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` and `signoff sim signoff/vesh.toml ti_timing --corner tt,ss_cold --samples 16 -j 3` on commit b8d14e9, and `signoff sim signoff/vesh.toml ti_staircase --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` on commit 79272ae, with the OTA core extracted and the rest from its schematic. The netlists are those of commit 2745173.
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 166 ps | 225 ps | 231 ps | 121 ps |
-| ti_sample_margin_mismatch | as above, mismatch samples | 50 ps min | 161.8 to 164.4 ps (samples 1 to 4) | not run | | |
-| ti_skew | channel timing difference at the second hold edges | 0.5 ps | 38.6 ps | 390 ps | 1042 ps | 46.9 ps |
-| ti_skew_mismatch | 3 sigma over 16 samples | 4.5 ps | not run (samples 1 to 4 read -116 to -53 ps) | not run | | |
-| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.256 GHz | 0.134 GHz | 0.186 GHz | 0.319 GHz |
-| ti_channel_order | EN rising with MCLK low and high | 1 | 1 | 1 | 1 | 1 |
-| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.146, 0.097 mV | 0.376, 0.283 mV | 0.510, 0.385 mV | 0.031, 0.041 mV |
-| ti_reset_residue | end of each quarter-period track | 1 mV | 0.126 mV | 2.74 mV | 1.32 mV | 0.032 mV |
-| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.70 mW | 2.44 mW | 2.46 mW | 2.96 mW |
+| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 169.0 ps | 236.4 ps | 231.6 ps | 122.3 ps |
+| ti_sample_margin_mismatch | as above, least of 16 samples | 50 ps min | 161.9 ps | | 223.5 ps | |
+| ti_skew | channel timing difference | 0.5 ps | 0.008 ps | 0.022 ps | 0.093 ps | 0.013 ps |
+| ti_skew_mismatch | mean and 3 sigma over 16 samples | 4.5 ps | 1.40 and 4.34 ps (5.73 ps) | | 1.17 and 5.43 ps (6.60 ps) | |
+| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.707 GHz | 0.595 GHz | 0.633 GHz | 0.777 GHz |
+| ti_track_bandwidth_mismatch | as above, least of 16 samples | 0.6 GHz min | 0.691 GHz | | 0.620 GHz | |
+| ti_channel_order | EN rising with MCLK low, then with MCLK high | 1 | 1 | 1 | 1 | 1 |
+| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.082, 0.064 mV | 0.423, 0.275 mV | 0.157, 0.097 mV | 0.041, 0.048 mV |
+| ti_reset_residue | end of each quarter-period track | 1 mV | 0.064 mV | 0.359 mV | 1.43 mV | 0.007 mV |
+| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.75 mW | 2.52 mW | 2.52 mW | 3.00 mW |
 
-Three rows are not met, and doc/failures.rst gives the causes. The top-plate switches have little gate drive where VCMT sits high, which limits the track bandwidth and sets a large random skew between the channels. VCMT also settles over a few hundred nanoseconds after EN, so the skew read at the second hold edges is mostly that drift. The reset residue at ss_cold and ss_hot needs the wider output reset that the plan gives. With the planted fault the channel-order row reads 0 in both EN cases at tt. The CPU time at tt is 125 s a run for ti_timing, 29 s for each run of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase.
+signoff judges ti_skew_mismatch on the mean plus and less 3 sigma (the figure in parentheses), which lies outside 4.5 ps at tt and at ss_cold. Three rows are not met: the random timing difference at tt and ss_cold, the track bandwidth at ss_hot (by 1 %) and the reset residue at ss_cold, and doc/failures.rst gives the causes. The samples at the two corners share their seeds, so their means are not independent. Their mean of 1.2 to 1.4 ps, against 0.01 to 0.09 ps on the nominal circuit, was not looked into. With the planted fault, tests/faults/channel_b_unsynchronised_enable.patch, which enables channel B's clock generator from the EN pin, `signoff sim signoff/vesh.toml ti_order --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on a patched copy of commit b8d14e9 reads order_ok = 0 at every corner: channel B holds 0.2 ns after EN rises, before any falling edge of MCLK.
+
+A whole signoff run runs ti_timing 36 times (four corners and 16 samples each at tt and ss_cold), ti_order and ti_staircase four times each, and ti_order again at the four corners under the planted fault. Run alone with `signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`, one run at tt takes 54.8 s of CPU time for ti_timing, 21.1 s for ti_order and 54.9 s for ti_staircase (commit 79272ae), so the interleaved testbenches cost about 2,360 s of a whole run (107 yardsticks of 22 s), against about 5,900 s for the first cut and about 2,000 s allowed. Most of it is ti_timing's 36 runs, whose transient must reach 181.6 ns because the timing drifts after EN. The 32 mismatch samples took 1,734 CPU s with three running at a time. All three testbenches run at ngspice's default reltol of 1e-3 with KLU. ti_timing keeps a 50 ps step limit. Against 25 ps, its timing difference moves by 0.007 ps at tt (0.0076 against 0.0008 ps), 0.045 ps at ss_hot, 0.008 ps at ss_cold and 0.074 ps at ff_cold, and at reltol 1e-4 it reads 0.0069 ps at tt. A 70 ps limit read 0.35 ps at ss_cold and 0.58 ps at ff_cold, and 100 ps read 0.23 ps at tt. The staircase runs with a 100 ps limit, which reads within 20 uV of the 50 ps limit at every corner, and with 50 ps it read within 5 uV of reltol 1e-4 at tt and ss_hot.
 
 ## Layout
 
