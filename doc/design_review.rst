@@ -237,7 +237,7 @@ The plan of the two-channel interleaved mode and of the drawn front end was read
      - The 16 um top-plate switch is 122.6 ohm with 1.1 % sigma at ss_cold, 4.5 ps of equivalent skew between channels at 3 sigma against 1 ps. A bandwidth read from the input to the bottom plate levels off and cannot see it.
      - serious
      - The track bandwidth is read across Cs (XP less TP), skew, bandwidth and gain mismatch share one budget in the image bin, and the top-plate switch is widened.
-     - ti_timing: rows ti_track_bandwidth at every corner and on the mismatch samples, ti_skew (systematic) at every corner and ti_skew_mismatch (3 sigma of 16 samples at tt and at ss_cold)
+     - ti_timing, which reads the track bandwidth from the lag across Cs behind the same ramps (rows ti_track_bandwidth and ti_track_bandwidth_mismatch) and skew and bandwidth mismatch as one delay (rows ti_skew and ti_skew_mismatch)
    * - T3
      - With the divider reset into the wrong state, channel B's clock generator sees CLK low when EN rises and holds at once, so both channels can hold at EN and channel A does not hold first.
      - serious
