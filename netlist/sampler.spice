@@ -7,10 +7,10 @@ Xcsn TN XN cap_cmim w=25.82u l=25.82u    $ as Xcsp
 
 * top-plate switches, far ends on VCMT or on the shared sample switch
 * Both sides are identical so their charge injection stays common mode.
-* Their Ron sets most of the track bandwidth mismatch between interleaved channels, so they are
-* twice the width that settling alone needs. Their junctions on TP and TN cost settling in hold.
-Xtopp TP PH1E TPS VSS sg13_lv_nmos w=32u l=0.13u ng=16   $ about 81 ohm at ss_cold, Ron spread 0.7 times that of 16 um
-Xtopn TN PH1E TNS VSS sg13_lv_nmos w=32u l=0.13u ng=16   $ as Xtopp
+* Their Ron sets most of the track bandwidth and its mismatch between interleaved channels, so they
+* are twice the width that settling alone needs. Their junctions on TP and TN cost settling in hold.
+Xtopp TP PH1E TPS VSS sg13_lv_nmos w=34u l=0.13u ng=17   $ about 109 ohm at ss_hot, where VCMT leaves the least drive, for 0.6 GHz across Cs
+Xtopn TN PH1E TNS VSS sg13_lv_nmos w=34u l=0.13u ng=17   $ as Xtopp
 
 * output reset
 * Both devices have only about 0.57 V of drive at mid-rail at ss_cold, and both are needed.
