@@ -62,6 +62,9 @@ IIPN 0 XCORE.GPN dc 0 ac {iinj_pn}
 XSTRAPREF rstrap 0 0 rsil w=1u l=0.5u
 ISTRAPREF 0 rstrap dc 0 ac 1
 
+* KLU for the transient and the small-signal runs alike; no .noise runs here
+.option klu
+
 .control
 set noaskquit
 option reltol=1e-4 method=gear

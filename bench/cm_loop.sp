@@ -26,6 +26,9 @@ iicm 0 xdut.xcore.vcmfbg dc 0 ac {iinj}
 xstrapref RSTRAP 0 0 rsil w=1u l=0.5u
 istrapref 0 RSTRAP dc 0 ac 1
 
+* KLU for the transient and the small-signal runs alike; no .noise runs here
+.option klu
+
 .control
 option reltol=1e-4 method=gear
 set worst_pm = 1000

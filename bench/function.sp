@@ -31,7 +31,7 @@ vsn SN 0 pwl(0 {cm+0.175}
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
-tran 20p 300n 0 50p uic
+tran 20p 300n 0 100p uic
 
 * held output against the level, 10 ns after each hold edge
 let vd = v(outp) - v(outn)

@@ -14,6 +14,9 @@ vbreakn OTAP TN dc 0 ac {-vinj}
 ibreakp 0 TP dc 0 ac {iinj}
 ibreakn 0 TN dc 0 ac {-iinj}
 
+* KLU for the transient and the small-signal runs alike; no .noise runs here
+.option klu
+
 .control
 * 10 Gohm shunts from every node, because with the configuration's 1 Tohm the settling
 * transient stopped at some corners at a phase edge on the extracted core. They moved the

@@ -17,7 +17,7 @@ vsn SN 0 0.6
 .save v(outp) v(outn)
 
 .control
-tran 20p 100n 0 50p
+tran 20p 100n 0 100p
 
 * fourth held sample
 let vd = v(outp) - v(outn)

@@ -47,6 +47,9 @@ CACN acn inn {cbig}
 LCM XCORE.VCMFB cmset {lbig}
 ECMSET cmset 0 vol='v(vbn) - v(vcmo) + 0.5*(v(outp) + v(outn)) + cm_offset'
 
+* KLU for the transient and the small-signal runs alike; no .noise runs here
+.option klu
+
 .control
 set noaskquit
 option reltol=1e-4 method=gear

@@ -19,7 +19,7 @@ vsn SN 0 sin({cm} -0.2 {fin})
 .save i(vdd) v(vdd)
 
 .control
-tran 20p 250n 0 50p
+tran 20p 250n 0 100p
 
 * mean over cycles 2 to 9, IREF included because it is drawn from VDD
 meas tran supply_current avg i(vdd) from=50n to=250n

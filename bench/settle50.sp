@@ -37,7 +37,7 @@ xreplican REPLICAND REPLICANG REPLICANS 0 sg13_lv_nmos w=70.08u l=0.2u ng=8
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
-tran 20p 322.5n 0 50p uic
+tran 20p 322.5n 0 100p uic
 
 * held value 8 ns after each hold edge against the value at 50 ns
 let vd = v(outp) - v(outn)

@@ -24,7 +24,7 @@ vsn SN 0 {cm-0.2}
 
 .control
 * start from zero, where the supply ramp begins, without an operating point
-tran 20p 750n 0 50p uic
+tran 20p 750n 0 100p uic
 
 * IREF pin while disabled
 meas tran iref_peak_v max v(iref) from=0 to=100n

@@ -267,7 +267,7 @@ With 16 um top-plate switches and VCMT near 0.55 V, the first ti_bandwidth testb
    * - shared switch, 128 um
      - 28.9 ohm
 
-The top-plate switch has about 0.2 V of gate drive there, so each millivolt of VCMT changes it by about 0.5 %. Closing the 3 ps takes about 3 ohm less anywhere in the path: about 33 um for the top-plate switches, or VCMT about 5 mV lower at ss_hot (both estimates). The shared switch was widened to 192 um with its driver at 60 um and its first stage at 6 and 18 um. It read 0.598 GHz at ss_hot, because VCMT rose by about 7 mV in the same window and took gate drive from the top-plate switches, and the nominal timing difference read 0.55 ps at tt and 0.49 ps at ff_cold, so the change was taken out. Not fixed yet: the top-plate switches stay at 32 um because they load the hold loop, whose settling_tail reads 0.188 mV at ss_hot against 0.2 mV.
+The top-plate switch has about 0.2 V of gate drive there, so each millivolt of VCMT changes it by about 0.5 %. Closing the 3 ps takes about 3 ohm less anywhere in the path: about 33 um for the top-plate switches, or VCMT about 5 mV lower at ss_hot (both estimates). The shared switch was widened to 192 um with its driver at 60 um and its first stage at 6 and 18 um. It read 0.598 GHz at ss_hot, because VCMT rose by about 7 mV in the same window and took gate drive from the top-plate switches, and the nominal timing difference read 0.55 ps at tt and 0.49 ps at ff_cold, so the change was taken out. The top-plate switches were then widened to 34 um, which costs the hold loop little: ``signoff sim signoff/vesh.toml settle ti_timing --corner ss_hot,tt --samples 0`` at commit 73e801d reads 0.611 GHz at ss_hot and 0.727 GHz at tt, with settling_tail at 0.190 mV and the settling row at 0.195 mV at ss_hot, against 0.188 and 0.193 mV with 32 um. The row is met at every corner in the whole run named in the README. Each further 2 um costs about 0.002 mV of settling_tail at ss_hot, so the switches cannot grow much more while the outputs carry their 1 pF.
 
 Random timing difference between the interleaved channels
 ----------------------------------------------------------
@@ -388,7 +388,9 @@ Model agreement on a stationary record
 
 With the record stationary, the transistors' largest spur at tt is the third harmonic at -96.4 dBc, while the model's is at -91.2 dBc, so model_agreement reads 5.13 dB at tt against 3 dB (``signoff sim signoff/vesh.toml model --corner tt`` with the record from sample 20, reltol 1e-4 and KLU). Before, the model's third harmonic happened to lie within 2.23 dB of the start-up skirt.
 
-In the model the third harmonic comes from the input switch's R_on(v) in the track phase. The track phase alone reads -92.2 dBc, and with R_on held at its mean the model's third harmonic falls below -130 dBc. As phasors against the fundamental, the transistors' third harmonic is 14.8 ppm at 130 degrees, the model's track part 24.4 ppm at 89 degrees and its settling part 11.9 ppm at 180 degrees. The model's settling part plus half of its track part comes to -95.5 dBc at 134 degrees, close to the transistors, so the model's track distortion reads about 6 dB high. A switch run read in the seventh track phase instead of the third moved R_on by 0.3 ohm at every level and left its shape, so the bootstrap capacitors' charging is not the cause. On the sfdr deck as it now stands (reltol 3e-5, 100 ps) the transistors read 94.29 dB at tt, 3.04 dB from the model's 91.25 dB, so the row still fails there. The cause is not found yet, and the row stands in signoff/pending.
+In the model the third harmonic comes from the input switch's R_on(v) in the track phase. The track phase alone reads -92.2 dBc, and with R_on held at its mean the model's third harmonic falls below -130 dBc. As phasors against the fundamental, the transistors' third harmonic is 14.8 ppm at 130 degrees, the model's track part 24.4 ppm at 89 degrees and its settling part 11.9 ppm at 180 degrees. The model's settling part plus half of its track part comes to -95.5 dBc at 134 degrees, close to the transistors, so the model's track distortion reads about 6 dB high. A switch run read in the seventh track phase instead of the third moved R_on by 0.3 ohm at every level and left its shape, so the bootstrap capacitors' charging is not the cause. On the sfdr deck as it now stands (reltol 3e-5, 100 ps) the transistors read 94.29 dB at tt, 3.04 dB from the model's 91.25 dB, so the row still fails there. The cause of that difference was not found.
+
+The quarter-period track then lowered VCMT by about 50 mV at tt and widened the top-plate switches (see "VCMT with the trim code" and "Settling with the wider switches"), which raised the transistors' third harmonic. On the merged circuit (``signoff sim signoff/vesh.toml model sfdr --corner tt`` at commit 254fb96, and ``model --corner ss_hot,ss_cold,ff_cold`` on the same netlists with the KLU changes of commit c2a84c8) the largest spur is the third harmonic at every corner, in the transistors and in the model alike, and model_agreement reads 0.62 dB at tt (90.24 dB against 90.86 dB), 0.56 dB at ss_hot, 0.92 dB at ss_cold and 1.74 dB at ff_cold. The row is met and no longer pending. Its margin at tt rests on a harmonic that the model was seen to overstate by about 6 dB on the earlier circuit, so it can move again with the next change to the switches.
 
 CI cost
 -------
@@ -448,15 +450,15 @@ Each testbench below was run alone at tt with ``/usr/bin/time signoff sim signof
 
 The other testbenches are unchanged: function 29.5 s, settle 30.0 s, settle50 37.4 s, power 25.7 s (tt only), offset 16.0 s (10 mismatch samples), ota_ac 20.8 s, loop 32.6 s, cm_loop 52.8 s, boost_loop 22.4 s and noise 75.8 s.
 
-The sampling-capacitor fault named the locked row sndr_model, so it reran the whole model testbench, with its 64-sample transistor run, at every corner. It now names the project row model_sndr, held at 57 dB at tt on the testbench model_sndr, which makes the same block runs and prints the same model figures without the transistor run. The block runs (hold, noise, switch and caps) cost about 130 s against about 170 s for the transistor run, so a row at every corner would have saved only about 40 s a corner.
+The sampling-capacitor fault named the locked row sndr_model, so it reran the whole model testbench, with its 64-sample transistor run, at every corner. It now names the project row model_sndr, held at 57 dB at tt on the testbench model_sndr, which makes the same block runs and prints the same model figures without the transistor run. The block runs (hold, noise, switch and caps) cost about 130 s against about 170 s for the transistor run, so a row at every corner would have saved only about 40 s a corner. The fault is therefore judged at tt alone, where it was judged at every corner before, while the locked row sndr_model still judges the model's SNDR at every corner on the model testbench.
 
-The trim fault was expected to cost 2.3 times the trim testbench. On this machine the faulted run took 83.0, 80.2, 94.6 and 80.7 s at tt, ss_hot, ss_cold and ff_cold against 82.6, 76.7, 84.2 and 87.6 s for the clean one, and its transient and its two operating points with EN low took 79.1, 0.18 and 0.17 s at tt, as the clean ones do. No crawling transient or slow operating point was found. The fault now names the project row trim_ratio_tt, which repeats trim_ratio at tt, where the fault reads 25.96 % against 3 %.
+The trim fault was expected to cost 2.3 times the trim testbench. On this machine the faulted run took 83.0, 80.2, 94.6 and 80.7 s at tt, ss_hot, ss_cold and ff_cold against 82.6, 76.7, 84.2 and 87.6 s for the clean one, and its transient and its two operating points with EN low took 79.1, 0.18 and 0.17 s at tt, as the clean ones do. No crawling transient or slow operating point was found, so the fault already costs what the trim testbench costs, and it still names trim_ratio at every corner. At tt it reads 25.96 %, against the row's 2.5 %.
 
 The start-up testbench runs to 750 ns instead of 1200 ns, with KLU. The worst start-up reads 422.5 ns at ss_cold. A start-up counts only when the last five held samples of the run (samples 25 to 29) are within bounds, so one later than 547.5 ns after EN reads 1e6 ns and fails the row, never passes it.
 
-KLU is used in the sfdr and startup decks only. The sfdr record on KLU at tt took 157.5 s against 169.7 s and read 88.71 dB against 89.01 dB, and 80.69 dB against 81.30 dB at ss_hot. The other transient decks were not tried, and no deck that runs .noise uses it.
+KLU was first used in the sfdr and startup decks. The sfdr record on KLU at tt took 157.5 s against 169.7 s and read 88.71 dB against 89.01 dB, and 80.69 dB against 81.30 dB at ss_hot. The function, settle, settle50, power, offset and trim testbenches and the model's hold run use it too. Run together at tt (``signoff sim signoff/vesh.toml function settle settle50 power offset trim --corner tt --samples 0 -j 2``, commit c2a84c8 and the same without KLU) the six took 179.6 s of CPU time against 209.6 s, with every figure the same to the digits printed, and model_sndr read 62.751 dB with it as without. No deck that runs .noise uses it, nor do the small-signal testbenches, whose transient and AC analyses share one deck.
 
-Counting every run of every testbench and fault, with each testbench's tt time standing for the corners that were not measured, the whole of signoff/vesh.toml comes to about 6280 s (286 yardsticks) before and 5230 s (238 yardsticks) after, 17 % less. The two faults save about 1130 s with the model_sndr run counted, and the start-up testbench about 190 s. The SFDR record, which now starts at sample 20 and runs at reltol 3e-5 (see "Start-up error in the SFDR record"), adds about 21 s to each of its 13 transistor runs, about 270 s in all (the sfdr runs at ss_cold and ff_cold took 194.1 s and 191.7 s after). The cut of a third was not reached.
+Counting every run of every testbench and fault, with each testbench's tt time standing for the corners that were not measured, the whole of signoff/vesh.toml without the interleaved testbenches comes to about 6280 s (286 yardsticks) before and about 5480 s (249 yardsticks) after, 13 % less, before the further KLU decks. The model fault saves about 880 s with the model_sndr run counted, and the start-up testbench about 190 s. The SFDR record, which now starts at sample 20 and runs at reltol 3e-5 (see "Start-up error in the SFDR record"), adds about 21 s to each of its 13 transistor runs, about 270 s in all (the sfdr runs at ss_cold and ff_cold took 194.1 s and 191.7 s after). The cut of a third was not reached.
 
 CPU time of the interleaved testbenches
 ---------------------------------------

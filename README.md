@@ -20,6 +20,22 @@ vesh is a 10-bit, 40 MS/s fully differential track-and-hold on IHP SG13G2 (1.2 V
 
 In track (PH1 high) the bootstrapped input switches connect INP and INN to the bottom plates XP and XN, PH1E holds the top plates TP and TN at VCMT, and the reset switch shorts OUTP to OUTN. PH1E falls first and fixes the sampled charge with a switch whose gate drive does not depend on the signal. After a non-overlap gap PH2 connects each bottom plate to its own output (flip-around), and the OTA drives the held value onto the ADC's load. The OTA is a gain-boosted folded cascode with a PMOS input pair and a switched-capacitor CMFB acting on half of the NMOS sinks.
 
+Two of these channels make the interleaved top cell vesh_ti, which holds at 80 MS/s on alternate falling edges of an 80 MHz master clock (see Interleaved mode):
+
+```
+ MCLK, EN ──> ti_clock ──┬── CLKA, ENA ──> clock_gen A ──> PH1, PH1E, PH2 of A
+                         ├── CLKB, ENB ──> clock_gen B ──> PH1, PH1E, PH2 of B
+                         └── CHA (channel that held last)
+
+ INP, INN ──┬──> switched_core A ──> OUTAP, OUTAN
+            └──> switched_core B ──> OUTBP, OUTBN
+
+ top-plate switches of A and B ── TPS, TNS ── sample_switch (on while MCLK is high) ── VCMT
+ IREF, TRIM1:0, EN ──> bias_gen, one for both channels ──> OTA bias, VCMT, VCMO
+```
+
+In vesh_th the far ends of the top-plate switches (TPS, TNS) are tied to VCMT. In vesh_ti they meet at the shared sample switch, which opens on every falling edge of MCLK before the tracking channel's PH1E falls, so one edge and one pair of devices fix the sampled charge of both channels.
+
 ## Results
 
 Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit ca4d9a9. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS, and signoff/pending is empty.
@@ -100,8 +116,8 @@ That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU tim
 
 | Cell | File | Contents |
 |---|---|---|
-| vesh_th | netlist/vesh_th.spice | top level, wiring only: clock generator and switched core |
-| switched_core | netlist/switched_core.spice | wiring of the switches, sampler, OTA core and bias, shared by vesh_th and the small-signal testbenches |
+| vesh_th | netlist/vesh_th.spice | top level, wiring only: clock generator, switched core and bias generator, with TPS and TNS tied to VCMT |
+| switched_core | netlist/switched_core.spice | wiring of the switches, sampler and OTA core, with the bias nodes and the top-plate switches' far ends (TPS, TNS) as ports, shared by vesh_th, vesh_ti and the small-signal testbenches |
 | bootstrap_switch | netlist/bootstrap_switch.spice | bootstrapped NMOS switch, used on PH1 at the inputs and on PH2 for the flip-around |
 | sampler | netlist/sampler.spice | Cs+ and Cs- (cap_cmim, PLUS on the top plate), PH1E top-plate switches, PH1 output reset |
 | ota_core | netlist/ota_core.spice, layout/ota_core.tcl | gain-boosted folded-cascode OTA with four boosters and its switched-capacitor CMFB, drawn |
@@ -192,7 +208,7 @@ Every parameter comes from block runs that the model testbench (bench/model_benc
 
 The testbench writes the parameters to model_parameters.toml in its run folder, then prints the model's 4096-sample SNDR with noise on (sndr_db, from a fixed seed) and the absolute difference between the model's 64-sample SFDR, with noise off, and the transistors' (sfdr_agreement_db), with the figures behind them. It writes no cache and reads no other testbench's result, and it exits non-zero when any run fails. tests/test_model.py checks each equation against a known answer, and tests/test_characterise.py checks how the runs are read.
 
-A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors. The fault is judged on the project's row model_sndr, which holds the same 57 dB at tt on the testbench model_sndr (`bench/model_bench.py --blocks-only`). That testbench makes the same block runs and prints the same model figures as model, without the transistor run, so the fault reruns no transistor record. At tt it reads 62.74 dB on the design and 53.22 dB under the fault, in 129 s and 127 s of CPU time against 283 s for the model testbench (`signoff sim signoff/vesh.toml model_sndr --corner tt` on the commit that adds the row, and on a copy of it with the fault's patch).
+A planted fault, tests/faults/sampling_capacitor_short.patch, draws both sampling capacitors 2.582 um long in place of 25.82 um. The model's SNDR then falls below 57 dB at every corner, while the model still follows the transistors. The fault is judged on the project's row model_sndr, which holds the same 57 dB at tt on the testbench model_sndr (`bench/model_bench.py --blocks-only`). That testbench makes the same block runs and prints the same model figures as model, without the transistor run, so the fault reruns no transistor record. The fault is judged at tt alone, where it was judged at every corner before, because a model_sndr row at every corner would repeat the model testbench's block runs at each corner for about 40 s of CPU time saved a corner. At tt it reads 62.74 dB on the design and 53.22 dB under the fault, in 129 s and 127 s of CPU time against 283 s for the model testbench (`signoff sim signoff/vesh.toml model_sndr --corner tt` on the commit that adds the row, and on a copy of it with the fault's patch).
 
 ## Set-up
 
