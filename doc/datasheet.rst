@@ -178,7 +178,7 @@ EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, an
 
 TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 0.98 % at every corner (ss_cold, against the trim_ratio row's 3 %), by ``signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit e379547. VCMT does not follow the code. A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae (the same bias generator), finds it within 0.64 mV over the four codes, at 0.491 V at tt and 0.347 V at ss_cold. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
 
-Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the CI run named under Electrical characteristics, at commit ca4d9a9, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). The phase margins at codes 00, 01 and 11 come instead from the loop testbench alone on the circuit of commit e379547, at every corner (``signoff sim signoff/vesh.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at trim1=0 --at trim0=0,1 --samples 0 -j 2``, and the same with ``--at trim1=1 --at trim0=1``). Every run of that testbench settled but the one at code 01 and ss_hot, whose settling transient stopped with a timestep too small on PH1B at a PH1E falling edge (249.55 ns), so the phase margin of code 01 is the worst of the other three corners (ff_cold). Every other figure of the table at codes 00, 01 and 11 comes from the earlier run of ``make trim-codes`` at commit 4ca1421, on the earlier circuit, whose top-plate switches were 16 um, whose output reset was 24 um and whose VCMT fell with the code. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
+Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the signed-off CI run at commit ca4d9a9, before the quarter-period track changes, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). The phase margins at codes 00, 01 and 11 come instead from the loop testbench alone on the circuit of commit e379547, at every corner (``signoff sim signoff/vesh.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at trim1=0 --at trim0=0,1 --samples 0 -j 2``, and the same with ``--at trim1=1 --at trim0=1``). Every run of that testbench settled but the one at code 01 and ss_hot, whose settling transient stopped with a timestep too small on PH1B at a PH1E falling edge (249.55 ns), so the phase margin of code 01 is the worst of the other three corners (ff_cold). Every other figure of the table at codes 00, 01 and 11 comes from the earlier run of ``make trim-codes`` at commit 4ca1421, on the earlier circuit, whose top-plate switches were 16 um, whose output reset was 24 um and whose VCMT fell with the code. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +246,7 @@ Keep CLK running while EN rises, because the common-mode feedback settles throug
 Power
 -----
 
-Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt, as the CI run at commit ca4d9a9 does. The current with EN low comes from that CI run's trim testbench, which extrapolates the operating point's supply current to no testbench shunts (see doc/failures.rst, "Power-down current without an operating point").
+Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt, as the CI run at commit ca4d9a9 does. The CI run at commit 4f5799e, with the wider switches and faster clock edges of the quarter-period track, reads 1.49 mW at tt. The current with EN low comes from the trim testbench of the CI run named under Electrical characteristics, which extrapolates the operating point's supply current to no testbench shunts (see doc/failures.rst, "Power-down current without an operating point").
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +349,7 @@ The output common mode follows VDD by design, because VCMO is the middle tap of 
 Electrical characteristics
 --------------------------
 
-The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit ca4d9a9.
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit 4f5799e.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -364,22 +364,22 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Run
    * - function_tt, held staircase error at 40 MS/s, tt only
      -
-     - 0.064 mV
+     - 0.068 mV
      -
      - 1.56 mV max
      - extracted core
      - CI
    * - function, held staircase error at 40 MS/s
-     - 0.027 mV
-     - 0.064 mV
-     - 0.251 mV
+     - 0.026 mV
+     - 0.068 mV
+     - 0.276 mV
      - 1.56 mV max
      - extracted core
      - CI
    * - settling, full-scale step, error 10 ns after the hold edge
-     - 0.0046 mV
-     - 0.027 mV
-     - 0.175 mV
+     - 0.0050 mV
+     - 0.031 mV
+     - 0.195 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -391,16 +391,16 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - phase_margin, hold-state loop
-     - 79.6 deg
-     - 80.3 deg
-     - 80.3 deg
+     - 79.7 deg
+     - 80.4 deg
+     - 80.4 deg
      - 60 deg min
      - extracted core
      - CI
    * - cm_phase_margin, common-mode loop, worse of hold and track
      - 73.6 deg
-     - 76.3 deg
-     - 78.8 deg
+     - 76.4 deg
+     - 78.9 deg
      - 45 deg min
      - extracted core
      - CI
@@ -412,43 +412,43 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - sfdr, 0.8 Vpp at 18.125 MHz, 64 samples
-     - 81.3 dB
-     - 89.0 dB
-     - 97.5 dB
+     - 81.7 dB
+     - 90.7 dB
+     - 93.2 dB
      - 63 dB min
      - extracted core
      - CI
    * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
-     - 88.9 dB
+     - 90.2 dB
      -
-     - 90.6 dB
+     - 90.5 dB
      - 63 dB min
      - extracted core
      - CI
    * - noise, held sample at 85 C, estimate from .noise in hold plus kT/C
-     - 228.6 uV
+     - 228.9 uV
      - 232.5 uV
-     - 244.7 uV
+     - 244.9 uV
      - 280 uV max
      - extracted core
      - CI
    * - sndr_model, SNDR at 18.125 MHz over 4096 samples, noise on
-     - 61.9 dB
+     - 61.8 dB
      - 62.7 dB
      - 63.9 dB
      - 57 dB min
      - model
      - CI
    * - model_agreement, 64-sample SFDR, model without noise against the transistors
-     - 0.62 dB
-     - 2.23 dB
-     - 2.25 dB
+     - 0.08 dB
+     - 0.08 dB
+     - 1.90 dB
      - 3 dB max
      - model against extracted core
      - CI
    * - power, supply power at 40 MS/s, tt only
      -
-     - 1.47 mW
+     - 1.49 mW
      -
      - 2 mW max
      - extracted core
@@ -456,28 +456,28 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
    * - startup, EN rising to the first valid sample
      - 197.5 ns
      - 247.5 ns
-     - 422.5 ns
+     - 447.5 ns
      - 1000 ns max
      - extracted core
      - CI
    * - offset (stretch), untrimmed, mean and 3 sigma of 10 samples at tt
-     - -7.05 mV
-     - -0.66 mV
-     - +5.74 mV
+     - -7.26 mV
+     - -0.65 mV
+     - +5.97 mV
      - none
      - extracted core
      - CI
    * - sfdr_stretch (stretch), tt only
      -
-     - 89.0 dB
+     - 90.7 dB
      -
      - 70 dB min
      - extracted core
      - CI
    * - settling_50msps (stretch), error 8 ns after the hold edge at 50 MS/s
-     - 0.045 mV
-     - 0.237 mV
-     - 1.169 mV
+     - 0.051 mV
+     - 0.255 mV
+     - 1.244 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -494,86 +494,86 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Source
      - Run
    * - ota_ac_operating_point, AC operating point against the settled transient
-     - 0.233 mV
-     - 0.371 mV
-     - 0.550 mV
+     - 0.206 mV
+     - 0.339 mV
+     - 0.499 mV
      - 5 mV max
      - extracted core
      - CI
    * - loop_operating_point, as above for the loop run
-     - 0.032 mV
-     - 0.070 mV
-     - 0.149 mV
+     - 0.031 mV
+     - 0.067 mV
+     - 0.141 mV
      - 5 mV max
      - extracted core
      - CI
    * - cm_loop_operating_point, as above for the common-mode loop runs
-     - 0.204 mV
-     - 0.219 mV
-     - 0.359 mV
+     - 0.216 mV
+     - 0.228 mV
+     - 0.378 mV
      - 5 mV max
      - extracted core
      - CI
    * - boost_loop_operating_point, as above for the booster loop runs
-     - 0.233 mV
-     - 0.371 mV
-     - 0.550 mV
+     - 0.206 mV
+     - 0.339 mV
+     - 0.499 mV
      - 5 mV max
      - extracted core
      - CI
    * - noise_operating_point, as above for the noise run
-     - 0.032 mV
-     - 0.069 mV
-     - 0.148 mV
+     - 0.074 mV
+     - 0.109 mV
+     - 0.138 mV
      - 5 mV max
      - extracted core
      - CI
    * - gain_drop_at_swing, OTA gain loss with the outputs 0.2 V from the common mode
      - 0.67 dB
      - 0.97 dB
-     - 1.66 dB
+     - 1.64 dB
      - 3 dB max
      - extracted core
      - CI
    * - reset_residue, output difference left by the PH1 reset
      - 0.00002 mV
-     - 0.0009 mV
-     - 0.522 mV
+     - 0.0001 mV
+     - 0.038 mV
      - 1 mV max
      - extracted core
      - CI
    * - cascode_branch_current, least folding-cascode current on a full-scale hold edge
-     - 37.7 uA
-     - 51.3 uA
-     - 57.7 uA
+     - 37.1 uA
+     - 49.9 uA
+     - 55.4 uA
      - 10 uA min
      - extracted core
      - CI
    * - settling_tail, largest error from 10 ns after the hold edge to the end of a 50 ns hold
-     - 0.0045 mV
-     - 0.026 mV
-     - 0.172 mV
+     - 0.0049 mV
+     - 0.030 mV
+     - 0.190 mV
      - 0.2 mV max
      - extracted core
      - CI
    * - iref_pin_headroom, VDD less the IREF pin's peak while EN is low
      - 1.10 V
-     - 1.16 V
+     - 1.17 V
      - 1.23 V
      - 0 V min
      - extracted core
      - CI
    * - trim_ratio, worst trimmed current against its code's ratio
-     - 2.07 %
-     - 2.07 %
-     - 2.99 %
-     - 3 % max
+     - 0.53 %
+     - 0.53 %
+     - 0.98 %
+     - 2.5 % max
      - extracted core
      - CI
    * - disabled_current, supply current with EN low
-     - 0.0016 uA
+     - 0.0017 uA
      - 0.020 uA
-     - 0.054 uA
+     - 0.050 uA
      - 1 uA max
      - extracted core
      - CI

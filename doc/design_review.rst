@@ -312,7 +312,7 @@ The netlists, the settling plot, the configuration, the lock and the pending lis
      - trim_ratio read 2.99 % against 3 % at ss_cold, because the VCMT replica's current followed the trim code and VCMT fell 47 mV at code 11.
      - minor
      - The VCMT replica is fed from IREF ahead of the trim, so VCMT moves by under 1 mV over the four codes at every corner.
-     - row trim_ratio, at most 2.5 % at every corner (N3_FIG)
+     - row trim_ratio, at most 2.5 % at every corner (0.98 % at worst, ss_cold, in the whole run named in the README)
    * - N4
      - The stretch row settling_50msps reads 1.17 mV at ss_hot since the output capacitors that narrow the noise bandwidth were added.
      - minor

@@ -274,6 +274,8 @@ Random timing difference between the interleaved channels
 
 With 16 um top-plate switches, mismatch sample 1 read -20 ps at tt. With the 32 um switches and VCMT fed from IREF, `signoff sim signoff/vesh.toml ti_timing --corner tt,ss_cold --samples 16 -j 3` at commit b8d14e9 reads a 3 sigma of 4.34 ps at tt (mean 1.40 ps, samples from -0.80 to 4.30 ps) and 5.43 ps at ss_cold (mean 1.17 ps, from -2.76 to 4.12 ps). signoff judges the mean plus and less 3 sigma, 5.73 ps at tt and 6.60 ps at ss_cold, against 4.5 ps. The spread is what the top-plate switch's threshold mismatch gives at about 0.2 V of gate drive: about 2 mV at one sigma for 32 um by 0.13 um is 1 % of its 116 ohm, about 1 ps of each side's time constant, and that spread falls with the switch's width to the power 1.5 and in proportion to its gate drive. The samples' mean, against 0.008 ps (tt) and 0.093 ps (ss_cold) on the nominal circuit, was not looked into. Not fixed yet: about 1.5 times the gate drive or 1.3 times the top-plate switch's width would bring the mean plus 3 sigma within 4.5 ps (estimates), and the switch cannot be widened without failing settling_tail.
 
+With the top-plate switches at 34 um for the track bandwidth, the whole CI run named in the README (commit 4f5799e) reads the mean less and plus 3 sigma at -5.41 to 6.52 ps at tt (3 sigma 5.97 ps) and -6.57 to 7.62 ps at ss_cold (3 sigma 7.10 ps). Sixteen samples pin a sigma only to within about 20 % at one sigma, so the rise against the 32 um run is within what the two sets of draws can show, and the row stays pending with these figures. Attempts so far: 16 um switches (about -20 ps on one sample at tt), 32 um with VCMT fed from IREF (5.73 and 6.60 ps), 34 um (6.52 and 7.62 ps).
+
 VCMT start-up in the interleaved mode
 -------------------------------------
 
@@ -308,7 +310,7 @@ Each channel's aperture follows VCMT through the gate drive of its top-plate and
 Reset residue of the quarter-period track
 -----------------------------------------
 
-With the 24 um output reset, ti_staircase read 2.74 mV at ss_cold. With the 48 um reset and the staircase from 108.8 ns, it reads 1.43 mV at ss_cold against 1 mV (0.359 mV at ss_hot, 0.064 mV at tt) at commit 79272ae. In a 390 ns staircase at ss_cold the residue stays between about 0.1 and 1.9 mV through three rounds of the levels while the held error stays within 0.07 mV, and it does not fall as the common mode settles. An RC of the 0.82 kohm reset would leave microvolts after 5.2 ns, so the residue is set by something else in the track phase, which has not been found. vesh_th reads 0.686 mV with a quarter-period track at ss_cold (``make track-duty``). Not fixed yet.
+With the 24 um output reset, ti_staircase read 2.74 mV at ss_cold. With the 48 um reset and the staircase from 108.8 ns, it reads 1.43 mV at ss_cold against 1 mV (0.359 mV at ss_hot, 0.064 mV at tt) at commit 79272ae. In a 390 ns staircase at ss_cold the residue stays between about 0.1 and 1.9 mV through three rounds of the levels while the held error stays within 0.07 mV, and it does not fall as the common mode settles. An RC of the 0.82 kohm reset would leave microvolts after 5.2 ns, so the residue is set by something else in the track phase, which has not been found. vesh_th reads 0.686 mV with a quarter-period track at ss_cold (``make track-duty``). The whole CI run named in the README, with 34 um top-plate switches, reads 1.45 mV at ss_cold. Not fixed yet, and the row stays pending with that figure.
 
 Start-up error in the SFDR record
 ---------------------------------
@@ -395,7 +397,7 @@ The quarter-period track then lowered VCMT by about 50 mV at tt and widened the 
 CI cost
 -------
 
-CI must end within 350 yardsticks of CPU time with the interleaved mode's testbenches, and should end near 300, so that a 2-core machine finishes well inside its limit. A yardstick is the CPU time of ../shared/tools/cpu-yardstick, 22.0 s on the machine of the runs below. The clean-clone run of commit ca4d9a9 took 95 CPU minutes on the machine that built it, about 260 yardsticks here. A planted fault reruns its row's testbench at every corner of that row, so a fault must name a row of a short testbench.
+CI must end within 350 yardsticks of CPU time with the interleaved mode's testbenches, and should end near 300, so that a 2-core machine finishes well inside its limit. A yardstick is the CPU time of one fixed single-threaded ngspice transient on the kit's devices (a 61-stage ring oscillator), run alone on a quiet machine in the same session, 22.0 s on the machine of the runs below. The clean-clone run of commit ca4d9a9 took 95 CPU minutes on the machine that built it, about 260 yardsticks here. A planted fault reruns its row's testbench at every corner of that row, so a fault must name a row of a short testbench.
 
 Each testbench below was run alone at tt with ``/usr/bin/time signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`` on two cores of a machine shared with other work, at most two runs at a time, before (commit 9b3c23d) and after the changes of this section. The trim fault was run on a copy of the project with its patch. CPU time is user plus system time, and it varies by about 10 % from run to run on this machine.
 
@@ -458,9 +460,19 @@ The start-up testbench runs to 750 ns instead of 1200 ns, with KLU. The worst st
 
 KLU was first used in the sfdr and startup decks. The sfdr record on KLU at tt took 157.5 s against 169.7 s and read 88.71 dB against 89.01 dB, and 80.69 dB against 81.30 dB at ss_hot. The function, settle, settle50, power, offset and trim testbenches and the model's hold run use it too. Run together at tt (``signoff sim signoff/vesh.toml function settle settle50 power offset trim --corner tt --samples 0 -j 2``, commit c2a84c8 and the same without KLU) the six took 179.6 s of CPU time against 209.6 s, with every figure the same to the digits printed, and model_sndr read 62.751 dB with it as without. No deck that runs .noise uses it, nor do the small-signal testbenches, whose transient and AC analyses share one deck.
 
-Counting every run of every testbench and fault, with each testbench's tt time standing for the corners that were not measured, the whole of signoff/vesh.toml without the interleaved testbenches comes to about 6280 s (286 yardsticks) before and about 5480 s (249 yardsticks) after, 13 % less, before the further KLU decks. The model fault saves about 880 s with the model_sndr run counted, and the start-up testbench about 190 s. The SFDR record, which now starts at sample 20 and runs at reltol 3e-5 (see "Start-up error in the SFDR record"), adds about 21 s to each of its 13 transistor runs, about 270 s in all (the sfdr runs at ss_cold and ff_cold took 194.1 s and 191.7 s after). The cut of a third was not reached.
+Counting every run of every testbench and fault, with each testbench's tt time standing for the corners that were not measured, the whole of signoff/vesh.toml without the interleaved testbenches comes to about 6280 s (286 yardsticks) before and about 5480 s (249 yardsticks) after, 13 % less, before the further KLU decks. The model fault saves about 880 s with the model_sndr run counted, and the start-up testbench about 190 s. The SFDR record, which now starts at sample 20 and runs at reltol 3e-5 (see "Start-up error in the SFDR record"), adds about 21 s to each of its 13 transistor runs, about 270 s in all (the sfdr runs at ss_cold and ff_cold took 194.1 s and 191.7 s after). The cut of a third was not reached with these changes alone.
+
+With the interleaved testbenches in, the first clean-clone run (``/usr/bin/time`` over ``bash .ci/run`` with an empty HOME, commit 73e801d) took 1206 s on 8 cores and 8243 s of CPU time, 365 yardsticks against a yardstick of 22.6 s read just before it, over the 350 allowed. Most of it went to ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, 1940 s) and model (four runs, 1110 s). Three more cuts followed, each checked against that run's figures at the corners named. The start-up, function, settle50, power and offset transients run with a 100 ps step limit in place of 50 ps. The start-up figure reads the same at every corner, the held staircase error moves by at most 0.002 mV and the power by 0.01 uW, and the start-up run takes about 47 s under full load in place of 107 s. The settle testbench keeps its 50 ps, because its settling_tail row has 0.01 mV of margin at ss_hot, and loop, cm_loop and noise keep theirs, because their settling transients stopped with larger step limits on the extracted core. The small-signal testbenches (ota_ac, loop, cm_loop, boost_loop) run with KLU, which moved no phase margin by more than 0.006 deg and no gain by more than 0.0002 dB at tt, ss_cold, ss_hot and ff_cold. The row noise_operating_point is judged at 85 C, where the noise row reads the same run, so the four noise runs at the corners' own temperatures, which fed that row alone, are no longer made.
+
 
 CPU time of the interleaved testbenches
 ---------------------------------------
 
 The first interleaved testbenches cost about 5,900 CPU s in a whole signoff run (125 s a ti_timing run at tt, 29 s for each EN case of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase), against about 2,000 s allowed. ti_timing ran two transients, one for each ramp sign, at reltol 1e-4 with a 20 ps step limit. It now runs one, with its ramp signs alternating over six edges, and also reads the track bandwidth, so ti_bandwidth is gone and the 32 mismatch samples run one testbench. ti_order runs both EN cases in one transient, so the planted fault reruns one case a corner. All three run at the default reltol with KLU, and the staircase with a 100 ps step limit. The timing difference moves by under 0.08 ps at every corner when ti_timing's 50 ps step limit is halved, but it read 0.35 ps at ss_cold and 0.58 ps at ff_cold with 70 ps, so the limit stays at 50 ps. The staircase starts 25 ns later than before, because at 83.8 ns the output common mode at ss_cold was still 0.18 V high and the first held level was 3.9 mV off. Run alone at tt, ti_timing takes 54.8 CPU s, ti_order 21.1 s and ti_staircase 54.9 s (commit 79272ae), about 2,360 s in a whole run with the 32 samples and the planted fault's four reruns of ti_order. Not fixed yet: the remaining 360 s over 2,000 s would follow from a VCMT that settles sooner (see "VCMT start-up in the interleaved mode"), which would let ti_timing read its edges from about 60 ns and end near 130 ns.
+
+Final CI cost
+-------------
+
+The whole ``bash .ci/run`` of commit 4f5799e, on a clean clone with an empty HOME and nothing else running, took 1126 s on 8 cores and 7661 s of CPU time, against 8243 s for commit 73e801d before the last cuts. The yardstick read 22.0, 22.6, 19.7, 19.9, 26.1, 19.7, 24.0, 23.2, 19.9 and 22.2 s at different times of the session on this virtual machine, so the ratio depends on the reading taken: 347 yardsticks at the median of 22.1 s, 389 at the least reading (19.7 s, taken just before the run) and 294 at the greatest. The figure is within the 350 allowed at the median and not at the least reading, and the aim of 300 is not reached. The largest parts are ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, about 1940 s) and model (four runs, about 1110 s).
+
+Two notes of that run remain. With KLU, the operating point at zero supply that the sfdr and trim testbenches start from converges only by ngspice's transient fallback, where it converged directly without KLU. The trim figures read the same with and without KLU at tt (0.53215 % and 0.019594 against 0.019595 uA), and the sfdr figures moved by 0.3 dB at tt and 0.6 dB at ss_hot when KLU was first used. Starting both transients from a defined state (``uic``) would remove the notes, which was not done.

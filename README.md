@@ -38,67 +38,54 @@ In vesh_th the far ends of the top-plate switches (TPS, TNS) are tied to VCMT. I
 
 ## Results
 
-Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit ca4d9a9. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS, and signoff/pending is empty.
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit 4f5799e with an empty HOME. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS for signoff/ota_core.toml and SIGNOFF OPEN for signoff/vesh.toml. Every row of the specification is met at every corner, and the two rows left open are rows of the interleaved mode that signoff/pending lists (see Interleaved mode).
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
-| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.064 mV | 0.251 mV (ss_hot) | met |
-| settling | error 10 ns after the hold edge | 0.39 mV | 0.027 mV | 0.175 mV (ss_hot) | met |
+| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.068 mV | 0.276 mV (ss_hot) | met |
+| settling | error 10 ns after the hold edge | 0.39 mV | 0.031 mV | 0.195 mV (ss_hot) | met |
 | ota_gain | OTA DC gain | 60 dB min | 78.3 dB | 73.0 dB (ss_hot) | met |
-| phase_margin | hold-state loop | 60 deg min | 80.3 deg | 79.6 deg (ff_cold) | met |
-| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 76.3 deg | 73.6 deg (ss_hot) | met |
+| phase_margin | hold-state loop | 60 deg min | 80.4 deg | 79.7 deg (ff_cold) | met |
+| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 76.4 deg | 73.6 deg (ss_hot) | met |
 | boost_phase_margin | worst gain-boost loop | 45 deg min | 57.3 deg | 55.6 deg (ff_cold) | met |
-| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 89.0 dB | 81.3 dB (ss_hot) | met |
-| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 88.9 dB (worst sample) | | met |
-| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 232.5 uV | 244.7 uV (ff_cold) | met |
-| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 62.7 dB | 61.9 dB (ss_hot) | met, model |
-| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 2.23 dB | 2.25 dB (ff_cold) | met, model |
-| power | supply power at 40 MS/s | 2 mW | 1.47 mW | | met |
-| startup | EN rising to the first valid sample | 1000 ns | 247.5 ns | 422.5 ns (ss_cold) | met |
-| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.4 mV | | reported |
-| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 89.0 dB | | met |
-| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.237 mV | 1.17 mV (ss_hot) | not met, stretch |
+| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 90.7 dB | 81.7 dB (ss_hot) | met |
+| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.2 dB (worst sample) | | met |
+| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 232.5 uV | 244.9 uV (ff_cold) | met |
+| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 62.7 dB | 61.8 dB (ss_hot) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.08 dB | 1.90 dB (ff_cold) | met, model |
+| power | supply power at 40 MS/s | 2 mW | 1.49 mW | | met |
+| startup | EN rising to the first valid sample | 1000 ns | 247.5 ns | 447.5 ns (ss_cold) | met |
+| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.6 mV | | reported |
+| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 90.7 dB | | met |
+| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.255 mV | 1.24 mV (ss_hot) | not met, stretch |
 
-The noise at ff_cold and 85 C splits into 113.4 uV of kT/C and 216.9 uV of hold noise, of which 69.1 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 106.8 uV and 206.6 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification. It read 0.218 mV at ss_hot on the core before it was resized for noise, and the larger output capacitors now leave 1.17 mV there.
+The noise at ff_cold and 85 C splits into 114.0 uV of kT/C and 216.8 uV of hold noise, of which 70.9 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 107.3 uV and 206.3 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification, which the output capacitors added for noise put out of reach at ss_hot.
 
-The whole run has not been repeated since the output reset was widened to 48 um, the top-plate switches to 32 um, the clock generator's hold and track edges were made faster and the VCMT replica was fed from IREF, all for the quarter-period track of the interleaved mode (doc/failures.rst). The testbenches that these changes touch were run at commit e379547 at the corners where each is worst, with `signoff sim signoff/vesh.toml BENCH --corner CORNER`:
-
-| Row | Corner | ca4d9a9 (CI) | e379547 |
-|---|---|---|---|
-| settling | ss_hot | 0.175 mV | 0.193 mV |
-| settling_tail | ss_hot | 0.172 mV | 0.188 mV |
-| sfdr | ss_hot, tt | 81.3 dB, 89.0 dB | 80.4 dB, 88.5 dB |
-| noise (85 C) | ff_cold | 244.7 uV | 244.8 uV |
-| function | ss_hot | 0.251 mV | 0.275 mV |
-| reset_residue | ss_cold | 0.522 mV | 0.038 mV |
-| phase_margin | ff_cold | 79.6 deg | 79.7 deg |
-| cm_phase_margin | ss_hot | 73.6 deg | 73.6 deg |
-| boost_phase_margin | ff_cold | 55.6 deg | 55.6 deg |
-| ota_gain, gain_drop_at_swing | ss_hot | 73.0 dB, 1.66 dB | 73.0 dB, 1.64 dB |
-| power | tt | 1.47 mW | 1.49 mW |
-| startup | tt, ss_cold | 247.5 ns, 422.5 ns | 247.5 ns, 447.5 ns |
-| trim_ratio | ss_cold | 2.99 % | 0.98 % |
-
-With CLK high for only 25 % of the period, `make track-duty` reads the reset residue at 0.686 mV at ss_cold (doc/corners.rst, "Quarter-period track").
+In every row the largest spur of the SFDR record is the third harmonic, for the transistors and for the model. The record starts at the twentieth held sample, once the bias network has settled from start-up, and the project row sfdr_startup_residue holds the error of its first eight samples, against a fit of the tone and its harmonics on the last 48, to 20 uV (doc/failures.rst, "Start-up error in the SFDR record").
 
 The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
 
 | Row | Figure | Limit | tt | Worst |
 |---|---|---|---|---|
-| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient | 5 mV | 0.37 mV | 0.55 mV (ss_hot) |
-| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.97 dB | 1.66 dB (ss_hot) |
-| reset_residue | output difference left by the PH1 reset | 1 mV | 0.001 mV | 0.522 mV (ss_cold) |
-| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 51.3 uA | 37.7 uA (ss_cold) |
-| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.026 mV | 0.172 mV (ss_hot) |
-| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.16 V | 1.10 V (ss_cold) |
-| trim_ratio | worst error of tail, sink and load currents against their code ratios | 3 % | 2.07 % | 2.99 % (ss_cold) |
-| disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.054 uA (ss_hot) |
+| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient (noise at 85 C) | 5 mV | 0.34 mV | 0.50 mV (ss_hot) |
+| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.97 dB | 1.64 dB (ss_hot) |
+| reset_residue | output difference left by the PH1 reset | 1 mV | 0.0001 mV | 0.038 mV (ss_cold) |
+| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 49.9 uA | 37.1 uA (ss_cold) |
+| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.030 mV | 0.190 mV (ss_hot) |
+| iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.17 V | 1.10 V (ss_cold) |
+| trim_ratio | worst error of tail, sink and load currents against their code ratios | 2.5 % | 0.53 % | 0.98 % (ss_cold) |
+| disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.050 uA (ss_hot) |
+| sfdr_startup_residue | error of the SFDR record's first eight samples against the fit | 20 uV | 2.5 uV | 4.3 uV (ss_hot) |
+| sfdr_startup_residue_mismatch | as above, 5 mismatch samples at tt | 20 uV | 2.3 uV (worst sample) | |
+| model_sndr | sndr_model from the block runs alone, tt only | 57 dB min | 62.7 dB | |
 
-In that run the trim_ratio row is met by 0.01 %. Its worst case is the tail at code 11 and ss_cold, whose current runs 2.99 % over its ratio, because the VCMT replica then lowered the top plates by 47 mV from code 10 to code 11 and widened the tail's source-drain voltage. The replica is now fed from IREF ahead of the trim (doc/failures.rst, "VCMT with the trim code"), and `signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit e379547 reads trim_ratio at 0.53 % at tt and 0.98 % at worst (ss_cold).
+The figures that moved most since the signed-off run of commit ca4d9a9 were moved by the quarter-period track that the interleaved mode needs: the output reset went from 24 to 48 um, the top-plate switches from 16 to 34 um, the clock generator's edges were made faster and VCMT's replica is fed from IREF ahead of the trim (doc/failures.rst, "VCMT with the trim code", "Output reset in a quarter-period track" and "Settling with the wider switches"). Settling at ss_hot went from 0.175 to 0.195 mV and settling_tail from 0.172 to 0.190 mV, against the design's own targets of 0.2 mV. The reset residue fell from 0.522 to 0.038 mV and trim_ratio from 2.99 % to 0.98 %. The SFDR rose at ss_hot (81.3 to 81.7 dB) and tt (89.0 to 90.7 dB), and the start-up at ss_cold went from 422.5 to 447.5 ns. With CLK high for only 25 % of the period, `make track-duty` reads the reset residue at 0.686 mV at ss_cold (doc/corners.rst, "Quarter-period track").
 
-Two planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and the trim_ratio row catches it at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and the model's SNDR falls to 53.2 dB at tt, 52.6 dB at ss_hot, 54.9 dB at ss_cold and 52.3 dB at ff_cold, while the model still agrees with the transistors within 1.0 dB. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
+Before those changes, bias_gen moved out of switched_core into the top cells and the sampler's top-plate switches were given their own far-end ports, with no change to the circuit. A whole `signoff run signoff/vesh.toml` of that commit (9b3c23d) read the same typical and worst-corner figure in every row of the tables above, to the digits printed, as the signed-off run of ca4d9a9, the mismatch rows included, and passed.
 
-That whole `bash .ci/run` took 13.7 minutes on 8 cores and 95 minutes of CPU time (819 s wall and 5675 + 24 s CPU by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running), against 26.6 and 186 minutes before the fingers were merged. On a 2-core machine the CPU time alone comes to about 48 minutes. In that run the model testbench ran at every corner, and again under its planted fault, and each run repeated the 64-sample transistor run. The longest transient, one sfdr run on the extracted core, ran 1900 ns with a 60 ps step limit. The hold-state testbenches settle over twenty clock cycles, which read the same figures as forty at every corner in half the time.
+Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.8 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
+
+CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The whole `bash .ci/run` of commit 4f5799e took 1126 s (18.8 minutes) on 8 cores and 7661 s of CPU time (7628 + 33 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running). On this virtual machine the yardstick read between 19.7 and 26.1 s in ten runs through the session, with a median of 22.1 s, so the run cost 347 yardsticks at the median (294 to 389 over the readings), against the 350 allowed and the 300 aimed at. The interleaved testbenches take about a quarter of it, ti_timing's 36 runs alone about 1990 s. On a 2-core machine the CPU time alone comes to about 64 minutes. doc/failures.rst, "CI cost", gives the cuts that brought it there and what each testbench costs.
 
 ## Ports
 
@@ -157,26 +144,26 @@ The interleaved testbenches use bench/ti_fixture.inc (sources, loads and vesh_ti
 
 The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. A channel's aperture delay is the time from the falling edge of MCLK to the instant whose input it holds, with the held output's gain taken as one, which it is within the OTA's finite-gain error. It is about -150 ps, because the voltage across Cs lags the input by the track time constant (about 225 ps at tt) and the shared switch opens about 70 ps after the edge. Each ramp crosses zero 0.13 ns before its edge, so the held values stay within about 1 mV and a gain difference between the channels reads as almost no timing difference. The timing difference (skew_ps, A less B) weighs the six held values with 1/8, -3/8, -1/2, 1/2, 3/8 and -1/8, which cancels each channel's offset and any drift common to both channels up to the second order. The track bandwidth is 1/(2 pi tau), with tau each channel's lag of the voltage across Cs behind the source, over the slope. The lag of a ramp through the path is the sum of its time constants, so it reads a little lower than a 20 % to 80 % step would (0.707 GHz here against 0.718 GHz from the former step testbench at tt).
 
-The channels' timing still drifts when they are read. After EN, VCMT moves by a few millivolts an edge for about 400 ns, and each channel's aperture follows it by about 1 ps per millivolt at tt (doc/failures.rst, "VCMT start-up in the interleaved mode"). The drift is common to both channels, and a 346 ns run of the nominal circuit with the same weights over later edges gives the same difference within 0.02 ps at tt and 0.1 ps at ss_cold. On mismatch sample 1 at tt the difference reads 2.70 ps here and about 2.9 ps after 300 ns.
+The channels' timing still drifts when they are read. After EN, VCMT moves by a few millivolts an edge for about 400 ns, and each channel's aperture follows it by about 1 ps per millivolt at tt (doc/failures.rst, "VCMT start-up in the interleaved mode"). The drift is common to both channels. On the circuit with 32 um top-plate switches (commit b8d14e9), a 346 ns run of the nominal circuit with the same weights over later edges gave the same difference within 0.02 ps at tt and 0.1 ps at ss_cold, and mismatch sample 1 at tt read 2.70 ps in the testbench's window and about 2.9 ps after 300 ns.
 
-The figures below come from `signoff sim signoff/vesh.toml ti_timing ti_order --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` and `signoff sim signoff/vesh.toml ti_timing --corner tt,ss_cold --samples 16 -j 3` on commit b8d14e9, and `signoff sim signoff/vesh.toml ti_staircase --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` on commit 79272ae, with the OTA core extracted and the rest from its schematic. The netlists are those of commit 2745173.
+The figures below come from the whole CI run named under Results (commit 4f5799e), with the OTA core extracted and the rest from its schematic.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 169.0 ps | 236.4 ps | 231.6 ps | 122.3 ps |
-| ti_sample_margin_mismatch | as above, least of 16 samples | 50 ps min | 161.9 ps | | 223.5 ps | |
-| ti_skew | channel timing difference | 0.5 ps | 0.008 ps | 0.022 ps | 0.093 ps | 0.013 ps |
-| ti_skew_mismatch | mean and 3 sigma over 16 samples | 4.5 ps | 1.40 and 4.34 ps (5.73 ps) | | 1.17 and 5.43 ps (6.60 ps) | |
-| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.707 GHz | 0.595 GHz | 0.633 GHz | 0.777 GHz |
-| ti_track_bandwidth_mismatch | as above, least of 16 samples | 0.6 GHz min | 0.691 GHz | | 0.620 GHz | |
-| ti_channel_order | EN rising with MCLK low, then with MCLK high | 1 | 1 | 1 | 1 | 1 |
-| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.082, 0.064 mV | 0.423, 0.275 mV | 0.157, 0.097 mV | 0.041, 0.048 mV |
-| ti_reset_residue | end of each quarter-period track | 1 mV | 0.064 mV | 0.359 mV | 1.43 mV | 0.007 mV |
-| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.75 mW | 2.52 mW | 2.52 mW | 3.00 mW |
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| ti_sample_margin | shared switch opening to the tracking channel's PH1E fall | 50 ps min | 170.2 ps | 237.8 ps | 232.7 ps | 123.2 ps | met |
+| ti_sample_margin_mismatch | as above, least of 16 samples | 50 ps min | 163.1 ps | | 225.9 ps | | met |
+| ti_skew | channel timing difference, nominal | 0.5 ps | 0.012 ps | 0.020 ps | 0.200 ps | 0.174 ps | met |
+| ti_skew_mismatch | mean less and plus 3 sigma over 16 samples | 4.5 ps | -5.41 to 6.52 ps | | -6.57 to 7.62 ps | | not met, pending |
+| ti_track_bandwidth | worse channel, across Cs | 0.6 GHz min | 0.727 GHz | 0.611 GHz | 0.650 GHz | 0.800 GHz | met |
+| ti_track_bandwidth_mismatch | as above, least of 16 samples | 0.6 GHz min | 0.710 GHz | | 0.637 GHz | | met |
+| ti_channel_order | EN rising with MCLK low, then with MCLK high | 1 | 1 | 1 | 1 | 1 | met |
+| ti_function_a, ti_function_b | staircase error at 80 MS/s | 1.56 mV | 0.082, 0.064 mV | 0.425, 0.276 mV | 0.156, 0.096 mV | 0.041, 0.047 mV | met |
+| ti_reset_residue | end of each quarter-period track | 1 mV | 0.064 mV | 0.359 mV | 1.45 mV | 0.007 mV | not met at ss_cold, pending |
+| ti_power (stretch) | supply power at 80 MS/s | 2.2 mW | 2.75 mW | | | | not met, stretch |
 
-signoff judges ti_skew_mismatch on the mean plus and less 3 sigma (the figure in parentheses), which lies outside 4.5 ps at tt and at ss_cold. Three rows are not met: the random timing difference at tt and ss_cold, the track bandwidth at ss_hot (by 1 %) and the reset residue at ss_cold, and doc/failures.rst gives the causes. The samples at the two corners share their seeds, so their means are not independent. Their mean of 1.2 to 1.4 ps, against 0.01 to 0.09 ps on the nominal circuit, was not looked into. With the planted fault, tests/faults/channel_b_unsynchronised_enable.patch, which enables channel B's clock generator from the EN pin, `signoff sim signoff/vesh.toml ti_order --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on a patched copy of commit b8d14e9 reads order_ok = 0 at every corner: channel B holds 0.2 ns after EN rises, before any falling edge of MCLK.
+Two rows are not met, and signoff/pending lists them with their figures. The timing difference between the channels spreads by 5.97 ps (tt) and 7.10 ps (ss_cold) at 3 sigma, against 4.5 ps in all, because the top-plate switches have only about 0.2 V of gate drive at VCMT and turn their threshold mismatch into a mismatch of the track time constant. The reset residue at the end of the quarter-period track reads 1.45 mV at ss_cold, where vesh_th reads 0.686 mV with the same track length, and its cause has not been found. doc/failures.rst gives both, with the attempts made. The track bandwidth is met with 34 um top-plate switches, 0.611 GHz at ss_hot, where VCMT leaves the switches the least drive. The samples at tt and ss_cold share their seeds, so their statistics are not independent. The supply power of vesh_ti, 2.75 mW at tt, is over the plan's 2.2 mW because of the shared switches' driver and the second clock generator. It is stated and gates nothing.
 
-A whole signoff run runs ti_timing 36 times (four corners and 16 samples each at tt and ss_cold), ti_order and ti_staircase four times each, and ti_order again at the four corners under the planted fault. Run alone with `signoff sim signoff/vesh.toml BENCH --corner tt --samples 0 -j 1`, one run at tt takes 54.8 s of CPU time for ti_timing, 21.1 s for ti_order and 54.9 s for ti_staircase (commit 79272ae), so the interleaved testbenches cost about 2,360 s of a whole run (107 yardsticks of 22 s), against about 5,900 s for the first cut and about 2,000 s allowed. Most of it is ti_timing's 36 runs, whose transient must reach 181.6 ns because the timing drifts after EN. The 32 mismatch samples took 1,734 CPU s with three running at a time. All three testbenches run at ngspice's default reltol of 1e-3 with KLU. ti_timing keeps a 50 ps step limit. Against 25 ps, its timing difference moves by 0.007 ps at tt (0.0076 against 0.0008 ps), 0.045 ps at ss_hot, 0.008 ps at ss_cold and 0.074 ps at ff_cold, and at reltol 1e-4 it reads 0.0069 ps at tt. A 70 ps limit read 0.35 ps at ss_cold and 0.58 ps at ff_cold, and 100 ps read 0.23 ps at tt. The staircase runs with a 100 ps limit, which reads within 20 uV of the 50 ps limit at every corner, and with 50 ps it read within 5 uV of reltol 1e-4 at tt and ss_hot.
+A whole signoff run runs ti_timing 36 times (four corners and 16 samples each at tt and ss_cold), ti_order and ti_staircase four times each, and ti_order again at the four corners under the planted fault. In the CI run above one ti_timing run took about 55 s, one ti_order run 26 s and one ti_staircase run 55 s of run time, about 2,600 s of the whole. All three run at ngspice's default reltol of 1e-3 with KLU. ti_timing keeps a 50 ps step limit, because against 25 ps its timing difference moves by at most 0.074 ps at any corner, while 70 ps moved it by 0.35 ps at ss_cold. The staircase runs with a 100 ps limit, which reads within 20 uV of 50 ps at every corner.
 
 ## Layout
 
