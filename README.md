@@ -212,7 +212,7 @@ make test
 signoff sim signoff/vesh.toml settle --corner tt
 ```
 
-`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, `make headroom` prints the least margin of VDS over the saturation voltage among the OTA devices at ss_cold with the outputs swept over 0.37 to 0.77 V (on the schematic, because extraction renumbers the devices), `make psrr` reads the supply rejection of the held output on five mismatch samples at tt and at every corner, and `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run.
+`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, `make headroom` prints the least margin of VDS over the saturation voltage among the OTA devices at ss_cold with the outputs swept over 0.37 to 0.77 V (on the schematic, because extraction renumbers the devices), `make psrr` reads the supply rejection of the held output on five mismatch samples at tt and at every corner, `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run, and `make track-duty` runs the function and settle testbenches with CLK high for a quarter and for half of the period at every corner (doc/corners.rst, "Quarter-period track").
 
 ## Documents
 
