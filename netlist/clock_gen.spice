@@ -16,7 +16,7 @@ Xoai_pb PH1EI ENB OAIY VDD sg13_lv_pmos w=10u l=0.13u ng=5
 Xoai_pc PH1EI RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * drive PH1E and PH1EB
-Xph1e_n PH1E PH1EI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ two 32 um top-plate gates and wiring, about 140 fF
+Xph1e_n PH1E PH1EI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ two 34 um top-plate gates and wiring, about 150 fF
 Xph1e_p PH1E PH1EI VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 Xph1eb_n PH1EB PH1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ spare complement, wiring only
 Xph1eb_p PH1EB PH1E VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -11,7 +11,7 @@ Xbuf2_p SG SGB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20      $ rising edge start
 * switches from each side's shared node to VCMT
 * Each sits in series with a channel's top-plate switch with the same low gate drive, which is least
 * where VCMT is highest (0.55 V at tt), not at ss_cold.
-Xsp TPS SG VCMT VSS sg13_lv_nmos w=128u l=0.13u ng=64    $ 42 ohm at tt, a quarter of a 32 um top-plate switch
+Xsp TPS SG VCMT VSS sg13_lv_nmos w=128u l=0.13u ng=64    $ 42 ohm at tt, under a quarter of a 34 um top-plate switch
 Xsn TNS SG VCMT VSS sg13_lv_nmos w=128u l=0.13u ng=64    $ as Xsp
 
 * wire load estimates
