@@ -302,7 +302,7 @@ The netlists, the settling plot, the configuration, the lock and the pending lis
      - CI's CPU time differs by more than two times between machines of one kind. At 210 CPU minutes a 2-core machine needs 80 to 105 minutes of CI's 120 before the interleaved benches are added.
      - serious
      - CI's cost is stated in yardsticks, CPU seconds over those of one fixed single-threaded ngspice run measured in the same session, and held at 350 with the interleaved mode in. The planted model fault names a project row whose testbench makes the model's block runs alone, the start-up testbench stops at 750 ns, and the long transients use the KLU solver.
-     - the clean-clone run's CPU time and yardstick, stated in the README
+     - the clean-clone run's CPU time and yardstick, stated in the README; not met, about 396 yardsticks against 350 (doc/failures.rst, "Final CI cost")
    * - N2
      - The first four to six held samples of the sfdr record carry a decaying, signal-following error (208 uV at ss_hot, 124 uV at tt), which sets the SFDR at tt and the model's agreement.
      - serious

@@ -473,6 +473,6 @@ The first interleaved testbenches cost about 5,900 CPU s in a whole signoff run 
 Final CI cost
 -------------
 
-The whole ``bash .ci/run`` of commit 4f5799e, on a clean clone with an empty HOME and nothing else running, took 1126 s on 8 cores and 7661 s of CPU time, against 8243 s for commit 73e801d before the last cuts. The yardstick read 22.0, 22.6, 19.7, 19.9, 26.1, 19.7, 24.0, 23.2, 19.9 and 22.2 s at different times of the session on this virtual machine, so the ratio depends on the reading taken: 347 yardsticks at the median of 22.1 s, 389 at the least reading (19.7 s, taken just before the run) and 294 at the greatest. The figure is within the 350 allowed at the median and not at the least reading, and the aim of 300 is not reached. The largest parts are ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, about 1940 s) and model (four runs, about 1110 s).
+The whole ``bash .ci/run`` of commit 4f5799e, on a clean clone with an empty HOME and nothing else running, took 1126 s on 8 cores and 7661 s of CPU time, against 8243 s for commit 73e801d before the last cuts. The same run of commit 99912f3, which changes only comments and documents, read every figure the same and took 1205 s and 8196 s of CPU time, so the CPU time of one commit moves by about 7 % from run to run here. The yardstick read 22.0, 22.6, 19.7, 19.9, 26.1, 19.7, 24.0, 23.2, 19.9, 22.2, 18.9, 20.2, 20.9, 20.5, 21.1 and 22.1 s at different times of the session on this virtual machine (median 21.0 s), the last six just before and after the run of 99912f3 (median 20.7 s). That run cost about 396 yardsticks, and the run of 4f5799e about 365 at the session's median. CI's cost is over the 350 yardsticks allowed, and the aim of 300 is far off. The largest parts are ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, about 1940 s) and model (four runs, about 1110 s). Not fixed yet: ti_timing's transient runs to 181.6 ns only because VCMT and the output common mode take about 100 ns to settle after EN in vesh_ti (see "VCMT start-up in the interleaved mode"), so a faster-settling VCMT, or the mismatch samples read as copies of the sampling path within one deck, are the next levers.
 
 Two notes of that run remain. With KLU, the operating point at zero supply that the sfdr and trim testbenches start from converges only by ngspice's transient fallback, where it converged directly without KLU. The trim figures read the same with and without KLU at tt (0.53215 % and 0.019594 against 0.019595 uA), and the sfdr figures moved by 0.3 dB at tt and 0.6 dB at ss_hot when KLU was first used. Starting both transients from a defined state (``uic``) would remove the notes, which was not done.

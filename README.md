@@ -85,7 +85,7 @@ Before those changes, bias_gen moved out of switched_core into the top cells and
 
 Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.8 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The whole `bash .ci/run` of commit 4f5799e took 1126 s (18.8 minutes) on 8 cores and 7661 s of CPU time (7628 + 33 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone, with nothing else running). On this virtual machine the yardstick read between 19.7 and 26.1 s in ten runs through the session, with a median of 22.1 s, so the run cost 347 yardsticks at the median (294 to 389 over the readings), against the 350 allowed and the 300 aimed at. The interleaved testbenches take about a quarter of it, ti_timing's 36 runs alone about 1990 s. On a 2-core machine the CPU time alone comes to about 64 minutes. doc/failures.rst, "CI cost", gives the cuts that brought it there and what each testbench costs.
+CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, and CI does not meet it. The whole `bash .ci/run` of commit 4f5799e took 1126 s (18.8 minutes) on 8 cores and 7661 s of CPU time, and the same run of commit 99912f3, which changes only comments and documents, took 1205 s (20.1 minutes) and 8196 s of CPU time (8160 + 36 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running), with every figure the same. On this virtual machine the yardstick read between 18.9 and 26.1 s in sixteen runs through the session, with a median of 21.0 s, and between 18.9 and 22.1 s (median 20.7 s) in the six runs just before and after the run of 99912f3. That run therefore cost about 396 yardsticks, and the run of 4f5799e about 365 at the session's median, both over the 350 allowed and far from the 300 aimed at. The interleaved testbenches take about a quarter of it, ti_timing's 36 runs alone about 1990 s, because the timing must be read after VCMT has settled from start-up (see Interleaved mode). On a 2-core machine the CPU time alone comes to about 70 minutes. doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts made so far and what each testbench costs.
 
 ## Ports
 
