@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock psrr headroom crossings plots input-cm kickback trim-codes power-corners track-duty clean
+.PHONY: all typical tables sizes pytest layout merged rules couplings layout-plot signoff test switch clock psrr headroom crossings plots input-cm kickback trim-codes power-corners track-duty ti-windows clean
 
 all: typical
 
@@ -117,6 +117,10 @@ power-corners: merged
 # function and settle with CLK high for a quarter and for half of the 25 ns period
 track-duty: merged
 	$(SIM) function settle --corner $(DATASHEET_CORNERS) --at duty=0.25,0.5 -j 2 --out build/track_duty
+
+# ti_timing's figures in four read windows 100 ns apart, every corner
+ti-windows: layout
+	signoff sim bench/blocks.toml ti_windows --corner $(DATASHEET_CORNERS) --samples 0 -j 4 --out build/ti_windows
 
 # datasheet plots from fresh runs, outside CI
 # The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.

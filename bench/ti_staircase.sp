@@ -11,36 +11,43 @@ vesh ti_staircase: held staircase through both channels at 80 MS/s
 .include ti_fixture.inc
 
 * master clock, falling edges at 8.775 ns + k 12.5 ns
-* Channel A holds first at 33.775 ns. The staircase starts at 108.775 ns (A) and alternates between
-* the channels to 196.275 ns (B). At ss_cold the output common mode is still 0.18 V high at
-* 83.775 ns, which cost the first held level 3.9 mV, and 0.1 V high at 108.775 ns.
+* Channel A holds first at 33.775 ns. The staircase starts at 208.775 ns (A), once the output
+* common mode and VCMT have settled (see ti_timing), and alternates between the channels to
+* 296.275 ns (B).
 vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
 ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * staircase, each level set 1 ns after the previous hold edge, before the next track starts
 .param cm=0.6
 vsp SP 0 pwl(0 {cm-0.175}
-+ 109.775n {cm-0.175} 110.275n {cm-0.125}
-+ 122.275n {cm-0.125} 122.775n {cm-0.075}
-+ 134.775n {cm-0.075} 135.275n {cm-0.025}
-+ 147.275n {cm-0.025} 147.775n {cm+0.025}
-+ 159.775n {cm+0.025} 160.275n {cm+0.075}
-+ 172.275n {cm+0.075} 172.775n {cm+0.125}
-+ 184.775n {cm+0.125} 185.275n {cm+0.175})
++ 209.775n {cm-0.175} 210.275n {cm-0.125}
++ 222.275n {cm-0.125} 222.775n {cm-0.075}
++ 234.775n {cm-0.075} 235.275n {cm-0.025}
++ 247.275n {cm-0.025} 247.775n {cm+0.025}
++ 259.775n {cm+0.025} 260.275n {cm+0.075}
++ 272.275n {cm+0.075} 272.775n {cm+0.125}
++ 284.775n {cm+0.125} 285.275n {cm+0.175})
 vsn SN 0 pwl(0 {cm+0.175}
-+ 109.775n {cm+0.175} 110.275n {cm+0.125}
-+ 122.275n {cm+0.125} 122.775n {cm+0.075}
-+ 134.775n {cm+0.075} 135.275n {cm+0.025}
-+ 147.275n {cm+0.025} 147.775n {cm-0.025}
-+ 159.775n {cm-0.025} 160.275n {cm-0.075}
-+ 172.275n {cm-0.075} 172.775n {cm-0.125}
-+ 184.775n {cm-0.125} 185.275n {cm-0.175})
++ 209.775n {cm+0.175} 210.275n {cm+0.125}
++ 222.275n {cm+0.125} 222.775n {cm+0.075}
++ 234.775n {cm+0.075} 235.275n {cm+0.025}
++ 247.275n {cm+0.025} 247.775n {cm-0.025}
++ 259.775n {cm-0.025} 260.275n {cm-0.075}
++ 272.275n {cm-0.075} 272.775n {cm-0.125}
++ 284.775n {cm-0.125} 285.275n {cm-0.175})
 
 .option method=gear klu
 .save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-tran 20p 206.5n 0 100p uic
+* reltol 3e-3 and a truncation-error factor of 30 while the circuit starts up, then the defaults,
+* reltol 1e-3 and a factor of 7, from 195 ns, before the first read edge's track
+option reltol=3e-3 trtol=30
+stop when time > 195n
+tran 20p 306.5n 0 100p uic
+option reltol=1e-3 trtol=7
+delete all
+resume
 let half = vecmax(v(vdd))/2
 let out_a = v(outap) - v(outan)
 let out_b = v(outbp) - v(outbn)
@@ -61,7 +68,7 @@ let residue = 0
 let k = 0
 let on_a = 1
 while k < 8
-  let edge = 108.775e-9 + k*12.5e-9
+  let edge = 208.775e-9 + k*12.5e-9
   let t_read = edge + 10e-9
   let t_end = edge - 0.1e-9
   let from = edge - 1e-9
@@ -107,8 +114,8 @@ echo "error_b_mv = $&error_b_mv"
 echo "reset_residue_mv = $&reset_residue_mv"
 
 * supply power over the staircase, IREF included because it is drawn from VDD
-meas tran supply_current avg i(vdd) from=108.775n to=196.275n
-meas tran supply_voltage avg v(vdd) from=108.775n to=196.275n
+meas tran supply_current avg i(vdd) from=208.775n to=296.275n
+meas tran supply_voltage avg v(vdd) from=208.775n to=296.275n
 let power_mw = -supply_current*supply_voltage*1000
 echo "power_mw = $&power_mw"
 .endc

@@ -17,26 +17,28 @@ vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
 ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * differential ramp of the full-scale peak slope at six read edges, signs + + - - + +
-* The read edges are A at 108.775, 133.775 and 158.775 ns and B at 121.275, 146.275 and 171.275 ns.
+* The read edges are A at 208.775, 233.775 and 258.775 ns and B at 221.275, 246.275 and 271.275 ns.
+* By then the output common mode and VCMT have settled: the same figures read 100 and 200 ns
+* later move by at most 0.003 GHz and 0.7 ps at any corner (make ti-windows).
 * Each ramp runs from 7 ns before its edge, so the whole track sees it, and returns while neither
 * channel tracks. It crosses zero 0.13 ns before the edge, near the instant that the channels hold,
 * so the held values stay small and a gain difference between the channels adds almost nothing.
 .param cm=0.6 slope=45.5e6 lead=7n lag=1.5n zero=-0.13n
 .param low={slope*(lead + zero)/2} high={slope*(lag - zero)/2}
 vsp SP 0 pwl(0 {cm}
-+ 98n {cm} 101.775n {cm - low} 110.275n {cm + high}
-+ 114.275n {cm - low} 122.775n {cm + high}
-+ 126.775n {cm + low} 135.275n {cm - high}
-+ 139.275n {cm + low} 147.775n {cm - high}
-+ 151.775n {cm - low} 160.275n {cm + high}
-+ 164.275n {cm - low} 172.775n {cm + high})
++ 198n {cm} 201.775n {cm - low} 210.275n {cm + high}
++ 214.275n {cm - low} 222.775n {cm + high}
++ 226.775n {cm + low} 235.275n {cm - high}
++ 239.275n {cm + low} 247.775n {cm - high}
++ 251.775n {cm - low} 260.275n {cm + high}
++ 264.275n {cm - low} 272.775n {cm + high})
 vsn SN 0 pwl(0 {cm}
-+ 98n {cm} 101.775n {cm + low} 110.275n {cm - high}
-+ 114.275n {cm + low} 122.775n {cm - high}
-+ 126.775n {cm - low} 135.275n {cm + high}
-+ 139.275n {cm - low} 147.775n {cm + high}
-+ 151.775n {cm + low} 160.275n {cm - high}
-+ 164.275n {cm + low} 172.775n {cm - high})
++ 198n {cm} 201.775n {cm + low} 210.275n {cm - high}
++ 214.275n {cm + low} 222.775n {cm - high}
++ 226.775n {cm - low} 235.275n {cm + high}
++ 239.275n {cm - low} 247.775n {cm + high}
++ 251.775n {cm + low} 260.275n {cm - high}
++ 264.275n {cm + low} 272.775n {cm - high})
 
 .option method=gear klu
 .save v(vdd) v(sp) v(sn) v(mclk) v(xdut.xshared.sg) v(xdut.ph1e_a) v(xdut.ph1e_b) v(xdut.vcmt)
@@ -46,9 +48,16 @@ vsn SN 0 pwl(0 {cm}
 + @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth]
 
 .control
-* step limit, checked against half of it
-let tmax = 50e-12
-tran 5p 181.6n 0 $&tmax uic
+* 100 ps step limit, and reltol 3e-3 and a truncation-error factor of 30
+* while the circuit starts up, then the defaults, reltol 1e-3 and a factor of 7, from 195 ns,
+* before the first read edge's track
+let tmax = 100e-12
+option reltol=3e-3 trtol=30
+stop when time > 195n
+tran 5p 281.6n 0 $&tmax uic
+option reltol=1e-3 trtol=7
+delete all
+resume
 let half = vecmax(v(vdd))/2
 let source = v(sp) - v(sn)
 let out_a = v(outap) - v(outan)
@@ -66,7 +75,7 @@ let lag = vector(6)
 let margin = 1
 let k = 0
 while k < 6
-  let edge = 108.775e-9 + k*12.5e-9
+  let edge = 208.775e-9 + k*12.5e-9
   let t_vth = edge - 0.5e-9
   let t_lag = edge - 0.2e-9
   let t_read = edge + 10e-9

@@ -16,10 +16,12 @@ vrefsupply REFSUPPLY 0 {vdd}
 iref REFSUPPLY IREF 50u
 cref IREF 0 1p
 
-* EN low to 100 ns, then codes 10, 00, 01 and 11, 250 ns each
-ven EN 0 pwl(0 0 100n 0 100.05n {vdd})
-vtrim1 TRIM1 0 pwl(0 {vstart} 1n {vdd} 350n {vdd} 350.05n 0 850n 0 850.05n {vdd})
-vtrim0 TRIM0 0 pwl(0 0 600n 0 600.05n {vdd})
+* EN low to 20 ns, then codes 10, 00, 01 and 11, 250 ns each
+* A code change moves the sinks' current for over 150 ns, through VBN and the booster references:
+* read from 100 to 150 ns after each change, the ratio error rose by up to 0.26 % at ss_hot.
+ven EN 0 pwl(0 0 20n 0 20.05n {vdd})
+vtrim1 TRIM1 0 pwl(0 {vstart} 1n {vdd} 270n {vdd} 270.05n 0 770n 0 770.05n {vdd})
+vtrim0 TRIM0 0 pwl(0 0 520n 0 520.05n {vdd})
 
 * zero input, 40 MS/s once enabled
 vsp SP 0 0.6
@@ -50,7 +52,7 @@ breplicaload REPLICALOAD 0 v=v(xdut.xswitched.xcore.yp)
 xreplicaload REPLICALOAD REPLICAVBP REPLICAVDD REPLICAVDD sg13_lv_pmos w=149.31u l=0.5u ng=14
 
 .control
-tran 50p 1100n 0 100p
+tran 50p 1020n 0 100p
 
 * mean currents over the last two cycles of each code
 let tail = -@n.xreplicatail.nsg13_lv_pmos[ids]
@@ -58,10 +60,10 @@ let sink = @n.xreplicasink.nsg13_lv_nmos[ids]
 let load = -@n.xreplicaload.nsg13_lv_pmos[ids]
 set worst = 0
 foreach device tail sink load
-  meas tran at10 avg $device from=300n to=350n
-  meas tran at00 avg $device from=550n to=600n
-  meas tran at01 avg $device from=800n to=850n
-  meas tran at11 avg $device from=1050n to=1100n
+  meas tran at10 avg $device from=220n to=270n
+  meas tran at00 avg $device from=470n to=520n
+  meas tran at01 avg $device from=720n to=770n
+  meas tran at11 avg $device from=970n to=1020n
   let e00 = 100*abs(at00/(0.75*at10) - 1)
   let e01 = 100*abs(at01/(0.875*at10) - 1)
   let e11 = 100*abs(at11/(1.125*at10) - 1)

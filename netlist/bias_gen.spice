@@ -48,19 +48,19 @@ XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u
 * VCMT replica, a quarter of one input device at its density (30 uA), below a 0.25 V drop in 8.3 kohm
 * The replica is fed from IREF ahead of the trim, so that VCMT and the tail's drain voltage
 * stay put when the code changes. Fed from VBN, VCMT fell 47 mV from code 10 to code 11 at ss_cold.
-XNM4 VCMT IREF VSS VSS sg13_lv_nmos w=9.6u l=4u ng=5
-XREP VCMT VCMT RS RS sg13_lv_pmos w=18u l=0.2u ng=2
-XRHD VDD RS VSS rppd w=1u l=32u
+XNM4 VCMT IREF VSS VSS sg13_lv_nmos w=28.8u l=4u ng=15
+XREP VCMT VCMT RS RS sg13_lv_pmos w=54u l=0.2u ng=6
+XRHD VDD RS VSS rppd w=3u l=32u
 * 4 pF holds VCMT while the top plates connect at track start
 XCMT VCMT VSS cap_cmim w=51.6u l=51.6u
 
 * reference divider, 60 kohm and 20 uA, taps near 0.833, 0.5 and 0.174 of VDD, switched off with EN
-XDSWP DT ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XR1 DT VREFP VSS rppd w=0.5u l=19.3u
-XR2 VREFP VCMO VSS rppd w=0.5u l=38.3u
-XR3 VCMO VREFN VSS rppd w=0.5u l=37.55u
-XR4 VREFN DB VSS rppd w=0.5u l=20.05u
-XDSWN DB EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XDSWP DT ENB VDD VDD sg13_lv_pmos w=12u l=0.13u
+XR1 DT VREFP VSS rppd w=1.5u l=19.3u
+XR2 VREFP VCMO VSS rppd w=1.5u l=38.3u
+XR3 VCMO VREFN VSS rppd w=1.5u l=37.55u
+XR4 VREFN DB VSS rppd w=1.5u l=20.05u
+XDSWN DB EN VSS VSS sg13_lv_nmos w=6u l=0.13u
 XCCMO VCMO VSS cap_cmim w=25.8u l=25.8u
 XCRFP VREFP VSS cap_cmim w=18.3u l=18.3u
 XCRFN VREFN VSS cap_cmim w=18.3u l=18.3u
