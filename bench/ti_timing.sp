@@ -18,8 +18,10 @@ ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * differential ramp of the full-scale peak slope at six read edges, signs + + - - + +
 * The read edges are A at 208.775, 233.775 and 258.775 ns and B at 221.275, 246.275 and 271.275 ns.
-* By then the output common mode and VCMT have settled: the same figures read 100 and 200 ns
-* later move by at most 0.003 GHz and 0.7 ps at any corner (make ti-windows).
+* By then the output common mode and VCMT have settled. Read 100 and 200 ns later, the bandwidth
+* rises by at most 0.0022 GHz (ss_hot) and the margin moves by at most 0.1 ps (make ti-windows).
+* The timing difference varies from window to window by its numerical spread, which reached
+* 0.45 ps in one window at ff_cold.
 * Each ramp runs from 7 ns before its edge, so the whole track sees it, and returns while neither
 * channel tracks. It crosses zero 0.13 ns before the edge, near the instant that the channels hold,
 * so the held values stay small and a gain difference between the channels adds almost nothing.
@@ -132,9 +134,8 @@ let tau_a_ps = ((lag[0] + lag[4])/2 - lag[2])/(2*slope)*1e12
 let tau_b_ps = ((lag[1] + lag[5])/2 - lag[3])/(2*slope)*1e12
 
 * timing difference from all six edges
-* VCMT and with it both channels' apertures still drift by about a picosecond an edge after EN,
-* so the weights also cancel a drift common to both channels up to its second order, as well as
-* each channel's offset.
+* The weights cancel each channel's offset, and any drift common to both channels up to its
+* second order.
 let weight = vector(6)
 let weight[0] = 0.125
 let weight[1] = -0.375

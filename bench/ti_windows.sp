@@ -19,6 +19,7 @@ ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 * the ti_timing ramps, repeated for read windows from 108.775, 208.775, 308.775 and 408.775 ns
 * Each window is eight MCLK periods after the last, so channel A reads first in every window, and
 * the source returns to the common mode between windows, 1 ns after the last edge's read.
+* The first window falls before 195 ns, so it is read under the start-up's looser settings.
 .param cm=0.6 slope=45.5e6 lead=7n lag=1.5n zero=-0.13n
 .param low={slope*(lead + zero)/2} high={slope*(lag - zero)/2}
 vsp SP 0 pwl(0 {cm}
@@ -159,9 +160,8 @@ foreach n 1 2 3 4
   let tau_b_ps = ((lag[1] + lag[5])/2 - lag[3])/(2*slope)*1e12
 
   * timing difference from all six edges
-  * VCMT and with it both channels' apertures still drift by about a picosecond an edge after EN,
-  * so the weights also cancel a drift common to both channels up to its second order, as well as
-  * each channel's offset.
+  * The weights cancel each channel's offset, and any drift common to both channels up to its
+  * second order.
   let weight = vector(6)
   let weight[0] = 0.125
   let weight[1] = -0.375

@@ -307,6 +307,48 @@ The change falls with a time constant of about 100 ns at tt and 80 ns at ss_cold
 
 Each channel's aperture follows VCMT through the gate drive of its top-plate and shared switches, by about 1 ps per millivolt at tt. From 59 to 346 ns it moves by about 30 ps at tt and 75 ps at ss_cold, so a difference read between two successive edges is mostly this drift (-38.6 ps at tt and -390 ps at ss_cold in the first ti_timing, and 1.08 ps at tt and -29.7 ps at ss_cold on the current circuit with that testbench). At ss_hot that testbench read 860 ps, because channel A's second hold gave 47 mV where channel B's gave 8 mV. ti_timing now reads from each channel's fourth hold, where this does not show, and its cause was not looked into. The drift is common to both channels, so ti_timing now weighs six edges from 108.8 ns so as to cancel it up to the second order, as well as each channel's offset. The same weights on later edges of a 346 ns run read the nominal difference within 0.02 ps at tt and 0.1 ps at ss_cold. The difference of a mismatch sample moves with VCMT too, from 2.70 ps at 109 to 171 ns to about 2.9 ps after 300 ns on sample 1 at tt. Not fixed yet: a VCMT and an output common mode that settle within 100 ns of EN would let the timing be read earlier and in less CPU time.
 
+Track bandwidth read before the interleaved mode had settled
+------------------------------------------------------------
+
+The weights above cancel a drift in the timing difference, but not in the track bandwidth or the margin, which follow VCMT's level at each edge. On commit b509544 a copy of ti_timing that reads the same figures in four windows, from 108.8, 208.8, 308.8 and 408.8 ns, was run at tt and ss_hot, and a copy that reads from 408.8 ns alone at ss_cold and ff_cold (``signoff sim`` at each corner, the testbench's own settings). The 108.8 ns figures at ss_cold and ff_cold are those of a whole CI run of the same commit. The worse channel's bandwidth read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 108.8 ns
+     - 208.8 ns
+     - 308.8 ns
+     - 408.8 ns
+   * - tt
+     - 0.727 GHz
+     - 0.704 GHz
+     - 0.696 GHz
+     - 0.694 GHz
+   * - ss_hot
+     - 0.611 GHz
+     - 0.624 GHz
+     - 0.629 GHz
+     - 0.631 GHz
+   * - ss_cold
+     - 0.650 GHz
+     -
+     -
+     - 0.711 GHz
+   * - ff_cold
+     - 0.800 GHz
+     -
+     -
+     - 0.725 GHz
+
+So the bandwidths of the whole run named in the README before this change were read up to 10 % from their settled values, in both directions, though each was met. The margin moved by up to 2 ps and the nominal timing difference by up to 0.19 ps.
+
+Cause. VCMT's replica ran at 30 uA behind about 10 kohm with 4 pF, a time constant near 40 ns. The top plates take charge from VCMT at each track start in proportion to the distance of the output common mode from the input's, and the switched-capacitor CMFB brings the output common mode in by about half a cycle. The CMFB's refresh charge, drawn from VCMO, held the 60 kohm divider's taps, and with them the booster references, off by tens of millivolts for over 300 ns. In a probe run of the ti_timing fixture to 500 ns at tt, VCMT 0.5 ns before each edge still rose by 0.3 mV from 408 to 458 ns.
+
+Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.12 mW more in all. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` reads ti_timing's figures in the four windows on the final circuit and solver settings. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0009 GHz at tt, 0.0022 GHz at ss_hot, 0.0015 GHz at ss_cold and 0.0001 GHz at ff_cold, and the margin moves by at most 0.1 ps. From 208.8 ns on, the nominal timing difference reads within 0.03 ps of zero, except one window at ff_cold that read 0.45 ps, which is numerical. The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
+
+Both testbenches run the start-up, to 195 ns, at reltol 3e-3 and a truncation-error factor of 30, and then the read edges at ngspice's defaults, with a 100 ps step limit. On the four-window copy at tt and ss_cold, against the defaults throughout, the read figures differ by at most 0.0015 GHz and 6.3 ps of margin (ss_cold), about as much as two runs with other step histories differ from each other (0.0013 GHz between a start-up at a factor of 14 and one at the defaults). That copy took 19,789 Newton iterations to 481.6 ns at tt against 36,052 at the defaults, and ti_timing itself takes 11,294 to 281.6 ns against 16,644 for the former run to 181.6 ns with a 50 ps step limit.
+
 Reset residue of the quarter-period track
 -----------------------------------------
 

@@ -45,16 +45,19 @@ XNBS VREFN VBN VSS VSS sg13_lv_nmos w=11.34u l=1u
 XNM3 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 XPBC VBPC VBPC VDD VDD sg13_lv_pmos w=3.5u l=2u
 
-* VCMT replica, a quarter of one input device at its density (30 uA), below a 0.25 V drop in 8.3 kohm
+* VCMT replica, three quarters of one input device at its density (90 uA), below a 0.25 V drop in 2.8 kohm
 * The replica is fed from IREF ahead of the trim, so that VCMT and the tail's drain voltage
 * stay put when the code changes. Fed from VBN, VCMT fell 47 mV from code 10 to code 11 at ss_cold.
-XNM4 VCMT IREF VSS VSS sg13_lv_nmos w=28.8u l=4u ng=15
+* At 30 uA VCMT sat behind about 10 kohm and took 400 ns to settle in the interleaved mode.
+XNM4 VCMT IREF VSS VSS sg13_lv_nmos w=28.8u l=4u ng=15    $ 14.4 units of the reference
 XREP VCMT VCMT RS RS sg13_lv_pmos w=54u l=0.2u ng=6
-XRHD VDD RS VSS rppd w=3u l=32u
+XRHD VDD RS VSS rppd w=3u l=32u                           $ 2.8 kohm
 * 4 pF holds VCMT while the top plates connect at track start
 XCMT VCMT VSS cap_cmim w=51.6u l=51.6u
 
-* reference divider, 60 kohm and 20 uA, taps near 0.833, 0.5 and 0.174 of VDD, switched off with EN
+* reference divider, 20 kohm and 60 uA, taps near 0.833, 0.5 and 0.174 of VDD, switched off with EN
+* The CMFB refresh draws from VCMO while the output common mode settles after EN. At 60 kohm
+* that charge held VCMO and both booster references off for over 300 ns.
 XDSWP DT ENB VDD VDD sg13_lv_pmos w=12u l=0.13u
 XR1 DT VREFP VSS rppd w=1.5u l=19.3u
 XR2 VREFP VCMO VSS rppd w=1.5u l=38.3u
