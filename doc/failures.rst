@@ -354,6 +354,8 @@ Reset residue of the quarter-period track
 
 With the 24 um output reset, ti_staircase read 2.74 mV at ss_cold. With the 48 um reset and the staircase from 108.8 ns, it reads 1.43 mV at ss_cold against 1 mV (0.359 mV at ss_hot, 0.064 mV at tt) at commit 79272ae. In a 390 ns staircase at ss_cold the residue stays between about 0.1 and 1.9 mV through three rounds of the levels while the held error stays within 0.07 mV, and it does not fall as the common mode settles. An RC of the 0.82 kohm reset would leave microvolts after 5.2 ns, so the residue is set by something else in the track phase, which has not been found. vesh_th reads 0.686 mV with a quarter-period track at ss_cold (``make track-duty``). The whole CI run named in the README, with 34 um top-plate switches, reads 1.45 mV at ss_cold. Not fixed yet, and the row stays pending with that figure.
 
+With the faster VCMT replica and divider, and the staircase read from 208.8 ns, the residue reads 1.66 mV at ss_cold. A copy of that ti_staircase run (``signoff sim signoff/vesh.toml ti_staircase --corner ss_cold`` with the outputs, PH1, PH1E and the top plates written out) shows how channel A's output difference decays through the reset. From a held -0.35 V it falls to -149 mV 0.5 ns after PH1 rises and to -14 mV after 2.5 ns, about a 0.6 ns time constant, which is the reset's RC with the output capacitors. From there it decays by only about a third every 0.5 ns, a time constant near 1.2 ns, to -1.48 mV at the hold edge. The next two tracks of channel A, from -0.15 V and from +0.05 V, end at -1.15 mV and -0.05 mV. The top plates' difference stays within 0.2 mV of zero for the last 3 ns of each track, so the OTA has no input to follow. The slow part is therefore most likely the OTA's own output current into the 0.82 kohm reset while its gain-boosted cascodes recover from the hold, which a lower reset resistance would turn into a smaller residue. The boosters' nodes were not written out to confirm it. Widening the reset further was not tried, because its junctions load the outputs, whose settling_tail margin is 0.01 mV at ss_hot. Attempts so far: the reset at 24 um (2.74 mV) and at 48 um (1.43 to 1.66 mV).
+
 Start-up error in the SFDR record
 ---------------------------------
 
