@@ -40,14 +40,7 @@ vsn SN 0 pwl(0 {cm+0.175}
 .save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-* reltol 3e-3 and a truncation-error factor of 30 while the circuit starts up, then the defaults,
-* reltol 1e-3 and a factor of 7, from 195 ns, before the first read edge's track
-option reltol=3e-3 trtol=30
-stop when time > 195n
 tran 20p 306.5n 0 100p uic
-option reltol=1e-3 trtol=7
-delete all
-resume
 let half = vecmax(v(vdd))/2
 let out_a = v(outap) - v(outan)
 let out_b = v(outbp) - v(outbn)
