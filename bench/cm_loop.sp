@@ -50,8 +50,14 @@ foreach state 0 1
 
   * settle with the clock running, ending in the state under test, with the step limit
   * and the 10 Gohm shunts of loop
+  * The 50 ps limit holds in the last 100 ns only, as in loop.
   option rshunt=1e10
-  tran 20p 530n 0 50p
+  set nostepsizelimit
+  stop when time > 430n
+  tran 50p 530n
+  unset nostepsizelimit
+  delete all
+  resume
   let n = length(time) - 1
   if time[n] < 529e-9
     echo "error: the settling transient stopped early"

@@ -27,9 +27,19 @@ ibreakn 0 TN dc 0 ac {-iinj}
 option reltol=1e-3 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
-* A 40 ps step limit, because with 100 ps and then 50 ps the extracted core stopped at
-* ff_cold at a phase edge with 'timestep too small'.
-tran 20p 540n 0 40p
+* A 40 ps step limit in the last 100 ns, because with 100 ps and then 50 ps the extracted
+* core stopped at ff_cold at a phase edge with 'timestep too small'. Before that the step
+* is limited by the truncation error alone.
+* Without a tmax, ngspice limits the step to the time step, or with nostepsizelimit to a
+* fiftieth of the run, and resume reads that variable again. delete all clears the stop,
+* which would otherwise halt resume at once. Options set between stop and resume do not
+* reach the resumed run, so the tolerances stay the same throughout.
+set nostepsizelimit
+stop when time > 440n
+tran 40p 540n
+unset nostepsizelimit
+delete all
+resume
 let n = length(time) - 1
 if time[n] < 539e-9
   echo "error: the settling transient stopped early"

@@ -32,9 +32,19 @@ vtemp TPROBE 0 0
 option reltol=1e-4 method=gear rshunt=1e10
 
 * settle with the clock running, ending in hold
-* A 50 ps step limit, because with 100 ps the extracted core stopped some corners at a phase
-* edge with 'timestep too small'.
-tran 20p 540n 0 50p
+* A 50 ps step limit in the last 100 ns, because with 100 ps the extracted core stopped some
+* corners at a phase edge with 'timestep too small'. Before that the step is limited by the
+* truncation error alone.
+* Without a tmax, ngspice limits the step to the time step, or with nostepsizelimit to a
+* fiftieth of the run, and resume reads that variable again. delete all clears the stop,
+* which would otherwise halt resume at once. Options set between stop and resume do not
+* reach the resumed run, so the tolerances stay the same throughout.
+set nostepsizelimit
+stop when time > 440n
+tran 50p 540n
+unset nostepsizelimit
+delete all
+resume
 let n = length(time) - 1
 if time[n] < 539e-9
   echo "error: the settling transient stopped early"

@@ -58,7 +58,17 @@ set tran_ok = 0
 * power up and settle the CMFB with the clock running, ending in hold. Starting
 * from zero avoids the first time step after a gmin-stepped operating point,
 * which stalls at some corners.
-tran 20p 1012n 0 100p
+* Only the last 100 ns run with the 100 ps step limit.
+* Without a tmax, ngspice limits the step to the time step, or with nostepsizelimit to a
+* fiftieth of the run, and resume reads that variable again. delete all clears the stop,
+* which would otherwise halt resume at once. Options set between stop and resume do not
+* reach the resumed run, so the tolerances stay the same throughout.
+set nostepsizelimit
+stop when time > 912n
+tran 100p 1012n
+unset nostepsizelimit
+delete all
+resume
 let n = length(time) - 1
 if time[n] ge 1011e-9
   set tran_ok = 1
