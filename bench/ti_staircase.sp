@@ -40,7 +40,15 @@ vsn SN 0 pwl(0 {cm+0.175}
 .save v(vdd) i(vdd) v(outap) v(outan) v(outbp) v(outbn) v(xdut.ph1e_a) v(xdut.ph1e_b)
 
 .control
-tran 20p 306.5n 0 100p uic
+* no step limit while the circuit starts up, then 100 ps, given as the time step, from 195 ns
+* A tmax set between stop and resume would not reach the resumed run, but nostepsizelimit does.
+* delete all clears the stop, which would otherwise halt resume at once.
+set nostepsizelimit
+stop when time > 195n
+tran 100p 306.5n uic
+unset nostepsizelimit
+delete all
+resume
 let half = vecmax(v(vdd))/2
 let out_a = v(outap) - v(outan)
 let out_b = v(outbp) - v(outbn)

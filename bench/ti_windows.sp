@@ -75,9 +75,15 @@ vsn SN 0 pwl(0 {cm}
 + @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth]
 
 .control
-* 100 ps step limit
-let tmax = 100e-12
-tran 5p 481.6n 0 $&tmax uic
+* no step limit while the circuit starts up, then 100 ps, given as the time step, from 195 ns
+* A tmax set between stop and resume would not reach the resumed run, but nostepsizelimit does.
+* delete all clears the stop, which would otherwise halt resume at once.
+set nostepsizelimit
+stop when time > 195n
+tran 100p 481.6n uic
+unset nostepsizelimit
+delete all
+resume
 let half = vecmax(v(vdd))/2
 let source = v(sp) - v(sn)
 let out_a = v(outap) - v(outan)
