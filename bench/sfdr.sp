@@ -20,18 +20,23 @@ vsn SN 0 sin({cm} -0.2 {fin})
 * reltol 1e-4 with a 60 ps step limit left about 8 uV rms of numerical error on the held samples
 * at the ss corners, enough to fail the 20 uV start-up residue on a single sample. reltol 3e-5 with
 * a 100 ps step limit leaves about 1 uV in about the same CPU time (KLU both).
+* A looser start-up cannot be spliced in with stop, option reltol and resume, because tran
+* copies the options when it starts and resume keeps them.
 .option method=gear reltol=3e-5 klu
 .save v(outp) v(outn)
 
 .control
-tran 10p 2100n 0 100p
+tran 10p 1800n 0 100p
 
-* held samples 20 to 83, 10 ns after each hold edge
-* The bias nodes and the output common mode settle by about 0.6 a cycle after EN rises, and
-* the held error that follows them was still 124 uV at tt and 208 uV at ss_hot on sample 12.
+* held samples 8 to 71, 10 ns after each hold edge
+* The held error after EN shrinks to about 0.3 of itself a cycle at tt and 0.4 at ss_hot.
+* It was still 14 uV at tt and 41 uV at ss_hot on sample 6 (a 3400 ns copy of this deck that
+* reads samples 4 to 135, signoff sim at tt and ss_hot). From sample 8 the record's start-up
+* residue is 2.5 uV at tt and 5.8 uV at ss_hot, and its SFDR lies within 0.05 dB of a record
+* from sample 20.
 let vd = v(outp) - v(outn)
-let k = 20
-while k < 84
+let k = 8
+while k < 72
   let tread = 22.525e-9 + k*25e-9
   meas tran held find vd at=$&tread
   echo "held_sample $&k $&held"
