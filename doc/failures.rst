@@ -347,7 +347,7 @@ Cause. VCMT's replica ran at 30 uA behind about 10 kohm with 4 pF, a time consta
 
 Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.12 mW more in all. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` reads ti_timing's figures in the four windows on the final circuit and solver settings. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0009 GHz at tt, 0.0022 GHz at ss_hot, 0.0015 GHz at ss_cold and 0.0001 GHz at ff_cold, and the margin moves by at most 0.1 ps. From 208.8 ns on, the nominal timing difference reads within 0.03 ps of zero, except one window at ff_cold that read 0.45 ps, which is numerical. The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
 
-ti_timing now runs at reltol 3e-3 and a truncation-error factor of 30, and ti_staircase at ngspice's defaults, because the reset residue lies near its limit. Against the defaults with a 100 ps step limit, on the four-window copy at tt and ss_cold, the loose settings read the bandwidth within 0.0016 GHz and the margin within 6.4 ps (ss_cold). Against the window runs of commit b509544's testbench settings (defaults, 50 ps) with the new circuit at ss_hot and ff_cold, ``make ti-windows`` reads them within 0.0025 GHz and 2.2 ps. The timing difference stays within its run-to-run spread. The four-window copy took 19,789 Newton iterations to 481.6 ns at tt against 36,052 at the defaults, and ti_timing itself takes 11,294 to 281.6 ns against 16,644 for the former run to 181.6 ns at the defaults with a 50 ps step limit. A start-up at loose settings followed by read edges at the defaults was tried first, with ``stop when``, ``option`` and ``resume``, but ngspice 45 keeps the tolerances in force when ``tran`` starts, through a ``resume``.
+ti_timing now runs at reltol 3e-3 and a truncation-error factor of 30, and ti_staircase at ngspice's defaults, because the reset residue lies near its limit. Against the defaults with a 100 ps step limit, on the four-window copy at tt and ss_cold, the loose settings read the bandwidth within 0.0016 GHz and the margin within 6.4 ps (ss_cold). Against the window runs of commit b509544's testbench settings (defaults, 50 ps) with the new circuit at ss_hot and ff_cold, ``make ti-windows`` reads them within 0.0025 GHz and 2.2 ps. The timing difference stays within its run-to-run spread. The four-window copy took 19,789 Newton iterations to 481.6 ns at tt against 36,052 at the defaults. A start-up at loose settings followed by read edges at the defaults was tried first, with ``stop when``, ``option`` and ``resume``, but ngspice 45 keeps the tolerances in force when ``tran`` starts, through a ``resume``. The variable ``nostepsizelimit`` is read again, so both testbenches now start up with no step limit and take the 100 ps limit from 195 ns. That moved ti_timing's bandwidth by 0.0002 GHz and its margin by nothing at tt and ss_cold, and left the staircase's figures the same to four digits. ti_timing now takes 8,134 Newton iterations to 281.6 ns at tt, against 16,644 for the former run to 181.6 ns at the defaults with a 50 ps step limit.
 
 Reset residue of the quarter-period track
 -----------------------------------------
