@@ -429,6 +429,8 @@ On that deck the sfdr testbench reads 94.29 dB and a start-up residue of 2.6 uV 
 
 The sfdr testbench now prints this start-up residue (startup_residue_uv, from python/vesh/spectrum.py through bench/spectrum_post.py), and the project rows sfdr_startup_residue and sfdr_startup_residue_mismatch hold it to 20 uV at every corner and on every mismatch sample. The model testbench runs the same deck for its transistor record.
 
+With the faster VCMT replica and divider (see "Track bandwidth read before the interleaved mode had settled"), the start-up error of the held output shrinks to about 0.3 of itself each cycle at tt and 0.4 at ss_hot, against 0.62 before. Two 3400 ns copies of bench/sfdr.sp that read held samples 4 to 135 at reltol 3e-5 (``signoff sim`` at tt and ss_hot) give a start-up residue of 14.4 uV at tt and 41.1 uV at ss_hot for a record from sample 6, but 2.5 uV and 5.8 uV for a record from sample 8. Records from sample 8 to sample 20 differ in SFDR by no more than 0.05 dB at either corner, and the largest spur is the third harmonic (bin 23) in each. The record now starts at sample 8 (held samples 8 to 71, a run of 1800 ns), which cuts one sfdr run at tt from 174 s to 150 s of CPU time. With this deck, ``signoff sim signoff/vesh.toml sfdr`` reads 90.19 dB and 2.48 uV at tt, 81.57 dB and 5.75 uV at ss_hot, 87.03 dB and 2.92 uV at ss_cold and 93.45 dB and 0.62 uV at ff_cold, and the five mismatch samples at tt (``--samples 5``) read 90.28 to 90.67 dB and 1.03 to 3.66 uV. A start-up at reltol 1e-4 that switches to 3e-5 with ``stop``, ``option`` and ``resume`` was also tried, but ngspice copies the options into the transient when ``tran`` starts. That run stayed at 1e-4 throughout and doubled the steady-state numerical error (2.3 uV rms against 1.2 uV at tt), so the record keeps reltol 3e-5 from time zero.
+
 Model agreement on a stationary record
 --------------------------------------
 
