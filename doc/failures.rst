@@ -345,7 +345,7 @@ So the bandwidths of the whole run named in the README before this change were r
 
 Cause. VCMT's replica ran at 30 uA behind about 10 kohm with 4 pF, a time constant near 40 ns. The top plates take charge from VCMT at each track start in proportion to the distance of the output common mode from the input's, and the switched-capacitor CMFB brings the output common mode in by about half a cycle. The CMFB's refresh charge, drawn from VCMO, held the 60 kohm divider's taps, and with them the booster references, off by tens of millivolts for over 300 ns. In a probe run of the ti_timing fixture to 500 ns at tt, VCMT 0.5 ns before each edge still rose by 0.3 mV from 408 to 458 ns.
 
-Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.12 mW more in all. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` reads ti_timing's figures in the four windows on the final circuit and solver settings. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0009 GHz at tt, 0.0022 GHz at ss_hot, 0.0015 GHz at ss_cold and 0.0001 GHz at ff_cold, and the margin moves by at most 0.1 ps. From 208.8 ns on, the nominal timing difference reads within 0.03 ps of zero, except one window at ff_cold that read 0.45 ps, which is numerical. The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
+Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.12 mW more in all. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` reads ti_timing's figures in the four windows on the final circuit and solver settings. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0011 GHz at tt, 0.0022 GHz at ss_hot, 0.0015 GHz at ss_cold and 0.0001 GHz at ff_cold, and the margin moves by at most 0.1 ps. From 208.8 ns on, the nominal timing difference reads within 0.07 ps of zero, except the third window at ff_cold, which read 0.45 ps in two runs with different start-up settings. That window was not looked into further. The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
 
 ti_timing now runs at reltol 3e-3 and a truncation-error factor of 30, and ti_staircase at ngspice's defaults, because the reset residue lies near its limit. Against the defaults with a 100 ps step limit, on the four-window copy at tt and ss_cold, the loose settings read the bandwidth within 0.0016 GHz and the margin within 6.4 ps (ss_cold). Against the window runs of commit b509544's testbench settings (defaults, 50 ps) with the new circuit at ss_hot and ff_cold, ``make ti-windows`` reads them within 0.0025 GHz and 2.2 ps. The timing difference stays within its run-to-run spread. The four-window copy took 19,789 Newton iterations to 481.6 ns at tt against 36,052 at the defaults. A start-up at loose settings followed by read edges at the defaults was tried first, with ``stop when``, ``option`` and ``resume``, but ngspice 45 keeps the tolerances in force when ``tran`` starts, through a ``resume``. The variable ``nostepsizelimit`` is read again, so both testbenches now start up with no step limit and take the 100 ps limit from 195 ns. That moved ti_timing's bandwidth by 0.0002 GHz and its margin by nothing at tt and ss_cold, and left the staircase's figures the same to four digits. ti_timing now takes 8,134 Newton iterations to 281.6 ns at tt, against 16,644 for the former run to 181.6 ns at the defaults with a 50 ps step limit.
 
@@ -515,6 +515,13 @@ CPU time of the interleaved testbenches
 ---------------------------------------
 
 The first interleaved testbenches cost about 5,900 CPU s in a whole signoff run (125 s a ti_timing run at tt, 29 s for each EN case of ti_order, 48 s for ti_bandwidth and 103 s for ti_staircase), against about 2,000 s allowed. ti_timing ran two transients, one for each ramp sign, at reltol 1e-4 with a 20 ps step limit. It now runs one, with its ramp signs alternating over six edges, and also reads the track bandwidth, so ti_bandwidth is gone and the 32 mismatch samples run one testbench. ti_order runs both EN cases in one transient, so the planted fault reruns one case a corner. All three run at the default reltol with KLU, and the staircase with a 100 ps step limit. The timing difference moves by under 0.08 ps at every corner when ti_timing's 50 ps step limit is halved, but it read 0.35 ps at ss_cold and 0.58 ps at ff_cold with 70 ps, so the limit stays at 50 ps. The staircase starts 25 ns later than before, because at 83.8 ns the output common mode at ss_cold was still 0.18 V high and the first held level was 3.9 mV off. Run alone at tt, ti_timing takes 54.8 CPU s, ti_order 21.1 s and ti_staircase 54.9 s (commit 79272ae), about 2,360 s in a whole run with the 32 samples and the planted fault's four reruns of ti_order. Not fixed yet: the remaining 360 s over 2,000 s would follow from a VCMT that settles sooner (see "VCMT start-up in the interleaved mode"), which would let ti_timing read its edges from about 60 ns and end near 130 ns.
+
+Step limit of the settling transients
+-------------------------------------
+
+The settling transients of ota_ac, loop, cm_loop, boost_loop and noise ran with their 40 to 100 ps step limit from time zero, although the limit is only needed near the end, where the operating point is read. Each now runs with ``set nostepsizelimit`` and no tmax until 100 ns before its end, then stops, unsets the variable and resumes, so the deck's own limit, given as the time step, holds for the last 100 ns. The tolerances are the same in both phases, because ngspice 45 does not pass options set between ``stop`` and ``resume`` to the resumed run. At tt the five transients take 3772 to 6622 timepoints in place of 11743 to 14859, and the five testbenches' CPU time falls from 168 s to 75 s (commit 5062935). Runs of ``signoff sim signoff/vesh.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 3 --samples 0`` for each testbench before and after show every figure within 0.05 mV, 0.0005 dB, 0.001 deg and 0.001 uV of its earlier value. The crossings of bench/blocks.toml and loop at trim codes 00, 01 and 11 moved as little.
+
+With the faster VCMT replica and divider, the model testbench's noise run at 27 C, on the former noise deck, stopped with a time step too small on PH1 at 212.5 ns at tt. A 40 ps step limit or reltol 3e-5 stopped it too, at 224.55 and 124.55 ns. With the step limit only in the last 100 ns, ``signoff sim signoff/vesh.toml model_sndr --corner tt,ss_hot,ss_cold,ff_cold`` completes at every corner and reads sndr_db from 61.9 to 63.9 dB.
 
 Final CI cost
 -------------
