@@ -31,9 +31,19 @@ vsn SN 0 pwl(0 {cm}
 * within 1 uV of 60 ps in 80 % of the time
 .option method=gear reltol=1e-4 klu
 .save v(outp) v(outn)
+.tran 10p 1062n 0 100p uic
 
 .control
-tran 10p 1062n 0 100p uic
+* start up at loose tolerances, then run at the deck's own from 370 ns, before the first level's track phase
+* The transient is a dot card started with run, because options set at a stop reach a resumed
+* run only through the deck's own analysis. A tran command copies the options when it starts,
+* so resume would keep the loose ones.
+option reltol=1e-3 trtol=30
+stop when time > 370n
+run
+option reltol=1e-4 trtol=7
+delete all
+resume
 let vd = v(outp) - v(outn)
 
 * output at the hold edge, at the read instant and settled, for each level

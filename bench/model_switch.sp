@@ -44,7 +44,7 @@ iproben XN 0 100u
 
 * reltol 1e-5 and a 50 ps step read Ron within 0.002 ohm of reltol 1e-6 and 20 ps at tt, in 40 % of the time
 .options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7
-.save v(inp) v(inn) v(xp) v(xn) v(ph1e) v(clk) v(vcmt)
+.tran 5p 63n 0 50p uic
 
 .control
 * input levels of side P, side N at the mirror level about 0.6 V
@@ -62,7 +62,20 @@ while j < 9
   let level_n = 1.2 - level_p
   alter vinp dc = $&level_p
   alter vinn dc = $&level_n
-  tran 5p 63n 0 50p uic
+
+  * start up at reltol 1e-4, then run at the deck's own from the hold phase before the read
+  * A start at reltol 1e-3 moved VCMT at the read by 21 uV at tt. The transient runs as in
+  * model_hold.sp, and the saves are set for each level because delete all drops them too.
+  * From the second level on, ngspice warns that the stop sets no breakpoint in the past,
+  * and the stop still acts at the first step past 37.5 ns.
+  save v(inp) v(inn) v(xp) v(xn) v(ph1e) v(clk) v(vcmt)
+  option reltol=1e-4
+  stop when time > 37.5n
+  run
+  option reltol=1e-5
+  delete all
+  resume
+
   meas tran vin_p find v(inp) at=62.2n
   meas tran vx_p find v(xp) at=62.2n
   meas tran vin_n find v(inn) at=62.2n
