@@ -306,7 +306,7 @@ The netlists, the settling plot, the configuration, the lock and the pending lis
    * - N2
      - The first four to six held samples of the sfdr record carry a decaying, signal-following error (208 uV at ss_hot, 124 uV at tt), which sets the SFDR at tt and the model's agreement.
      - serious
-     - The record starts at the twentieth held sample, once the bias nodes have settled from start-up, and runs at a tighter tolerance, which leaves about 1 uV of numerical noise on the held samples. Four or eight more start-up cycles move no spur by more than 0.4 dB.
+     - The record starts at the eighth held sample, once the bias nodes have settled from start-up, which the faster VCMT replica and reference divider bring in by about 0.3 a cycle at tt, and runs at a tighter tolerance, which leaves about 1 uV of numerical noise on the held samples. Records from samples 8 to 20 differ in SFDR by no more than 0.05 dB at tt and ss_hot.
      - project rows sfdr_startup_residue at every corner and sfdr_startup_residue_mismatch on the five mismatch samples, at most 20 uV
    * - N3
      - trim_ratio read 2.99 % against 3 % at ss_cold, because the VCMT replica's current followed the trim code and VCMT fell 47 mV at code 11.

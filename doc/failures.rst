@@ -523,6 +523,11 @@ The settling transients of ota_ac, loop, cm_loop, boost_loop and noise ran with 
 
 With the faster VCMT replica and divider, the model testbench's noise run at 27 C, on the former noise deck, stopped with a time step too small on PH1 at 212.5 ns at tt. A 40 ps step limit or reltol 3e-5 stopped it too, at 224.55 and 124.55 ns. With the step limit only in the last 100 ns, ``signoff sim signoff/vesh.toml model_sndr --corner tt,ss_hot,ss_cold,ff_cold`` completes at every corner and reads sndr_db from 61.9 to 63.9 dB.
 
+Tolerances of the model's block runs
+------------------------------------
+
+The model's hold and switch testbenches now start up at loose tolerances and read at their own. The hold testbench runs at reltol 1e-3 and a truncation-error factor of 30 up to 370 ns, before the first level's track phase. Each switch level runs at reltol 1e-4 up to 37.5 ns, so the hold phase that charges the bootstrap capacitors before the read stays at reltol 1e-5. Options changed at a ``stop`` reach the resumed run only when the transient is a ``.tran`` card started with ``run``, because a ``tran`` command keeps the options it started with. At the four corners the change cut Newton iterations by 14 % in the hold testbench and 17 % in the switch testbench (``signoff sim signoff/vesh.toml model_sndr`` at each corner before and after, and hand runs of the two decks with ``rusage``). Every model parameter stayed within its numerical noise except top_ohm at tt, which moved by 0.005 ohm, and the model's 64-sample SFDR moved by at most 0.007 dB. A start at reltol 1e-3 in the switch testbench was not taken, because it moved VCMT at the read by 21 uV and the top-plate switch's resistance by 0.02 ohm at tt.
+
 Final CI cost
 -------------
 

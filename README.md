@@ -61,7 +61,7 @@ Every figure below comes from the extracted OTA core, with the rest of the circu
 
 The noise at ff_cold and 85 C splits into 114.0 uV of kT/C and 216.8 uV of hold noise, of which 70.9 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 107.3 uV and 206.3 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification, which the output capacitors added for noise put out of reach at ss_hot.
 
-In every row the largest spur of the SFDR record is the third harmonic, for the transistors and for the model. The record starts at the twentieth held sample, once the bias network has settled from start-up, and the project row sfdr_startup_residue holds the error of its first eight samples, against a fit of the tone and its harmonics on the last 48, to 20 uV (doc/failures.rst, "Start-up error in the SFDR record").
+In every row the largest spur of the SFDR record is the third harmonic, for the transistors and for the model. The record starts at the eighth held sample, once the bias network has settled from start-up, and the project row sfdr_startup_residue holds the error of its first eight samples, against a fit of the tone and its harmonics on the last 48, to 20 uV (doc/failures.rst, "Start-up error in the SFDR record").
 
 The project adds rows of its own for the findings of the design review and for the trim and power-down functions.
 
