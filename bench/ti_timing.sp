@@ -42,10 +42,10 @@ vsn SN 0 pwl(0 {cm}
 + 251.775n {cm + low} 260.275n {cm - high}
 + 264.275n {cm + low} 272.775n {cm - high})
 
-* loose tolerances, which take about 55 % of the Newton iterations of ngspice's defaults
-* Against the defaults the bandwidth moved by at most 0.0025 GHz and the margin by at most 6.4 ps at
-* the four corners, and the timing difference stayed within its run-to-run spread.
-.option method=gear klu reltol=3e-3 trtol=30
+* truncation-error factor of 14, twice the default
+* At reltol 3e-3, or at a factor of 30, one to five of the 32 mismatch samples stopped with a time
+* step too small on IREF.
+.option method=gear klu trtol=14
 .save v(vdd) v(sp) v(sn) v(mclk) v(xdut.xshared.sg) v(xdut.ph1e_a) v(xdut.ph1e_b) v(xdut.vcmt)
 + v(outap) v(outan) v(outbp) v(outbn)
 + v(xdut.xchana.xp) v(xdut.xchana.xn) v(xdut.tpa) v(xdut.tna)

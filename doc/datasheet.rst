@@ -364,27 +364,27 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Run
    * - function_tt, held staircase error at 40 MS/s, tt only
      -
-     - 0.068 mV
+     - 0.078 mV
      -
      - 1.56 mV max
      - extracted core
      - CI
    * - function, held staircase error at 40 MS/s
      - 0.026 mV
-     - 0.068 mV
-     - 0.276 mV
+     - 0.078 mV
+     - 0.374 mV
      - 1.56 mV max
      - extracted core
      - CI
    * - settling, full-scale step, error 10 ns after the hold edge
-     - 0.0050 mV
-     - 0.031 mV
-     - 0.195 mV
+     - 0.0046 mV
+     - 0.032 mV
+     - 0.197 mV
      - 0.39 mV max
      - extracted core
      - CI
    * - ota_gain, OTA DC gain
-     - 73.0 dB
+     - 73.2 dB
      - 78.3 dB
      - 81.7 dB
      - 60 dB min
@@ -398,86 +398,86 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - cm_phase_margin, common-mode loop, worse of hold and track
-     - 73.6 deg
-     - 76.4 deg
-     - 78.9 deg
+     - 73.8 deg
+     - 76.5 deg
+     - 79.1 deg
      - 45 deg min
      - extracted core
      - CI
    * - boost_phase_margin, worst gain-boost loop
-     - 55.6 deg
-     - 57.3 deg
-     - 59.1 deg
+     - 55.3 deg
+     - 57.1 deg
+     - 58.9 deg
      - 45 deg min
      - extracted core
      - CI
    * - sfdr, 0.8 Vpp at 18.125 MHz, 64 samples
-     - 81.7 dB
-     - 90.7 dB
-     - 93.2 dB
+     - 81.6 dB
+     - 90.2 dB
+     - 93.5 dB
      - 63 dB min
      - extracted core
      - CI
    * - sfdr_mismatch, as sfdr, 5 mismatch samples at tt
-     - 90.2 dB
+     - 90.3 dB
      -
-     - 90.5 dB
+     - 90.7 dB
      - 63 dB min
      - extracted core
      - CI
    * - noise, held sample at 85 C, estimate from .noise in hold plus kT/C
-     - 228.9 uV
-     - 232.5 uV
-     - 244.9 uV
+     - 227.7 uV
+     - 231.8 uV
+     - 244.3 uV
      - 280 uV max
      - extracted core
      - CI
    * - sndr_model, SNDR at 18.125 MHz over 4096 samples, noise on
-     - 61.8 dB
-     - 62.7 dB
+     - 61.9 dB
+     - 62.8 dB
      - 63.9 dB
      - 57 dB min
      - model
      - CI
    * - model_agreement, 64-sample SFDR, model without noise against the transistors
-     - 0.08 dB
-     - 0.08 dB
-     - 1.90 dB
+     - 0.21 dB
+     - 0.21 dB
+     - 1.91 dB
      - 3 dB max
      - model against extracted core
      - CI
    * - power, supply power at 40 MS/s, tt only
      -
-     - 1.49 mW
+     - 1.60 mW
      -
      - 2 mW max
      - extracted core
      - CI
    * - startup, EN rising to the first valid sample
-     - 197.5 ns
-     - 247.5 ns
-     - 447.5 ns
+     - 222.5 ns
+     - 222.5 ns
+     - 422.5 ns
      - 1000 ns max
      - extracted core
      - CI
    * - offset (stretch), untrimmed, mean and 3 sigma of 10 samples at tt
-     - -7.26 mV
-     - -0.65 mV
-     - +5.97 mV
+     - -7.33 mV
+     - -0.66 mV
+     - +6.01 mV
      - none
      - extracted core
      - CI
    * - sfdr_stretch (stretch), tt only
      -
-     - 90.7 dB
+     - 90.2 dB
      -
      - 70 dB min
      - extracted core
      - CI
    * - settling_50msps (stretch), error 8 ns after the hold edge at 50 MS/s
      - 0.051 mV
-     - 0.255 mV
-     - 1.244 mV
+     - 0.257 mV
+     - 1.240 mV
      - 0.39 mV max
      - extracted core
      - CI
@@ -494,65 +494,65 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - Source
      - Run
    * - ota_ac_operating_point, AC operating point against the settled transient
-     - 0.206 mV
-     - 0.339 mV
-     - 0.499 mV
+     - 0.149 mV
+     - 0.250 mV
+     - 0.361 mV
      - 5 mV max
      - extracted core
      - CI
    * - loop_operating_point, as above for the loop run
-     - 0.031 mV
-     - 0.067 mV
-     - 0.141 mV
+     - 0.004 mV
+     - 0.004 mV
+     - 0.038 mV
      - 5 mV max
      - extracted core
      - CI
    * - cm_loop_operating_point, as above for the common-mode loop runs
-     - 0.216 mV
-     - 0.228 mV
-     - 0.378 mV
+     - 0.048 mV
+     - 0.119 mV
+     - 0.239 mV
      - 5 mV max
      - extracted core
      - CI
    * - boost_loop_operating_point, as above for the booster loop runs
-     - 0.206 mV
-     - 0.339 mV
-     - 0.499 mV
+     - 0.149 mV
+     - 0.250 mV
+     - 0.361 mV
      - 5 mV max
      - extracted core
      - CI
    * - noise_operating_point, as above for the noise run
-     - 0.074 mV
-     - 0.109 mV
-     - 0.138 mV
+     - 0.009 mV
+     - 0.010 mV
+     - 0.038 mV
      - 5 mV max
      - extracted core
      - CI
    * - gain_drop_at_swing, OTA gain loss with the outputs 0.2 V from the common mode
-     - 0.67 dB
-     - 0.97 dB
-     - 1.64 dB
+     - 0.68 dB
+     - 0.98 dB
+     - 1.68 dB
      - 3 dB max
      - extracted core
      - CI
    * - reset_residue, output difference left by the PH1 reset
      - 0.00002 mV
      - 0.0001 mV
-     - 0.038 mV
+     - 0.033 mV
      - 1 mV max
      - extracted core
      - CI
    * - cascode_branch_current, least folding-cascode current on a full-scale hold edge
-     - 37.1 uA
-     - 49.9 uA
+     - 37.0 uA
+     - 50.2 uA
      - 55.4 uA
      - 10 uA min
      - extracted core
      - CI
    * - settling_tail, largest error from 10 ns after the hold edge to the end of a 50 ns hold
-     - 0.0049 mV
-     - 0.030 mV
-     - 0.190 mV
+     - 0.0046 mV
+     - 0.031 mV
+     - 0.193 mV
      - 0.2 mV max
      - extracted core
      - CI
@@ -564,16 +564,16 @@ The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), s
      - extracted core
      - CI
    * - trim_ratio, worst trimmed current against its code's ratio
-     - 0.53 %
-     - 0.53 %
-     - 0.98 %
+     - 0.38 %
+     - 0.38 %
+     - 0.81 %
      - 2.5 % max
      - extracted core
      - CI
    * - disabled_current, supply current with EN low
-     - 0.0017 uA
-     - 0.020 uA
-     - 0.050 uA
+     - 0.0018 uA
+     - 0.025 uA
+     - 0.067 uA
      - 1 uA max
      - extracted core
      - CI
@@ -592,34 +592,34 @@ Records too long for a transistor run, such as the 4096-sample SNDR, come from t
      - Model, SNDR (4096 samples)
      - Model, noise
    * - tt
-     - 89.0 dB
-     - 91.2 dB
-     - 62.7 dB
-     - 207.1 uV
+     - 90.2 dB
+     - 90.4 dB
+     - 62.8 dB
+     - 206.9 uV
    * - ss_hot
-     - 81.3 dB
-     - 81.9 dB
+     - 81.6 dB
+     - 80.9 dB
      - 61.9 dB
-     - 228.6 uV
+     - 227.7 uV
    * - ss_cold
-     - 87.6 dB
-     - 86.2 dB
+     - 87.0 dB
+     - 85.1 dB
      - 63.9 dB
      - 181.7 uV
    * - ff_cold
-     - 97.5 dB
-     - 95.2 dB
+     - 93.4 dB
+     - 94.9 dB
      - 63.0 dB
-     - 201.2 uV
+     - 201.0 uV
 
-The model's largest spur is the third harmonic at every corner, and so is the transistors' at ss_hot, ss_cold and ff_cold. At tt the transistors' largest spur lies in bin 31, two bins from the tone, at -89.0 dBc, with the third harmonic below it. At these levels the transistor figure moves by about 0.5 dB with the transient's step limit alone (see doc/failures.rst, "Simulation time on the extracted core"), and the agreement row, which compares these two SFDR figures, reads 0.6 to 2.3 dB. On the core before its resizing, a transistor run with a 1.875 MHz tone in place of 18.125 MHz put the third harmonic at -108 dBc at tt and -84 dBc at ss_hot, so at tt the input switch's tracking set most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. That run was not repeated on the resized core. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
+The largest spur is the third harmonic at every corner, in the transistors and in the model alike. The transistors' record starts at the eighth held sample, once the bias has settled from start-up (doc/failures.rst, "Start-up error in the SFDR record"). At these levels the transistor figure moves by about 0.5 dB with the transient's step limit alone (see doc/failures.rst, "Simulation time on the extracted core"), and the agreement row, which compares these two SFDR figures, reads 0.21 to 1.91 dB. On the core before its resizing, a transistor run with a 1.875 MHz tone in place of 18.125 MHz put the third harmonic at -108 dBc at tt and -84 dBc at ss_hot, so at tt the input switch's tracking set most of it, and at ss_hot the slow settling of the gain-boosted cascodes at the read instant. That run was not repeated on the resized core. The model's noise is at the corner's own temperature, so it is lower than the noise row, which is judged at 85 C. To run the model on a parameter file that the testbench wrote (model_parameters.toml in its run folder), use ``python3 -m vesh.model FILE``.
 
 Open figures
 ------------
 
-Every row of the specification is met at every corner. The noise row, the last to close, reads 244.7 uV at ff_cold and 85 C against 280 uV, and 232.5 uV at tt and 85 C, of which 106.8 uV is kT/C and 206.6 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
+Every row of the specification is met at every corner. The noise row, the last to close, reads 244.3 uV at ff_cold and 85 C against 280 uV, and 231.8 uV at tt and 85 C, of which 107.3 uV is kT/C and 205.5 uV hold noise. ngspice has no periodic noise analysis, and its devices are silent in transient, so this figure is an estimate: the output noise of a ``.noise`` analysis in the hold state, integrated from 1 kHz to 10 GHz, added in power to the kT/C noise of the sampling capacitors. It is not a measurement of the sampled noise.
 
-The stretch row at 50 MS/s (settling_50msps, error 8 ns after the hold edge, 0.39 mV) is met at tt (0.237 mV), ss_cold and ff_cold, and not at ss_hot, where it reads 1.17 mV. The output capacitors that lowered the noise slowed the hold settling that this goal needs. Use vesh at 40 MS/s.
+The stretch row at 50 MS/s (settling_50msps, error 8 ns after the hold edge, 0.39 mV) is met at tt (0.257 mV), ss_cold and ff_cold, and not at ss_hot, where it reads 1.24 mV. The output capacitors that lowered the noise slowed the hold settling that this goal needs. Use vesh at 40 MS/s.
 
 Layout
 ------

@@ -42,24 +42,24 @@ Every figure below comes from the extracted OTA core, with the rest of the circu
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
-| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.068 mV | 0.276 mV (ss_hot) | met |
-| settling | error 10 ns after the hold edge | 0.39 mV | 0.031 mV | 0.195 mV (ss_hot) | met |
-| ota_gain | OTA DC gain | 60 dB min | 78.3 dB | 73.0 dB (ss_hot) | met |
+| function_tt, function | held staircase error at 40 MS/s | 1.56 mV | 0.078 mV | 0.374 mV (ss_hot) | met |
+| settling | error 10 ns after the hold edge | 0.39 mV | 0.032 mV | 0.197 mV (ss_hot) | met |
+| ota_gain | OTA DC gain | 60 dB min | 78.3 dB | 73.2 dB (ss_hot) | met |
 | phase_margin | hold-state loop | 60 deg min | 80.4 deg | 79.7 deg (ff_cold) | met |
-| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 76.4 deg | 73.6 deg (ss_hot) | met |
-| boost_phase_margin | worst gain-boost loop | 45 deg min | 57.3 deg | 55.6 deg (ff_cold) | met |
-| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 90.7 dB | 81.7 dB (ss_hot) | met |
-| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.2 dB (worst sample) | | met |
-| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 232.5 uV | 244.9 uV (ff_cold) | met |
-| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 62.7 dB | 61.8 dB (ss_hot) | met, model |
-| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.08 dB | 1.90 dB (ff_cold) | met, model |
-| power | supply power at 40 MS/s | 2 mW | 1.49 mW | | met |
-| startup | EN rising to the first valid sample | 1000 ns | 247.5 ns | 447.5 ns (ss_cold) | met |
-| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.6 mV | | reported |
-| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 90.7 dB | | met |
-| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.255 mV | 1.24 mV (ss_hot) | not met, stretch |
+| cm_phase_margin | common-mode loop, worse of hold and track | 45 deg min | 76.5 deg | 73.8 deg (ss_hot) | met |
+| boost_phase_margin | worst gain-boost loop | 45 deg min | 57.1 deg | 55.3 deg (ff_cold) | met |
+| sfdr | 0.8 Vpp at 18.125 MHz, 64 samples | 63 dB min | 90.2 dB | 81.6 dB (ss_hot) | met |
+| sfdr_mismatch | as sfdr, 5 mismatch samples at tt | 63 dB min | 90.3 dB (worst sample) | | met |
+| noise | held sample at 85 C, estimate from .noise plus kT/C | 280 uV | 231.8 uV | 244.3 uV (ff_cold) | met |
+| sndr_model | SNDR over 4096 samples on the model, noise on | 57 dB min | 62.8 dB | 61.9 dB (ss_hot) | met, model |
+| model_agreement | 64-sample SFDR, model (noise off) against transistors | 3 dB | 0.21 dB | 1.91 dB (ss_cold) | met, model |
+| power | supply power at 40 MS/s | 2 mW | 1.60 mW | | met |
+| startup | EN rising to the first valid sample | 1000 ns | 222.5 ns | 422.5 ns (ss_cold) | met |
+| offset (stretch) | untrimmed offset, 3 sigma of 10 samples at tt | none | 6.7 mV | | reported |
+| sfdr_stretch (stretch) | SFDR at tt | 70 dB min | 90.2 dB | | met |
+| settling_50msps (stretch) | error 8 ns after the hold edge at 50 MS/s | 0.39 mV | 0.257 mV | 1.24 mV (ss_hot) | not met, stretch |
 
-The noise at ff_cold and 85 C splits into 114.0 uV of kT/C and 216.8 uV of hold noise, of which 70.9 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 107.3 uV and 206.3 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification, which the output capacitors added for noise put out of reach at ss_hot.
+The noise at ff_cold and 85 C splits into 114.0 uV of kT/C and 216.1 uV of hold noise, of which 70.6 uV lies between 1 kHz and 1 MHz, and at tt and 85 C into 107.3 uV and 205.5 uV. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are an estimate from `.noise` in the hold state plus kT/C. The stretch row at 50 MS/s is a goal beyond the specification, which the output capacitors added for noise put out of reach at ss_hot.
 
 In every row the largest spur of the SFDR record is the third harmonic, for the transistors and for the model. The record starts at the eighth held sample, once the bias network has settled from start-up, and the project row sfdr_startup_residue holds the error of its first eight samples, against a fit of the tone and its harmonics on the last 48, to 20 uV (doc/failures.rst, "Start-up error in the SFDR record").
 
@@ -67,23 +67,25 @@ The project adds rows of its own for the findings of the design review and for t
 
 | Row | Figure | Limit | tt | Worst |
 |---|---|---|---|---|
-| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient (noise at 85 C) | 5 mV | 0.34 mV | 0.50 mV (ss_hot) |
-| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.97 dB | 1.64 dB (ss_hot) |
-| reset_residue | output difference left by the PH1 reset | 1 mV | 0.0001 mV | 0.038 mV (ss_cold) |
-| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 49.9 uA | 37.1 uA (ss_cold) |
-| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.030 mV | 0.190 mV (ss_hot) |
+| ota_ac, loop, cm_loop, boost_loop and noise operating point | AC operating point against the settled transient (noise at 85 C) | 5 mV | 0.25 mV | 0.36 mV (ss_hot) |
+| gain_drop_at_swing | OTA gain loss with the outputs 0.2 V from the common mode | 3 dB | 0.98 dB | 1.68 dB (ss_hot) |
+| reset_residue | output difference left by the PH1 reset | 1 mV | 0.0001 mV | 0.033 mV (ss_cold) |
+| cascode_branch_current | least folding-cascode current during a full-scale hold edge | 10 uA min | 50.2 uA | 37.0 uA (ss_cold) |
+| settling_tail | largest error from 10 ns after the hold edge to the end of the hold | 0.2 mV | 0.031 mV | 0.193 mV (ss_hot) |
 | iref_pin_headroom | VDD less the IREF pin's peak while EN is low | 0 V min | 1.17 V | 1.10 V (ss_cold) |
-| trim_ratio | worst error of tail, sink and load currents against their code ratios | 2.5 % | 0.53 % | 0.98 % (ss_cold) |
-| disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.020 uA | 0.050 uA (ss_hot) |
-| sfdr_startup_residue | error of the SFDR record's first eight samples against the fit | 20 uV | 2.5 uV | 4.3 uV (ss_hot) |
-| sfdr_startup_residue_mismatch | as above, 5 mismatch samples at tt | 20 uV | 2.3 uV (worst sample) | |
-| model_sndr | sndr_model from the block runs alone, tt only | 57 dB min | 62.7 dB | |
+| trim_ratio | worst error of tail, sink and load currents against their code ratios | 2.5 % | 0.38 % | 0.81 % (ss_cold) |
+| disabled_current | supply current with EN low, extrapolated to no testbench shunts | 1 uA | 0.025 uA | 0.067 uA (ss_hot) |
+| sfdr_startup_residue | error of the SFDR record's first eight samples against the fit | 20 uV | 2.5 uV | 5.8 uV (ss_hot) |
+| sfdr_startup_residue_mismatch | as above, 5 mismatch samples at tt | 20 uV | 3.7 uV (worst sample) | |
+| model_sndr | sndr_model from the block runs alone, tt only | 57 dB min | 62.8 dB | |
+
+Since the whole run of commit 4f5799e, the VCMT replica in bias_gen runs at 90 uA behind 2.8 kohm in place of 30 uA behind 8.3 kohm, and the reference divider at 60 uA and 20 kohm in place of 20 uA and 60 kohm, so that VCMT and the output common mode settle within about 200 ns of EN (doc/failures.rst, "Track bandwidth read before the interleaved mode had settled"). That costs 0.11 mW at tt (1.49 to 1.60 mW). It shortened the start-up at ss_cold from 447.5 to 422.5 ns and lets the SFDR record start at the eighth held sample, and it moved the held staircase error at ss_hot from 0.276 to 0.374 mV, settling at ss_hot from 0.195 to 0.197 mV, settling_tail from 0.190 to 0.193 mV, the SFDR at ss_hot from 81.7 to 81.6 dB and trim_ratio from 0.98 to 0.81 %. model_agreement now reads worst at ss_cold, 1.91 dB against 1.90 dB at ff_cold before.
 
 The figures that moved most since the signed-off run of commit ca4d9a9 were moved by the quarter-period track that the interleaved mode needs: the output reset went from 24 to 48 um, the top-plate switches from 16 to 34 um, the clock generator's edges were made faster and VCMT's replica is fed from IREF ahead of the trim (doc/failures.rst, "VCMT with the trim code", "Output reset in a quarter-period track" and "Settling with the wider switches"). Settling at ss_hot went from 0.175 to 0.195 mV and settling_tail from 0.172 to 0.190 mV, against the design's own targets of 0.2 mV. The reset residue fell from 0.522 to 0.038 mV and trim_ratio from 2.99 % to 0.98 %. The SFDR rose at ss_hot (81.3 to 81.7 dB) and tt (89.0 to 90.7 dB), and the start-up at ss_cold went from 422.5 to 447.5 ns. With CLK high for only 25 % of the period, `make track-duty` reads the reset residue at 0.686 mV at ss_cold (doc/corners.rst, "Quarter-period track").
 
 Before those changes, bias_gen moved out of switched_core into the top cells and the sampler's top-plate switches were given their own far-end ports, with no change to the circuit. A whole `signoff run signoff/vesh.toml` of that commit (9b3c23d) read the same typical and worst-corner figure in every row of the tables above, to the digits printed, as the signed-off run of ca4d9a9, the mismatch rows included, and passed.
 
-Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.8 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
+Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.9 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
 CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, and CI does not meet it. The whole `bash .ci/run` of commit 4f5799e took 1126 s (18.8 minutes) on 8 cores and 7661 s of CPU time, and the same run of commit 99912f3, which changes only comments and documents, took 1205 s (20.1 minutes) and 8196 s of CPU time (8160 + 36 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running), with every figure the same. On this virtual machine the yardstick read between 18.9 and 26.1 s in sixteen runs through the session, with a median of 21.0 s, and between 18.9 and 22.1 s (median 20.7 s) in the six runs just before and after the run of 99912f3. That run therefore cost about 396 yardsticks, and the run of 4f5799e about 365 at the session's median, both over the 350 allowed and far from the 300 aimed at. The interleaved testbenches take about a quarter of it, ti_timing's 36 runs alone about 1990 s, because the timing must be read after VCMT has settled from start-up (see Interleaved mode). On a 2-core machine the CPU time alone comes to about 70 minutes. doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts made so far and what each testbench costs.
 
