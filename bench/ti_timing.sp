@@ -42,6 +42,18 @@ vsn SN 0 pwl(0 {cm}
 + 251.775n {cm + low} 260.275n {cm - high}
 + 264.275n {cm + low} 272.775n {cm - high})
 
+* breakpoints every 50 ps for 0.3 ns from each read edge, so that the time step stays short while
+* the switches open. Without them the channel difference read from -0.9 to 2.7 ps from one window
+* to the next at ss_cold, at the default truncation-error factor and at 14 alike.
+vbreak BREAK 0 pwl(0 0
++ 208.775n 0 208.825n 1 208.875n 0 208.925n 1 208.975n 0 209.025n 1 209.075n 0
++ 221.275n 1 221.325n 0 221.375n 1 221.425n 0 221.475n 1 221.525n 0 221.575n 1
++ 233.775n 0 233.825n 1 233.875n 0 233.925n 1 233.975n 0 234.025n 1 234.075n 0
++ 246.275n 1 246.325n 0 246.375n 1 246.425n 0 246.475n 1 246.525n 0 246.575n 1
++ 258.775n 0 258.825n 1 258.875n 0 258.925n 1 258.975n 0 259.025n 1 259.075n 0
++ 271.275n 1 271.325n 0 271.375n 1 271.425n 0 271.475n 1 271.525n 0 271.575n 1)
+rbreak BREAK 0 1k
+
 * truncation-error factor of 14, twice the default
 * At reltol 3e-3, or at a factor of 30, one to five of the 32 mismatch samples stopped with a time
 * step too small on IREF.

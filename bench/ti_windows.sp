@@ -64,6 +64,36 @@ vsn SN 0 pwl(0 {cm}
 + 451.775n {cm + low} 460.275n {cm - high} 464.275n {cm + low}
 + 472.775n {cm - high} 482.5n {cm - high} 483.5n {cm})
 
+* breakpoints every 50 ps for 0.3 ns from each read edge, so that the time step stays short while
+* the switches open. Without them the channel difference read from -0.9 to 2.7 ps from one window
+* to the next at ss_cold, at the default truncation-error factor and at 14 alike.
+vbreak BREAK 0 pwl(0 0
++ 108.775n 0 108.825n 1 108.875n 0 108.925n 1 108.975n 0 109.025n 1 109.075n 0
++ 121.275n 1 121.325n 0 121.375n 1 121.425n 0 121.475n 1 121.525n 0 121.575n 1
++ 133.775n 0 133.825n 1 133.875n 0 133.925n 1 133.975n 0 134.025n 1 134.075n 0
++ 146.275n 1 146.325n 0 146.375n 1 146.425n 0 146.475n 1 146.525n 0 146.575n 1
++ 158.775n 0 158.825n 1 158.875n 0 158.925n 1 158.975n 0 159.025n 1 159.075n 0
++ 171.275n 1 171.325n 0 171.375n 1 171.425n 0 171.475n 1 171.525n 0 171.575n 1
++ 208.775n 0 208.825n 1 208.875n 0 208.925n 1 208.975n 0 209.025n 1 209.075n 0
++ 221.275n 1 221.325n 0 221.375n 1 221.425n 0 221.475n 1 221.525n 0 221.575n 1
++ 233.775n 0 233.825n 1 233.875n 0 233.925n 1 233.975n 0 234.025n 1 234.075n 0
++ 246.275n 1 246.325n 0 246.375n 1 246.425n 0 246.475n 1 246.525n 0 246.575n 1
++ 258.775n 0 258.825n 1 258.875n 0 258.925n 1 258.975n 0 259.025n 1 259.075n 0
++ 271.275n 1 271.325n 0 271.375n 1 271.425n 0 271.475n 1 271.525n 0 271.575n 1
++ 308.775n 0 308.825n 1 308.875n 0 308.925n 1 308.975n 0 309.025n 1 309.075n 0
++ 321.275n 1 321.325n 0 321.375n 1 321.425n 0 321.475n 1 321.525n 0 321.575n 1
++ 333.775n 0 333.825n 1 333.875n 0 333.925n 1 333.975n 0 334.025n 1 334.075n 0
++ 346.275n 1 346.325n 0 346.375n 1 346.425n 0 346.475n 1 346.525n 0 346.575n 1
++ 358.775n 0 358.825n 1 358.875n 0 358.925n 1 358.975n 0 359.025n 1 359.075n 0
++ 371.275n 1 371.325n 0 371.375n 1 371.425n 0 371.475n 1 371.525n 0 371.575n 1
++ 408.775n 0 408.825n 1 408.875n 0 408.925n 1 408.975n 0 409.025n 1 409.075n 0
++ 421.275n 1 421.325n 0 421.375n 1 421.425n 0 421.475n 1 421.525n 0 421.575n 1
++ 433.775n 0 433.825n 1 433.875n 0 433.925n 1 433.975n 0 434.025n 1 434.075n 0
++ 446.275n 1 446.325n 0 446.375n 1 446.425n 0 446.475n 1 446.525n 0 446.575n 1
++ 458.775n 0 458.825n 1 458.875n 0 458.925n 1 458.975n 0 459.025n 1 459.075n 0
++ 471.275n 1 471.325n 0 471.375n 1 471.425n 0 471.475n 1 471.525n 0 471.575n 1)
+rbreak BREAK 0 1k
+
 * truncation-error factor of 14, twice the default
 * At reltol 3e-3, or at a factor of 30, one to five of the 32 mismatch samples stopped with a time
 * step too small on IREF.
