@@ -174,9 +174,9 @@ The untrimmed offset at the held output is the 3-sigma spread of 10 mismatch sam
 Enable, trim and start-up
 -------------------------
 
-EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.054 uA (ss_hot), extrapolated to no testbench shunts. While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
+EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.067 uA (ss_hot), extrapolated to no testbench shunts. While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
 
-TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 0.98 % at every corner (ss_cold, against the trim_ratio row's 3 %), by ``signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit e379547. VCMT does not follow the code. A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae (the same bias generator), finds it within 0.64 mV over the four codes, at 0.491 V at tt and 0.347 V at ss_cold. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
+TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 0.98 % at every corner (ss_cold, against the trim_ratio row's 3 %), by ``signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit e379547. With the faster VCMT replica and reference divider, the CI run named under Electrical characteristics reads them within 0.81 % (ss_cold) against the row's 2.5 %. VCMT does not follow the code. A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae (the same bias generator), finds it within 0.64 mV over the four codes, at 0.491 V at tt and 0.347 V at ss_cold. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
 
 Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those rows wherever it was measured. The run does not repeat settle, sfdr, loop and startup at code 10, so the figures marked CI in that column come from the signed-off CI run at commit ca4d9a9, before the quarter-period track changes, whose VREFP tap lies 0.2 % lower than in the run of the other codes, and the power at code 10 comes from ``make power-corners`` (see Power). The phase margins at codes 00, 01 and 11 come instead from the loop testbench alone on the circuit of commit e379547, at every corner (``signoff sim signoff/vesh.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at trim1=0 --at trim0=0,1 --samples 0 -j 2``, and the same with ``--at trim1=1 --at trim0=1``). Every run of that testbench settled but the one at code 01 and ss_hot, whose settling transient stopped with a timestep too small on PH1B at a PH1E falling edge (249.55 ns), so the phase margin of code 01 is the worst of the other three corners (ff_cold). Every other figure of the table at codes 00, 01 and 11 comes from the earlier run of ``make trim-codes`` at commit 4ca1421, on the earlier circuit, whose top-plate switches were 16 um, whose output reset was 24 um and whose VCMT fell with the code. The function, settle50, cm_loop, boost_loop, noise and offset testbenches were not run at other codes, so the noise row, which is met at code 10, is not known there.
 
@@ -246,7 +246,7 @@ Keep CLK running while EN rises, because the common-mode feedback settles throug
 Power
 -----
 
-Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt, as the CI run at commit ca4d9a9 does. The CI run at commit 4f5799e, with the wider switches and faster clock edges of the quarter-period track, reads 1.49 mW at tt. The current with EN low comes from the trim testbench of the CI run named under Electrical characteristics, which extrapolates the operating point's supply current to no testbench shunts (see doc/failures.rst, "Power-down current without an operating point").
+Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-scale tone at 18.125 MHz. The row judges it at tt only, so the figures at the other three corners come from ``make power-corners``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic. It reads 1.47 mW at tt, as the CI run at commit ca4d9a9 does. The CI run at commit 4f5799e, with the wider switches and faster clock edges of the quarter-period track, reads 1.49 mW at tt, and the CI run at commit de7aa52, with the faster VCMT replica and reference divider (0.1 mA more), 1.60 mW. The other corners of ``make power-corners`` were not rerun on that circuit. The current with EN low comes from the trim testbench of the CI run named under Electrical characteristics, which extrapolates the operating point's supply current to no testbench shunts (see doc/failures.rst, "Power-down current without an operating point").
 
 .. list-table::
    :header-rows: 1
@@ -256,16 +256,16 @@ Supply power at 40 MS/s includes the 50 uA of IREF and is measured with a full-s
      - Supply current, EN low
    * - tt (1.20 V, 27 C)
      - 1.47 mW
-     - 0.020 uA
+     - 0.025 uA
    * - ss_hot (1.14 V, 85 C)
      - 1.36 mW
-     - 0.054 uA
+     - 0.067 uA
    * - ss_cold (1.14 V, -20 C)
      - 1.35 mW
-     - 0.0016 uA
+     - 0.0018 uA
    * - ff_cold (1.26 V, -20 C)
      - 1.60 mW
-     - 0.023 uA
+     - 0.028 uA
 
 Supply rejection
 ----------------
@@ -349,7 +349,7 @@ The output common mode follows VDD by design, because VCMO is the middle tap of 
 Electrical characteristics
 --------------------------
 
-The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit 4f5799e.
+The rows are judged at four corners: tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), with the passives following the transistors. Minimum and maximum are taken over the four corners and typical is tt, unless the row names other conditions. Conditions are those of normal operation above. In the source column, "extracted core" means the OTA core from its extracted layout (wiring capacitance included) with the rest of the circuit from its schematic, and "model" means the behavioural model. Every figure in the run column CI comes from the clean-clone ``bash .ci/run`` of 26 December 2026 at commit de7aa52.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

@@ -276,6 +276,8 @@ With 16 um top-plate switches, mismatch sample 1 read -20 ps at tt. With the 32 
 
 With the top-plate switches at 34 um for the track bandwidth, the whole CI run named in the README (commit 4f5799e) reads the mean less and plus 3 sigma at -5.41 to 6.52 ps at tt (3 sigma 5.97 ps) and -6.57 to 7.62 ps at ss_cold (3 sigma 7.10 ps). Sixteen samples pin a sigma only to within about 20 % at one sigma, so the rise against the 32 um run is within what the two sets of draws can show, and the row stays pending with these figures. Attempts so far: 16 um switches (about -20 ps on one sample at tt), 32 um with VCMT fed from IREF (5.73 and 6.60 ps), 34 um (6.52 and 7.62 ps).
 
+Read once the channels have settled, on the faster VCMT replica and divider (see "Track bandwidth read before the interleaved mode had settled"), the whole CI run of commit de7aa52 reads the mean less and plus 3 sigma at -5.22 to 5.72 ps at tt (3 sigma 5.47 ps) and -4.94 to 5.66 ps at ss_cold (3 sigma 5.30 ps). The row stays pending with these figures. The next step would be to give the top-plate switches more gate drive, for example by bootstrapping their gates as the input switches' are, which was not tried.
+
 VCMT start-up in the interleaved mode
 -------------------------------------
 
@@ -354,7 +356,7 @@ Reset residue of the quarter-period track
 
 With the 24 um output reset, ti_staircase read 2.74 mV at ss_cold. With the 48 um reset and the staircase from 108.8 ns, it reads 1.43 mV at ss_cold against 1 mV (0.359 mV at ss_hot, 0.064 mV at tt) at commit 79272ae. In a 390 ns staircase at ss_cold the residue stays between about 0.1 and 1.9 mV through three rounds of the levels while the held error stays within 0.07 mV, and it does not fall as the common mode settles. An RC of the 0.82 kohm reset would leave microvolts after 5.2 ns, so the residue is set by something else in the track phase, which has not been found. vesh_th reads 0.686 mV with a quarter-period track at ss_cold (``make track-duty``). The whole CI run named in the README, with 34 um top-plate switches, reads 1.45 mV at ss_cold. Not fixed yet, and the row stays pending with that figure.
 
-With the faster VCMT replica and divider, and the staircase read from 208.8 ns, the residue reads 1.66 mV at ss_cold. A copy of that ti_staircase run (``signoff sim signoff/vesh.toml ti_staircase --corner ss_cold`` with the outputs, PH1, PH1E and the top plates written out) shows how channel A's output difference decays through the reset. From a held -0.35 V it falls to -149 mV 0.5 ns after PH1 rises and to -14 mV after 2.5 ns, about a 0.6 ns time constant, which is the reset's RC with the output capacitors. From there it decays by only about a third every 0.5 ns, a time constant near 1.2 ns, to -1.48 mV at the hold edge. The next two tracks of channel A, from -0.15 V and from +0.05 V, end at -1.15 mV and -0.05 mV. The top plates' difference stays within 0.2 mV of zero for the last 3 ns of each track, so the OTA has no input to follow. The slow part is therefore most likely the OTA's own output current into the 0.82 kohm reset while its gain-boosted cascodes recover from the hold, which a lower reset resistance would turn into a smaller residue. The boosters' nodes were not written out to confirm it. Widening the reset further was not tried, because its junctions load the outputs, whose settling_tail margin is 0.01 mV at ss_hot. Attempts so far: the reset at 24 um (2.74 mV) and at 48 um (1.43 to 1.66 mV).
+With the faster VCMT replica and divider, and the staircase read from 208.8 ns, the residue reads 1.66 mV at ss_cold. A copy of that ti_staircase run (``signoff sim signoff/vesh.toml ti_staircase --corner ss_cold`` with the outputs, PH1, PH1E and the top plates written out) shows how channel A's output difference decays through the reset. From a held -0.35 V it falls to -149 mV 0.5 ns after PH1 rises and to -14 mV after 2.5 ns, about a 0.6 ns time constant, which is the reset's RC with the output capacitors. From there it decays by only about a third every 0.5 ns, a time constant near 1.2 ns, to -1.48 mV at the hold edge. The next two tracks of channel A, from -0.15 V and from +0.05 V, end at -1.15 mV and -0.05 mV. The top plates' difference stays within 0.2 mV of zero for the last 3 ns of each track, so the OTA has no input to follow. The slow part is therefore most likely the OTA's own output current into the 0.82 kohm reset while its gain-boosted cascodes recover from the hold, which a lower reset resistance would turn into a smaller residue. The boosters' nodes were not written out to confirm it. Widening the reset further was not tried, because its junctions load the outputs, whose settling_tail margin is 0.01 mV at ss_hot. The whole CI run of commit de7aa52 reads 1.55 mV at ss_cold, 0.325 mV at ss_hot, 0.063 mV at tt and 0.007 mV at ff_cold. Attempts so far: the reset at 24 um (2.74 mV) and at 48 um (1.43 to 1.66 mV).
 
 Start-up error in the SFDR record
 ---------------------------------
@@ -531,6 +533,49 @@ The model's hold and switch testbenches now start up at loose tolerances and rea
 Final CI cost
 -------------
 
-The whole ``bash .ci/run`` of commit 4f5799e, on a clean clone with an empty HOME and nothing else running, took 1126 s on 8 cores and 7661 s of CPU time, against 8243 s for commit 73e801d before the last cuts. The same run of commit 99912f3, which changes only comments and documents, read every figure the same and took 1205 s and 8196 s of CPU time, so the CPU time of one commit moves by about 7 % from run to run here. The yardstick read 22.0, 22.6, 19.7, 19.9, 26.1, 19.7, 24.0, 23.2, 19.9, 22.2, 18.9, 20.2, 20.9, 20.5, 21.1 and 22.1 s at different times of the session on this virtual machine (median 21.0 s), the last six just before and after the run of 99912f3 (median 20.7 s). That run cost about 396 yardsticks, and the run of 4f5799e about 365 at the session's median. CI's cost is over the 350 yardsticks allowed, and the aim of 300 is far off. The largest parts are ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, about 1940 s) and model (four runs, about 1110 s). Not fixed yet: ti_timing's transient runs to 181.6 ns only because VCMT and the output common mode take about 100 ns to settle after EN in vesh_ti (see "VCMT start-up in the interleaved mode"), so a faster-settling VCMT, or the mismatch samples read as copies of the sampling path within one deck, are the next levers.
+The whole ``bash .ci/run`` of commit 4f5799e, on a clean clone with an empty HOME and nothing else running, took 1126 s on 8 cores and 7661 s of CPU time, and the same run of commit 99912f3 took 1205 s and 8196 s, with every figure the same, so the CPU time of one commit moves by about 7 % from run to run. The yardstick read between 18.9 and 26.1 s in that session (median 21.0 s), so those runs cost about 365 and 396 yardsticks, over the 350 allowed. The largest parts were ti_timing (36 runs, about 1990 s of run time), sfdr (nine runs, about 1940 s) and model (four runs, about 1110 s).
+
+The cuts since then are, with what each took out of the run of commit b509544 made at the start of the next session (7830 s of CPU time, with about four other simulations sharing the machine at times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Run time before
+     - Run time after
+     - Change
+   * - ti_timing
+     - 36
+     - 2478 s
+     - 1439 s
+     - read from 208.8 ns on the faster bias, to 281.6 ns, no step limit in the start-up, a truncation-error factor of 14 and breakpoints at the read edges
+   * - sfdr
+     - 9
+     - 2144 s
+     - 1473 s
+     - record from the eighth held sample, 1800 ns
+   * - ota_ac, loop, cm_loop, boost_loop, noise
+     - 20
+     - 693 s
+     - 308 s
+     - step limit in the last 100 ns only
+   * - ti_order
+     - 4
+     - 130 s
+     - 45 s
+     - loose tolerances, the planted fault's four runs alike
+   * - trim
+     - 4
+     - 373 s
+     - 289 s
+     - EN at 20 ns, the planted fault's four runs alike
+   * - model
+     - 4
+     - about 1110 s
+     - 852 s
+     - the sfdr deck's shorter record, the model's hold and switch runs at loose tolerances in the start-up
+
+The whole ``bash .ci/run`` of commit de7aa52 then took 904 s on 8 cores and 6036 s of CPU time (6010 + 27 s). The yardstick read 17.9 and 18.1 s just before the run and 18.8 and 18.7 s just after, so the run cost about 328 yardsticks (321 to 337 over the four readings), within the 350 allowed and above the 300 aimed at. A run of commit a573562 before it, in which 5 of the 32 ti_timing mismatch samples stopped early (see "Track bandwidth read before the interleaved mode had settled"), took 803 s and 5324 s of CPU time. Further cuts would come from the sfdr record, whose nine runs at reltol 3e-5 are now the largest part, and from the model testbench, which reruns that record at each corner.
 
 Two notes of that run remain. With KLU, the operating point at zero supply that the sfdr and trim testbenches start from converges only by ngspice's transient fallback, where it converged directly without KLU. The trim figures read the same with and without KLU at tt (0.53215 % and 0.019594 against 0.019595 uA), and the sfdr figures moved by 0.3 dB at tt and 0.6 dB at ss_hot when KLU was first used. Starting both transients from a defined state (``uic``) would remove the notes, which was not done.
