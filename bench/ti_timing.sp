@@ -19,9 +19,8 @@ ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 * differential ramp of the full-scale peak slope at six read edges, signs + + - - + +
 * The read edges are A at 208.775, 233.775 and 258.775 ns and B at 221.275, 246.275 and 271.275 ns.
 * By then the output common mode and VCMT have settled. Read 100 and 200 ns later, the bandwidth
-* rises by at most 0.0022 GHz (ss_hot) and the margin moves by at most 0.1 ps (make ti-windows).
-* The timing difference reads within 0.07 ps of zero in those windows but one at ff_cold, which
-* reads 0.45 ps and was not explained.
+* rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps (make ti-windows).
+* The timing difference moves by up to 0.25 ps from window to window, the testbench's resolution.
 * Each ramp runs from 7 ns before its edge, so the whole track sees it, and returns while neither
 * channel tracks. It crosses zero 0.13 ns before the edge, near the instant that the channels hold,
 * so the held values stay small and a gain difference between the channels adds almost nothing.
