@@ -144,7 +144,7 @@ The interleaved testbenches use bench/ti_fixture.inc (sources, loads and vesh_ti
 | ti_order | one transient to 141 ns in which EN rises while MCLK is low, falls after three hold edges and rises again while MCLK is high, at loose tolerances (reltol 3e-3, truncation-error factor 30), because only the order of the hold edges is read | order_ok and the hold times |
 | ti_staircase | eight levels over full scale at 80 MS/s, alternating between the channels, from 208.8 ns | error_a_mv, error_b_mv, reset_residue_mv, power_mw |
 
-The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. A channel's aperture delay is the time from the falling edge of MCLK to the instant whose input it holds, with the held output's gain taken as one, which it is within the OTA's finite-gain error. It is about -150 ps, because the voltage across Cs lags the input by the track time constant (about 225 ps at tt) and the shared switch opens about 70 ps after the edge. Each ramp crosses zero 0.13 ns before its edge, so the held values stay within about 1 mV and a gain difference between the channels reads as almost no timing difference. The timing difference (skew_ps, A less B) weighs the six held values with 1/8, -3/8, -1/2, 1/2, 3/8 and -1/8, which cancels each channel's offset and any drift common to both channels up to the second order. The track bandwidth is 1/(2 pi tau), with tau each channel's lag of the voltage across Cs behind the source, over the slope. The lag of a ramp through the path is the sum of its time constants, so it reads a little lower than a 20 % to 80 % step would (0.707 GHz here against 0.718 GHz from the former step testbench at tt).
+The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. A channel's aperture delay is the time from the falling edge of MCLK to the instant whose input it holds, with the held output's gain taken as one, which it is within the OTA's finite-gain error. It is about -150 ps, because the voltage across Cs lags the input by the track time constant (about 225 ps at tt) and the shared switch opens about 70 ps after the edge. Each ramp crosses zero 0.13 ns before its edge, so the held values stay within about 1 mV and a gain difference between the channels reads as almost no timing difference. The timing difference (skew_ps, A less B) weighs the six held values with 1/8, -3/8, -1/2, 1/2, 3/8 and -1/8, which cancels each channel's offset and any drift common to both channels up to the second order. The track bandwidth is 1/(2 pi tau), with tau each channel's lag of the voltage across Cs behind the source, over the slope. The lag of a ramp through the path is the sum of its time constants, so it reads a little lower than a 20 % to 80 % step would (0.704 GHz here against 0.718 GHz from the former step testbench at tt, on an earlier circuit).
 
 Both testbenches read once the channels have settled. The output common mode, which the switched-capacitor CMFB brings in by about half a cycle, and VCMT, which follows it, settle within about 200 ns of EN, and the track bandwidth follows VCMT through the gate drive of the top-plate switches. `make ti-windows` reads ti_timing's figures in four windows 100 ns apart (bench/ti_windows.sp). From 208.8 to 408.8 ns the worse channel's bandwidth rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps. Before the VCMT replica and the divider were made faster, the figures were read from 108.8 ns and the bandwidth sat up to 10 % from its settled value (doc/failures.rst, "Track bandwidth read before the interleaved mode had settled").
 
