@@ -118,9 +118,9 @@ power-corners: merged
 track-duty: merged
 	$(SIM) function settle --corner $(DATASHEET_CORNERS) --at duty=0.25,0.5 -j 2 --out build/track_duty
 
-# ti_timing's figures in four read windows 100 ns apart, every corner
-ti-windows: layout
-	signoff sim bench/blocks.toml ti_windows --corner $(DATASHEET_CORNERS) --samples 0 -j 4 --out build/ti_windows
+# ti_timing's figures read from three first edges 100 ns apart, every corner
+ti-windows: merged
+	$(SIM) ti_timing --corner $(DATASHEET_CORNERS) --at first=208.775e-9,308.775e-9,408.775e-9 --samples 0 -j 6 --out build/ti_windows
 
 # datasheet plots from fresh runs, outside CI
 # The layout picture is drawn narrower than by layout-plot, to keep it under 100 kB.

@@ -16,41 +16,46 @@ vesh ti_timing: sampling instant, margin to PH1E, channel timing difference and 
 vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
 ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
+* first read edge, channel A's
+* The read edges are A at first, first + 25 ns and first + 50 ns and B 12.5 ns after each. At 208.775 ns
+* the output common mode and VCMT have settled. Read 100 and 200 ns later, the bandwidth rises by
+* at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps (make ti-windows). The timing
+* difference moves by up to 0.31 ps from window to window, the testbench's resolution. first must
+* be one of channel A's hold edges, 33.775 ns + k 25 ns.
+.param first=208.775n
+.csparam first={first}
+
 * differential ramp of the full-scale peak slope at six read edges, signs + + - - + +
-* The read edges are A at 208.775, 233.775 and 258.775 ns and B at 221.275, 246.275 and 271.275 ns.
-* By then the output common mode and VCMT have settled. Read 100 and 200 ns later, the bandwidth
-* rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps (make ti-windows).
-* The timing difference moves by up to 0.25 ps from window to window, the testbench's resolution.
 * Each ramp runs from 7 ns before its edge, so the whole track sees it, and returns while neither
 * channel tracks. It crosses zero 0.13 ns before the edge, near the instant that the channels hold,
 * so the held values stay small and a gain difference between the channels adds almost nothing.
 .param cm=0.6 slope=45.5e6 lead=7n lag=1.5n zero=-0.13n
 .param low={slope*(lead + zero)/2} high={slope*(lag - zero)/2}
 vsp SP 0 pwl(0 {cm}
-+ 198n {cm} 201.775n {cm - low} 210.275n {cm + high}
-+ 214.275n {cm - low} 222.775n {cm + high}
-+ 226.775n {cm + low} 235.275n {cm - high}
-+ 239.275n {cm + low} 247.775n {cm - high}
-+ 251.775n {cm - low} 260.275n {cm + high}
-+ 264.275n {cm - low} 272.775n {cm + high})
++ {first-10.775n} {cm} {first-7n} {cm - low} {first+1.5n} {cm + high}
++ {first+5.5n} {cm - low} {first+14n} {cm + high}
++ {first+18n} {cm + low} {first+26.5n} {cm - high}
++ {first+30.5n} {cm + low} {first+39n} {cm - high}
++ {first+43n} {cm - low} {first+51.5n} {cm + high}
++ {first+55.5n} {cm - low} {first+64n} {cm + high})
 vsn SN 0 pwl(0 {cm}
-+ 198n {cm} 201.775n {cm + low} 210.275n {cm - high}
-+ 214.275n {cm + low} 222.775n {cm - high}
-+ 226.775n {cm - low} 235.275n {cm + high}
-+ 239.275n {cm - low} 247.775n {cm + high}
-+ 251.775n {cm + low} 260.275n {cm - high}
-+ 264.275n {cm + low} 272.775n {cm - high})
++ {first-10.775n} {cm} {first-7n} {cm + low} {first+1.5n} {cm - high}
++ {first+5.5n} {cm + low} {first+14n} {cm - high}
++ {first+18n} {cm - low} {first+26.5n} {cm + high}
++ {first+30.5n} {cm - low} {first+39n} {cm + high}
++ {first+43n} {cm + low} {first+51.5n} {cm - high}
++ {first+55.5n} {cm + low} {first+64n} {cm - high})
 
 * breakpoints every 50 ps for 0.3 ns from each read edge, so that the time step stays short while
 * the switches open. Without them the channel difference read from -0.9 to 2.7 ps from one window
 * to the next at ss_cold, at the default truncation-error factor and at 14 alike.
 vbreak BREAK 0 pwl(0 0
-+ 208.775n 0 208.825n 1 208.875n 0 208.925n 1 208.975n 0 209.025n 1 209.075n 0
-+ 221.275n 1 221.325n 0 221.375n 1 221.425n 0 221.475n 1 221.525n 0 221.575n 1
-+ 233.775n 0 233.825n 1 233.875n 0 233.925n 1 233.975n 0 234.025n 1 234.075n 0
-+ 246.275n 1 246.325n 0 246.375n 1 246.425n 0 246.475n 1 246.525n 0 246.575n 1
-+ 258.775n 0 258.825n 1 258.875n 0 258.925n 1 258.975n 0 259.025n 1 259.075n 0
-+ 271.275n 1 271.325n 0 271.375n 1 271.425n 0 271.475n 1 271.525n 0 271.575n 1)
++ {first} 0 {first+0.05n} 1 {first+0.1n} 0 {first+0.15n} 1 {first+0.2n} 0 {first+0.25n} 1 {first+0.3n} 0
++ {first+12.5n} 1 {first+12.55n} 0 {first+12.6n} 1 {first+12.65n} 0 {first+12.7n} 1 {first+12.75n} 0 {first+12.8n} 1
++ {first+25n} 0 {first+25.05n} 1 {first+25.1n} 0 {first+25.15n} 1 {first+25.2n} 0 {first+25.25n} 1 {first+25.3n} 0
++ {first+37.5n} 1 {first+37.55n} 0 {first+37.6n} 1 {first+37.65n} 0 {first+37.7n} 1 {first+37.75n} 0 {first+37.8n} 1
++ {first+50n} 0 {first+50.05n} 1 {first+50.1n} 0 {first+50.15n} 1 {first+50.2n} 0 {first+50.25n} 1 {first+50.3n} 0
++ {first+62.5n} 1 {first+62.55n} 0 {first+62.6n} 1 {first+62.65n} 0 {first+62.7n} 1 {first+62.75n} 0 {first+62.8n} 1)
 rbreak BREAK 0 1k
 
 * truncation-error factor of 14, twice the default
@@ -64,12 +69,19 @@ rbreak BREAK 0 1k
 + @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth]
 
 .control
-* no step limit while the circuit starts up, then 100 ps, given as the time step, from 195 ns
+* no step limit while the circuit starts up, then 100 ps, given as the time step, from 13.775 ns
+* before the first read edge, or from 195 ns if that is sooner, to the last read
+* Without a limit up to 295 ns, tt stopped near 290 ns with a time step too small on IREF.
 * A tmax set between stop and resume would not reach the resumed run, but nostepsizelimit does.
 * delete all clears the stop, which would otherwise halt resume at once.
+let t_limit = first - 13.775e-9
+if t_limit > 195e-9
+  let t_limit = 195e-9
+end
+let t_end = first + 72.825e-9
 set nostepsizelimit
-stop when time > 195n
-tran 100p 281.6n uic
+stop when time > $&t_limit
+tran 100p $&t_end uic
 unset nostepsizelimit
 delete all
 resume
@@ -90,7 +102,7 @@ let lag = vector(6)
 let margin = 1
 let k = 0
 while k < 6
-  let edge = 208.775e-9 + k*12.5e-9
+  let edge = first + k*12.5e-9
   let t_vth = edge - 0.5e-9
   let t_lag = edge - 0.2e-9
   let t_read = edge + 10e-9

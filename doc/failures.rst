@@ -347,7 +347,7 @@ So the bandwidths of the whole run named in the README before this change were r
 
 Cause. VCMT's replica ran at 30 uA behind about 10 kohm with 4 pF, a time constant near 40 ns. The top plates take charge from VCMT at each track start in proportion to the distance of the output common mode from the input's, and the switched-capacitor CMFB brings the output common mode in by about half a cycle. The CMFB's refresh charge, drawn from VCMO, held the 60 kohm divider's taps, and with them the booster references, off by tens of millivolts for over 300 ns. In a probe run of the ti_timing fixture to 500 ns at tt, VCMT 0.5 ns before each edge still rose by 0.3 mV from 408 to 458 ns.
 
-Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.11 mW more at tt. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` reads ti_timing's figures in the four windows on the final circuit and solver settings. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0008 GHz at tt, 0.0024 GHz at ss_hot, 0.0014 GHz at ss_cold and 0.0002 GHz at ff_cold, and the margin moves by at most 0.1 ps. From 208.8 ns on, the nominal timing difference reads -0.31 to -0.30 ps at tt, -0.020 to -0.015 ps at ss_hot, 0.017 to 0.265 ps at ss_cold and -0.200 ps at ff_cold, which is the testbench's resolution (see below). The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
+Fix. The replica now runs at 90 uA behind 2.8 kohm and the divider at 60 uA and 20 kohm, 0.11 mW more at tt. In the same probe run VCMT then comes within about 1 mV of its final value by 183 ns, and each channel's output common mode within 1.3 mV by 258 ns. A replica three times as fast with 2 pF instead of 4 pF settled no sooner, because VCMT follows the output common mode, which the CMFB sets, and the CMFB is in the drawn core. ti_timing and ti_staircase now read from 208.8 ns. ``make ti-windows`` runs ti_timing itself with its first read edge (the parameter first) at 208.8, 308.8 and 408.8 ns. Its no-limit start-up still ends at 195 ns at most, because a run without a limit up to 295 ns stopped at tt near 290 ns with a time step too small on IREF. From 208.8 to 408.8 ns the worse bandwidth rises by 0.0009 GHz at tt, 0.0024 GHz at ss_hot, 0.0010 GHz at ss_cold and 0.0002 GHz at ff_cold, and the margin moves by at most 0.1 ps. The nominal timing difference reads -0.33 to -0.32 ps at tt, -0.028 to -0.015 ps at ss_hot, 0.023 to 0.329 ps at ss_cold and -0.226 to -0.225 ps at ff_cold, which is the testbench's resolution (see below). The reset residue at ss_cold stays unmet once settled (see "Reset residue of the quarter-period track").
 
 ti_timing now runs at ngspice's default reltol with a truncation-error factor of 14, and ti_staircase at the defaults, because the reset residue lies near its limit. Both start up with no step limit and take a 100 ps limit from 195 ns. A start-up at loose settings followed by read edges at the defaults was tried first, with ``stop when``, ``option`` and ``resume``, but ngspice 45 keeps the tolerances in force when ``tran`` starts, through a ``resume``. The variable ``nostepsizelimit`` is read again, which is how the step limit changes at 195 ns. Looser tolerances failed on the mismatch samples. At reltol 3e-3 and a factor of 30, 5 of the 32 mismatch samples (tt samples 1 and 15, ss_cold samples 4, 6 and 15) stopped near 116 ns with a time step too small on IREF in the CI run of commit a573562, and one (tt sample 15) still did with a 100 ps limit from time zero. At the default reltol and a factor of 30, tt sample 6 stopped the same way. With a factor of 14 every one of the 34 runs at tt and ss_cold completed, with and without the step limit in the start-up (``signoff sim signoff/vesh.toml ti_timing --corner tt,ss_cold --samples 16 -j 8`` on each deck). Without it a run took 41 s of run time against 52 s, eight runs sharing the machine. Against the defaults with a 100 ps step limit, read on the four-window copy, the settings now in use read the bandwidth within 0.0013 GHz and the margin within 2.0 ps at tt and ss_cold. The nominal timing difference, though, is a difference of held values of about 1 mV taken at the ramp's 45.5 uV a picosecond, and it depends on how finely the transient steps through the instants at which the switches open. With the factor of 14, the four-window copy read it at -0.72 and 2.71 ps in the second and third windows at ss_cold (``make ti-windows``), and at the default factor a copy read -0.87 ps in the second window at ss_cold. A pulse source on a node of its own now puts a breakpoint every 50 ps for 0.3 ns from each read edge, which holds the time step short there. With it the four-window copy at the factor of 14 reads 0.018 to 0.023 ps over the last three windows at ss_cold and -0.31 to -0.30 ps at tt, against 0.002 to 0.005 ps at tt at the default factor without the breakpoints, so the testbench resolves the nominal difference to about 0.3 ps.
 

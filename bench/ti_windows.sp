@@ -1,223 +1,0 @@
-vesh ti_windows: the ti_timing figures read in four windows 100 ns apart, to show when they settle
-.include ../netlist/bootstrap_switch.spice
-.include ../netlist/sampler.spice
-.include ../netlist/bias_gen.spice
-.include ../netlist/clock_gen.spice
-.include ../netlist/ota_core.spice
-.include ../netlist/switched_core.spice
-.include ../netlist/sample_switch.spice
-.include ../netlist/ti_clock.spice
-.include ../netlist/vesh_ti.spice
-.include ti_fixture.inc
-
-* master clock, falling edges at 8.775 ns + k 12.5 ns
-* EN rises before the first rising edge, so channel A holds first at 33.775 ns and channel B at
-* 46.275 ns. Each channel's first hold charges its bootstrap capacitors.
-vck CK 0 pulse(0 {vdd} 2.5n 50p 50p 6.2n 12.5n)
-ven EN 0 pwl(0 0 1.5n 0 1.55n {vdd})
-
-* the ti_timing ramps, repeated for read windows from 108.775, 208.775, 308.775 and 408.775 ns
-* Each window is eight MCLK periods after the last, so channel A reads first in every window, and
-* the source returns to the common mode between windows, 1 ns after the last edge's read.
-.param cm=0.6 slope=45.5e6 lead=7n lag=1.5n zero=-0.13n
-.param low={slope*(lead + zero)/2} high={slope*(lag - zero)/2}
-vsp SP 0 pwl(0 {cm}
-+ 98n {cm} 101.775n {cm - low} 110.275n {cm + high}
-+ 114.275n {cm - low} 122.775n {cm + high} 126.775n {cm + low}
-+ 135.275n {cm - high} 139.275n {cm + low} 147.775n {cm - high}
-+ 151.775n {cm - low} 160.275n {cm + high} 164.275n {cm - low}
-+ 172.775n {cm + high} 182.5n {cm + high} 183.5n {cm}
-+ 198n {cm} 201.775n {cm - low} 210.275n {cm + high}
-+ 214.275n {cm - low} 222.775n {cm + high} 226.775n {cm + low}
-+ 235.275n {cm - high} 239.275n {cm + low} 247.775n {cm - high}
-+ 251.775n {cm - low} 260.275n {cm + high} 264.275n {cm - low}
-+ 272.775n {cm + high} 282.5n {cm + high} 283.5n {cm}
-+ 298n {cm} 301.775n {cm - low} 310.275n {cm + high}
-+ 314.275n {cm - low} 322.775n {cm + high} 326.775n {cm + low}
-+ 335.275n {cm - high} 339.275n {cm + low} 347.775n {cm - high}
-+ 351.775n {cm - low} 360.275n {cm + high} 364.275n {cm - low}
-+ 372.775n {cm + high} 382.5n {cm + high} 383.5n {cm}
-+ 398n {cm} 401.775n {cm - low} 410.275n {cm + high}
-+ 414.275n {cm - low} 422.775n {cm + high} 426.775n {cm + low}
-+ 435.275n {cm - high} 439.275n {cm + low} 447.775n {cm - high}
-+ 451.775n {cm - low} 460.275n {cm + high} 464.275n {cm - low}
-+ 472.775n {cm + high} 482.5n {cm + high} 483.5n {cm})
-vsn SN 0 pwl(0 {cm}
-+ 98n {cm} 101.775n {cm + low} 110.275n {cm - high}
-+ 114.275n {cm + low} 122.775n {cm - high} 126.775n {cm - low}
-+ 135.275n {cm + high} 139.275n {cm - low} 147.775n {cm + high}
-+ 151.775n {cm + low} 160.275n {cm - high} 164.275n {cm + low}
-+ 172.775n {cm - high} 182.5n {cm - high} 183.5n {cm}
-+ 198n {cm} 201.775n {cm + low} 210.275n {cm - high}
-+ 214.275n {cm + low} 222.775n {cm - high} 226.775n {cm - low}
-+ 235.275n {cm + high} 239.275n {cm - low} 247.775n {cm + high}
-+ 251.775n {cm + low} 260.275n {cm - high} 264.275n {cm + low}
-+ 272.775n {cm - high} 282.5n {cm - high} 283.5n {cm}
-+ 298n {cm} 301.775n {cm + low} 310.275n {cm - high}
-+ 314.275n {cm + low} 322.775n {cm - high} 326.775n {cm - low}
-+ 335.275n {cm + high} 339.275n {cm - low} 347.775n {cm + high}
-+ 351.775n {cm + low} 360.275n {cm - high} 364.275n {cm + low}
-+ 372.775n {cm - high} 382.5n {cm - high} 383.5n {cm}
-+ 398n {cm} 401.775n {cm + low} 410.275n {cm - high}
-+ 414.275n {cm + low} 422.775n {cm - high} 426.775n {cm - low}
-+ 435.275n {cm + high} 439.275n {cm - low} 447.775n {cm + high}
-+ 451.775n {cm + low} 460.275n {cm - high} 464.275n {cm + low}
-+ 472.775n {cm - high} 482.5n {cm - high} 483.5n {cm})
-
-* breakpoints every 50 ps for 0.3 ns from each read edge, so that the time step stays short while
-* the switches open. Without them the channel difference read from -0.9 to 2.7 ps from one window
-* to the next at ss_cold, at the default truncation-error factor and at 14 alike.
-vbreak BREAK 0 pwl(0 0
-+ 108.775n 0 108.825n 1 108.875n 0 108.925n 1 108.975n 0 109.025n 1 109.075n 0
-+ 121.275n 1 121.325n 0 121.375n 1 121.425n 0 121.475n 1 121.525n 0 121.575n 1
-+ 133.775n 0 133.825n 1 133.875n 0 133.925n 1 133.975n 0 134.025n 1 134.075n 0
-+ 146.275n 1 146.325n 0 146.375n 1 146.425n 0 146.475n 1 146.525n 0 146.575n 1
-+ 158.775n 0 158.825n 1 158.875n 0 158.925n 1 158.975n 0 159.025n 1 159.075n 0
-+ 171.275n 1 171.325n 0 171.375n 1 171.425n 0 171.475n 1 171.525n 0 171.575n 1
-+ 208.775n 0 208.825n 1 208.875n 0 208.925n 1 208.975n 0 209.025n 1 209.075n 0
-+ 221.275n 1 221.325n 0 221.375n 1 221.425n 0 221.475n 1 221.525n 0 221.575n 1
-+ 233.775n 0 233.825n 1 233.875n 0 233.925n 1 233.975n 0 234.025n 1 234.075n 0
-+ 246.275n 1 246.325n 0 246.375n 1 246.425n 0 246.475n 1 246.525n 0 246.575n 1
-+ 258.775n 0 258.825n 1 258.875n 0 258.925n 1 258.975n 0 259.025n 1 259.075n 0
-+ 271.275n 1 271.325n 0 271.375n 1 271.425n 0 271.475n 1 271.525n 0 271.575n 1
-+ 308.775n 0 308.825n 1 308.875n 0 308.925n 1 308.975n 0 309.025n 1 309.075n 0
-+ 321.275n 1 321.325n 0 321.375n 1 321.425n 0 321.475n 1 321.525n 0 321.575n 1
-+ 333.775n 0 333.825n 1 333.875n 0 333.925n 1 333.975n 0 334.025n 1 334.075n 0
-+ 346.275n 1 346.325n 0 346.375n 1 346.425n 0 346.475n 1 346.525n 0 346.575n 1
-+ 358.775n 0 358.825n 1 358.875n 0 358.925n 1 358.975n 0 359.025n 1 359.075n 0
-+ 371.275n 1 371.325n 0 371.375n 1 371.425n 0 371.475n 1 371.525n 0 371.575n 1
-+ 408.775n 0 408.825n 1 408.875n 0 408.925n 1 408.975n 0 409.025n 1 409.075n 0
-+ 421.275n 1 421.325n 0 421.375n 1 421.425n 0 421.475n 1 421.525n 0 421.575n 1
-+ 433.775n 0 433.825n 1 433.875n 0 433.925n 1 433.975n 0 434.025n 1 434.075n 0
-+ 446.275n 1 446.325n 0 446.375n 1 446.425n 0 446.475n 1 446.525n 0 446.575n 1
-+ 458.775n 0 458.825n 1 458.875n 0 458.925n 1 458.975n 0 459.025n 1 459.075n 0
-+ 471.275n 1 471.325n 0 471.375n 1 471.425n 0 471.475n 1 471.525n 0 471.575n 1)
-rbreak BREAK 0 1k
-
-* truncation-error factor of 14, twice the default
-* At reltol 3e-3, or at a factor of 30, one to five of the 32 mismatch samples stopped with a time
-* step too small on IREF.
-.option method=gear klu trtol=14
-.save v(vdd) v(sp) v(sn) v(mclk) v(xdut.xshared.sg) v(xdut.ph1e_a) v(xdut.ph1e_b) v(xdut.vcmt)
-+ v(outap) v(outan) v(outbp) v(outbn)
-+ v(xdut.xchana.xp) v(xdut.xchana.xn) v(xdut.tpa) v(xdut.tna)
-+ v(xdut.xchanb.xp) v(xdut.xchanb.xn) v(xdut.tpb) v(xdut.tnb)
-+ @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth]
-
-.control
-* no step limit while the circuit starts up, then 100 ps, given as the time step, from 195 ns
-* A tmax set between stop and resume would not reach the resumed run, but nostepsizelimit does.
-* delete all clears the stop, which would otherwise halt resume at once.
-set nostepsizelimit
-stop when time > 195n
-tran 100p 481.6n uic
-unset nostepsizelimit
-delete all
-resume
-let half = vecmax(v(vdd))/2
-let source = v(sp) - v(sn)
-let out_a = v(outap) - v(outan)
-let out_b = v(outbp) - v(outbn)
-let cs_a = v(xdut.xchana.xp) - v(xdut.tpa) - v(xdut.xchana.xn) + v(xdut.tna)
-let cs_b = v(xdut.xchanb.xp) - v(xdut.tpb) - v(xdut.xchanb.xn) + v(xdut.tnb)
-
-* each read edge, channels A and B in turn
-* The margin is taken where the shared gate and the tracking channel's PH1E pass VCMT plus the
-* threshold of its top-plate switch, read 0.5 ns before the edge, because both switches are NMOS
-* with their sources at VCMT. The lag of the voltage across Cs behind the source is read 0.2 ns
-* before the edge, while the shared switch still conducts.
-foreach n 1 2 3 4
-  let window = 8.775e-9 + $n*100e-9
-  echo "read window $n from $&window s"
-  let held = vector(6)
-  let lag = vector(6)
-  let margin = 1
-  let k = 0
-  while k < 6
-    let edge = window + k*12.5e-9
-    let t_vth = edge - 0.5e-9
-    let t_lag = edge - 0.2e-9
-    let t_read = edge + 10e-9
-    let from = edge - 1e-9
-    if k % 2 = 0
-      meas tran vth find @n.xdut.xchana.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
-      meas tran out find out_a at=$&t_read
-      meas tran across find cs_a at=$&t_lag
-    else
-      meas tran vth find @n.xdut.xchanb.xsamp.xtopp.nsg13_lv_nmos[vth] at=$&t_vth
-      meas tran out find out_b at=$&t_read
-      meas tran across find cs_b at=$&t_lag
-    end
-    meas tran input find source at=$&t_lag
-    meas tran vcmt find v(xdut.vcmt) at=$&t_vth
-    let level = vcmt + vth
-    meas tran t_mclk when v(mclk)=$&half fall=1 from=$&from
-    meas tran t_shared when v(xdut.xshared.sg)=$&level fall=1 from=$&from
-    if k % 2 = 0
-      meas tran t_ph1e when v(xdut.ph1e_a)=$&level fall=1 from=$&from
-    else
-      meas tran t_ph1e when v(xdut.ph1e_b)=$&level fall=1 from=$&from
-    end
-    let shared_ps = (t_shared - t_mclk)*1e12
-    let ph1e_ps = (t_ph1e - t_mclk)*1e12
-    let gap = t_ph1e - t_shared
-    if gap < margin
-      let margin = gap
-    end
-    let held[k] = out
-    let lag[k] = input - across
-    let edge_ns = edge*1e9
-    *echo "edge $&edge_ns ns: VCMT $&vcmt V, level $&level V, shared gate $&shared_ps ps and PH1E $&ph1e_ps ps after MCLK, held $&out V"
-    unlet vth
-    unlet out
-    unlet across
-    unlet input
-    unlet vcmt
-    unlet t_mclk
-    unlet t_shared
-    unlet t_ph1e
-    let k = k + 1
-  end
-
-  * aperture delay of each channel, from the falling edge of MCLK at the source to the instant
-  * whose input the channel holds, and its track time constant
-  * Each channel's signs + - + cancel its offset and any linear drift. The held output's gain is
-  * taken as one, which it is within the OTA's finite-gain error of about 1e-4.
-  let slope = 45.5e6
-  let zero = -0.13e-9
-  let aperture_a_ps = (zero + ((held[0] + held[4])/2 - held[2])/(2*slope))*1e12
-  let aperture_b_ps = (zero + ((held[1] + held[5])/2 - held[3])/(2*slope))*1e12
-  let tau_a_ps = ((lag[0] + lag[4])/2 - lag[2])/(2*slope)*1e12
-  let tau_b_ps = ((lag[1] + lag[5])/2 - lag[3])/(2*slope)*1e12
-
-  * timing difference from all six edges
-  * The weights cancel each channel's offset, and any drift common to both channels up to its
-  * second order.
-  let weight = vector(6)
-  let weight[0] = 0.125
-  let weight[1] = -0.375
-  let weight[2] = -0.5
-  let weight[3] = 0.5
-  let weight[4] = 0.375
-  let weight[5] = -0.125
-  let skew_ps = mean(weight*held)*length(held)/slope*1e12
-  let skew_abs_ps = abs(skew_ps)
-  let margin_ps = margin*1e12
-  let bw_a_ghz = 1e3/(2*pi*tau_a_ps)
-  let bw_b_ghz = 1e3/(2*pi*tau_b_ps)
-  let bw_ghz = bw_a_ghz
-  if bw_b_ghz < bw_ghz
-    let bw_ghz = bw_b_ghz
-  end
-  echo "track time constants: A $&tau_a_ps ps, B $&tau_b_ps ps"
-  echo "aperture_a_ps_$n = $&aperture_a_ps"
-  echo "aperture_b_ps_$n = $&aperture_b_ps"
-  echo "skew_ps_$n = $&skew_ps"
-  echo "skew_abs_ps_$n = $&skew_abs_ps"
-  echo "margin_ps_$n = $&margin_ps"
-  echo "bw_a_ghz_$n = $&bw_a_ghz"
-  echo "bw_b_ghz_$n = $&bw_b_ghz"
-  echo "bw_ghz_$n = $&bw_ghz"
-end
-.endc
-.end

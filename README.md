@@ -146,7 +146,7 @@ The interleaved testbenches use bench/ti_fixture.inc (sources, loads and vesh_ti
 
 The margin is taken at the crossing of VCMT plus the tracking channel's top-plate threshold (read from the device 0.5 ns before the edge) by both the shared gate and PH1E. Both are NMOS switches with their sources at VCMT, so each opens as its gate passes that level. A channel's aperture delay is the time from the falling edge of MCLK to the instant whose input it holds, with the held output's gain taken as one, which it is within the OTA's finite-gain error. It is about -150 ps, because the voltage across Cs lags the input by the track time constant (about 225 ps at tt) and the shared switch opens about 70 ps after the edge. Each ramp crosses zero 0.13 ns before its edge, so the held values stay within about 1 mV and a gain difference between the channels reads as almost no timing difference. The timing difference (skew_ps, A less B) weighs the six held values with 1/8, -3/8, -1/2, 1/2, 3/8 and -1/8, which cancels each channel's offset and any drift common to both channels up to the second order. The track bandwidth is 1/(2 pi tau), with tau each channel's lag of the voltage across Cs behind the source, over the slope. The lag of a ramp through the path is the sum of its time constants, so it reads a little lower than a 20 % to 80 % step would (0.704 GHz here against 0.718 GHz from the former step testbench at tt, on an earlier circuit).
 
-Both testbenches read once the channels have settled. The output common mode, which the switched-capacitor CMFB brings in by about half a cycle, and VCMT, which follows it, settle within about 200 ns of EN, and the track bandwidth follows VCMT through the gate drive of the top-plate switches. `make ti-windows` reads ti_timing's figures in four windows 100 ns apart (bench/ti_windows.sp). From 208.8 to 408.8 ns the worse channel's bandwidth rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps. Before the VCMT replica and the divider were made faster, the figures were read from 108.8 ns and the bandwidth sat up to 10 % from its settled value (doc/failures.rst, "Track bandwidth read before the interleaved mode had settled").
+Both testbenches read once the channels have settled. The output common mode, which the switched-capacitor CMFB brings in by about half a cycle, and VCMT, which follows it, settle within about 200 ns of EN, and the track bandwidth follows VCMT through the gate drive of the top-plate switches. `make ti-windows` runs ti_timing with its first read edge (the parameter first) at 208.8, 308.8 and 408.8 ns. From 208.8 to 408.8 ns the worse channel's bandwidth rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps. Before the VCMT replica and the divider were made faster, the figures were read from 108.8 ns and the bandwidth sat up to 10 % from its settled value (doc/failures.rst, "Track bandwidth read before the interleaved mode had settled").
 
 The figures below come from the whole CI run named under Results (commit de7aa52), with the OTA core extracted and the rest from its schematic.
 
@@ -214,7 +214,7 @@ make test
 signoff sim signoff/vesh.toml settle --corner tt
 ```
 
-`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, `make headroom` prints the least margin of VDS over the saturation voltage among the OTA devices at ss_cold with the outputs swept over 0.37 to 0.77 V (on the schematic, because extraction renumbers the devices), `make psrr` reads the supply rejection of the held output on five mismatch samples at tt and at every corner, `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run, `make track-duty` runs the function and settle testbenches with CLK high for a quarter and for half of the period at every corner (doc/corners.rst, "Quarter-period track"), and `make ti-windows` reads ti_timing's figures in four windows 100 ns apart at every corner, to show that they have settled (see Interleaved mode).
+`make switch` and `make clock` run the bootstrap switch and clock generator testbenches at every corner, `make headroom` prints the least margin of VDS over the saturation voltage among the OTA devices at ss_cold with the outputs swept over 0.37 to 0.77 V (on the schematic, because extraction renumbers the devices), `make psrr` reads the supply rejection of the held output on five mismatch samples at tt and at every corner, `make crossings` runs each block's shortest testbench at the corner crossings of doc/corners.rst, which CI does not run, `make track-duty` runs the function and settle testbenches with CLK high for a quarter and for half of the period at every corner (doc/corners.rst, "Quarter-period track"), and `make ti-windows` runs ti_timing with its read edges 100 and 200 ns later at every corner, to show that its figures have settled (see Interleaved mode).
 
 ## Documents
 
