@@ -302,7 +302,7 @@ The netlists, the settling plot, the configuration, the lock and the pending lis
      - CI's CPU time differs by more than two times between machines of one kind. At 210 CPU minutes a 2-core machine needs 80 to 105 minutes of CI's 120 before the interleaved benches are added.
      - serious
      - CI's cost is stated in yardsticks, CPU seconds over those of one fixed single-threaded ngspice run measured in the same session, and held at 350 with the interleaved mode in. The planted model fault names a project row whose testbench makes the model's block runs alone, the start-up testbench stops at 750 ns, and the long transients use the KLU solver. A faster VCMT replica and divider let the SFDR record start at the eighth sample and the interleaved timing be read settled by 208.8 ns, the small-signal testbenches take their step limit only in the last 100 ns, and ti_order runs at loose tolerances.
-     - the clean-clone run's CPU time and yardstick, stated in the README; about 328 yardsticks against 350 in the run of commit de7aa52, met, with the aim of 300 not reached (doc/failures.rst, "Final CI cost")
+     - the clean-clone run's CPU time and yardstick, stated in the README; about 320 yardsticks against 350 in the run of commit b4fb12b (328 in that of de7aa52), met, with the aim of 300 not reached (doc/failures.rst, "Final CI cost")
    * - N2
      - The first four to six held samples of the sfdr record carry a decaying, signal-following error (208 uV at ss_hot, 124 uV at tt), which sets the SFDR at tt and the model's agreement.
      - serious

@@ -38,7 +38,7 @@ In vesh_th the far ends of the top-plate switches (TPS, TNS) are tied to VCMT. I
 
 ## Results
 
-Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit de7aa52 with an empty HOME. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS for signoff/ota_core.toml and SIGNOFF OPEN for signoff/vesh.toml. Every row of the specification is met at every corner, and the two rows left open are rows of the interleaved mode that signoff/pending lists (see Interleaved mode).
+Every figure below comes from the extracted OTA core, with the rest of the circuit from its schematic, in the whole `signoff run signoff/vesh.toml` of 26 December 2026 that `bash .ci/run` made on a clean clone of commit b4fb12b with an empty HOME. A run of commit de7aa52, before ti_timing took its first read edge as a parameter, read every figure the same. The model's rows come from the behavioural model, parameterised at each corner from block runs on the same extracted core. The OTA core is simulated from the capacitance-only netlist that signoff extracts from build/gds/ota_core.gds, with its parallel fingers merged (see Layout). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -20 C) and ff_cold (1.26 V, -20 C), and the worst column gives the worst corner's figure. The verdict of that run is SIGNOFF PASS for signoff/ota_core.toml and SIGNOFF OPEN for signoff/vesh.toml. Every row of the specification is met at every corner, and the two rows left open are rows of the interleaved mode that signoff/pending lists (see Interleaved mode).
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Before those changes, bias_gen moved out of switched_core into the top cells and
 
 Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.9 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, with 300 as the aim. The whole `bash .ci/run` of commit de7aa52 took 904 s (15.1 minutes) on 8 cores and 6036 s of CPU time (6010 + 27 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running). The yardstick read 17.9 and 18.1 s just before the run and 18.8 and 18.7 s just after it (mean 18.4 s), so the run cost about 328 yardsticks, between 321 and 337 over the four readings. That meets the budget of 350 and misses the aim of 300. A run of commit b509544 earlier in the same session took 7830 s of CPU time with the yardstick at 19.9 s, about 393 yardsticks, while other simulations shared the machine. On a 2-core machine the CPU time alone comes to about 50 minutes. The largest parts are sfdr (nine runs, about 1470 s of run time), ti_timing (36 runs, about 1440 s) and the model testbench (four runs, about 850 s, with two simulations at a time). doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts and what each testbench costs.
+CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, with 300 as the aim. The whole `bash .ci/run` of commit b4fb12b took 906 s (15.1 minutes) on 8 cores and 6038 s of CPU time (6011 + 27 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running). The yardstick read 19.5 and 20.2 s just before the run and 18.1 and 17.7 s just after it (mean 18.9 s), so the run cost about 320 yardsticks, between 299 and 341 over the four readings. The run of commit de7aa52 before it took 904 s and 6036 s, with the yardstick at 17.9, 18.1, 18.8 and 18.7 s, about 328 yardsticks. That meets the budget of 350 and misses the aim of 300. A run of commit b509544 earlier in the same session took 7830 s of CPU time with the yardstick at 19.9 s, about 393 yardsticks, while other simulations shared the machine. On a 2-core machine the CPU time alone comes to about 50 minutes. The largest parts are sfdr (nine runs, about 1470 s of run time), ti_timing (36 runs, about 1440 s) and the model testbench (four runs, about 850 s, with two simulations at a time). doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts and what each testbench costs.
 
 ## Ports
 
@@ -148,7 +148,7 @@ The margin is taken at the crossing of VCMT plus the tracking channel's top-plat
 
 Both testbenches read once the channels have settled. The output common mode, which the switched-capacitor CMFB brings in by about half a cycle, and VCMT, which follows it, settle within about 200 ns of EN, and the track bandwidth follows VCMT through the gate drive of the top-plate switches. `make ti-windows` runs ti_timing with its first read edge (the parameter first) at 208.8, 308.8 and 408.8 ns. From 208.8 to 408.8 ns the worse channel's bandwidth rises by at most 0.0024 GHz (ss_hot) and the margin moves by at most 0.1 ps. Before the VCMT replica and the divider were made faster, the figures were read from 108.8 ns and the bandwidth sat up to 10 % from its settled value (doc/failures.rst, "Track bandwidth read before the interleaved mode had settled").
 
-The figures below come from the whole CI run named under Results (commit de7aa52), with the OTA core extracted and the rest from its schematic.
+The figures below come from the whole CI run named under Results (commit b4fb12b), with the OTA core extracted and the rest from its schematic.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
