@@ -55,7 +55,7 @@ Ports
    * - OUTP, OUTN
      - output
      - held sample, zero differential in track
-     - VCMO (VDD/2) and 0.2 V a side at full scale, 0.5 pF load a side
+     - VCMO (VDD/2) at an input common mode of 0.6 V, and 0.2 V a side at full scale, 0.5 pF load a side
    * - CLK
      - input
      - sample clock, high tracks, the falling edge holds
@@ -129,9 +129,9 @@ Normal operation
 
 Hold EN high, drive 50 uA into IREF, set TRIM1:0 to 10 and run CLK at 40 MHz. Drive INP and INN from a 100 ohm differential source at a common mode of 0.6 V, and read OUTP and OUTN between 10 ns after each falling edge of CLK and the next rising edge. Every figure below is specified for a load of 0.5 pF cap_cmim on each output (18.2 um by 18.2 um), which stands for your converter's DAC. The flip-around stage has unity gain, so the held differential output equals the sampled differential input less the offset.
 
-The output common mode is VCMO, at VDD/2, so at 1.14 V the outputs swing from 0.37 V to 0.77 V at full scale.
+At an input common mode of 0.6 V the output common mode is VCMO, at VDD/2, so at 1.14 V the outputs swing from 0.37 V to 0.77 V at full scale.
 
-The input common mode may lie anywhere from 0.425 V to 0.95 V. Over that range the full-scale step error 10 ns after the hold edge stays within 0.39 mV and the held staircase error within 1.56 mV at all four corners (bench/input_cm.sp, ``make input-cm``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic). The low edge lies between 0.40 V and 0.425 V and is set by settling at ss_hot (0.43 mV at 0.40 V). No high edge was found up to 0.95 V, the last value swept, but keep each input within the supply: at 0.95 V the positive peak of a full-scale input is 1.15 V. The OTA's input common mode in hold moves by about -0.75 V per volt of input common mode, from 0.65 V at 0.40 V to 0.35 V at 0.80 V at tt.
+The input common mode may lie anywhere from 0.425 V to 0.95 V. Over that range the full-scale step error 10 ns after the hold edge stays within 0.39 mV and the held staircase error within 1.56 mV at all four corners (bench/input_cm.sp, ``make input-cm``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic). The held output common mode moves with the input common mode. At 0.425 V and at 0.95 V it is more than 10 mV from VCMO at every corner, so the start-up rule below is not met there. The low edge lies between 0.40 V and 0.425 V and is set by settling at ss_hot (0.43 mV at 0.40 V). No high edge was found up to 0.95 V, the last value swept, but keep each input within the supply: at 0.95 V the positive peak of a full-scale input is 1.15 V. The OTA's input common mode in hold moves by about -0.75 V per volt of input common mode, from 0.65 V at 0.40 V to 0.35 V at 0.80 V at tt.
 
 Your driver sees the sampled capacitance and a kick at each track edge, when the bottom plates, still at the last held sample, connect to the inputs. The table comes from bench/kickback.sp (``make kickback``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic) with the 100 ohm differential source at DC and the previous sample at the opposite full scale. The sampled capacitance is the charge drawn through each 50 ohm over one track phase, less that of a track phase after a sample at the same level, divided by the change in the bottom plate's starting voltage. Times are counted from CLK rising through VDD/2.
 
@@ -174,7 +174,7 @@ The untrimmed offset at the held output is the 3-sigma spread of 10 mismatch sam
 Enable, trim and start-up
 -------------------------
 
-EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. The supply current is then at most 0.067 uA (ss_hot), extrapolated to no testbench shunts. While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
+EN low shunts IREF to VSS, turns off every bias current and the VCMO divider, and holds the clock generator in track. With CLK held static the supply current is then at most 0.067 uA at the four corners (ss_hot), extrapolated to no testbench shunts. Fast transistors at 85 C, which those corners leave out, leak over ten times as much (doc/corners.rst, "Corner crossings"). While EN is low the current from your reference flows to VSS, and the IREF pin stays at least 1.10 V below VDD (ss_cold).
 
 TRIM1:0 scales the OTA's tail, sink and load currents together, to 75 % (00), 87.5 % (01), 100 % (10) and 112.5 % (11). The currents follow their code's ratio to code 10 within 0.98 % at every corner (ss_cold, against the trim_ratio row's 3 %), by ``signoff sim signoff/vesh.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit e379547. With the faster VCMT replica and reference divider, the CI run named under Electrical characteristics reads them within 0.81 % (ss_cold) against the row's 2.5 %. VCMT does not follow the code. A copy of the trim testbench that also reads VCMT, run at every corner at commit 58ef1ae (the same bias generator), finds it within 0.64 mV over the four codes, at 0.491 V at tt and 0.347 V at ss_cold. Every row below is measured at code 10, and only code 10 is guaranteed for every row. The other codes were run for the settle, sfdr, ota_ac, loop, power and startup testbenches at all four corners (``make trim-codes``, run on 26 December 2026 at commit 4ca1421, with the OTA core extracted and the rest schematic), and the table shows each row at its worst corner.
 
@@ -241,7 +241,7 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
 
 Code 00 is the weakest: at ss_hot its settling error reaches 1.06 mV and its SFDR falls to 65.0 dB.
 
-Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. From EN rising, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes after 247.5 ns at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
+Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. At an input common mode of 0.6 V, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes 222.5 ns after EN rises at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
 
 Power
 -----

@@ -69,7 +69,7 @@ First review
      - VCMO at VDD/2 gives a swing of 0.37 to 0.77 V at 1.14 V and moves the hold input common mode by about 26 mV.
      - minor
      - Budgets use VDD/2. The input common-mode range is measured once and stated in the datasheet.
-     - bench/input_cm.sp at the four corners (``make input-cm``), whose range of 0.30 to 0.95 V the datasheet states
+     - bench/input_cm.sp at the four corners (``make input-cm``), whose range of 0.425 to 0.95 V the datasheet states
    * - M2
      - A bootstrapped gate cannot stay within VDD of the substrate.
      - minor
@@ -323,3 +323,8 @@ The netlists, the settling plot, the configuration, the lock and the pending lis
      - minor
      - Corrected.
      - doc/datasheet.rst
+   * - N6
+     - The datasheet gave the output common mode as VCMO over the whole input common-mode range, and the current with EN low without its conditions.
+     - minor
+     - Both narrowed to the conditions under which they hold.
+     - doc/datasheet.rst, README

@@ -95,7 +95,7 @@ CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-thr
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, ground |
 | INP, INN | input | 0.8 Vpp differential full scale, common mode 0.6 V, 100 ohm differential source |
-| OUTP, OUTN | output | held sample, common mode VCMO (VDD/2), each loaded by 0.5 pF |
+| OUTP, OUTN | output | held sample, common mode VCMO (VDD/2) at a 0.6 V input common mode, each loaded by 0.5 pF |
 | CLK | input | 40 MHz, 50 % duty, 50 ps edges, high tracks, the falling edge holds |
 | EN | input | high enables; low shunts IREF to VSS, turns every bias current and the VCMO divider off and holds the clocks in track |
 | IREF | input | 50 uA reference current into the pin |
