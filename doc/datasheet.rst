@@ -241,7 +241,7 @@ Codes 00 and 01 miss the settling row at ss_hot, and code 11 meets each of those
 
 Code 00 is the weakest: at ss_hot its settling error reaches 1.06 mV and its SFDR falls to 65.0 dB.
 
-Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. At an input common mode of 0.6 V, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes 222.5 ns after EN rises at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified. Discard the samples of the first microsecond.
+Keep CLK running while EN rises, because the common-mode feedback settles through its switched capacitors. At an input common mode of 0.6 V, the first held sample after which every sample stays within 2 LSB and within 10 mV of VCMO comes 222.5 ns after EN rises at tt and 422.5 ns at worst (ss_cold), against 1000 ns specified (the startup row of the CI run named under Electrical characteristics, with the OTA core extracted and the rest schematic). Discard the samples of the first microsecond.
 
 Power
 -----
