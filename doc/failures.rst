@@ -576,6 +576,6 @@ The cuts since then are, with what each took out of the run of commit b509544 ma
      - 852 s
      - the sfdr deck's shorter record, the model's hold and switch runs at loose tolerances in the start-up
 
-The whole ``bash .ci/run`` of commit de7aa52 then took 904 s on 8 cores and 6036 s of CPU time (6010 + 27 s). The yardstick read 17.9 and 18.1 s just before the run and 18.8 and 18.7 s just after, so the run cost about 328 yardsticks (321 to 337 over the four readings), within the 350 allowed and above the 300 aimed at. The run of commit b4fb12b, whose ti_timing takes its first read edge as a parameter and reads every figure the same, took 906 s and 6038 s, with the yardstick at 19.5 and 20.2 s before and 18.1 and 17.7 s after, about 320 yardsticks (299 to 341). A run of commit a573562 before it, in which 5 of the 32 ti_timing mismatch samples stopped early (see "Track bandwidth read before the interleaved mode had settled"), took 803 s and 5324 s of CPU time. Further cuts would come from the sfdr record, whose nine runs at reltol 3e-5 are now the largest part, and from the model testbench, which reruns that record at each corner.
+The whole ``bash .ci/run`` of commit de7aa52 then took 904 s on 8 cores and 6036 s of CPU time (6010 + 27 s). The yardstick read 17.9 and 18.1 s just before the run and 18.8 and 18.7 s just after, so the run cost about 328 yardsticks (321 to 337 over the four readings), within the 350 allowed and above the 300 aimed at. The run of commit b4fb12b, whose ti_timing takes its first read edge as a parameter and reads every figure the same, took 906 s and 6038 s, with the yardstick at 19.5 and 20.2 s before and 18.1 and 17.7 s after, about 320 yardsticks (299 to 341). A run of commit a573562 before it, in which 5 of the 32 ti_timing mismatch samples stopped early (see "Track bandwidth read before the interleaved mode had settled"), took 803 s and 5324 s of CPU time. The runs of commits 2ba1231 and d0569cc, which change documents alone, took 1057 s and 7112 s, and 1004 s and 6767 s, with the yardstick at 20.9 and 21.8 s between them and 18.2 and 19.3 s after the second, about 338 yardsticks for the second (310 to 372). Further cuts would come from the sfdr record, whose nine runs at reltol 3e-5 are now the largest part, and from the model testbench, which reruns that record at each corner.
 
 Two notes of that run remain. With KLU, the operating point at zero supply that the sfdr and trim testbenches start from converges only by ngspice's transient fallback, where it converged directly without KLU. The trim figures read the same with and without KLU at tt (0.53215 % and 0.019594 against 0.019595 uA), and the sfdr figures moved by 0.3 dB at tt and 0.6 dB at ss_hot when KLU was first used. Starting both transients from a defined state (``uic``) would remove the notes, which was not done.

@@ -87,7 +87,7 @@ Before those changes, bias_gen moved out of switched_core into the top cells and
 
 Three planted circuit faults are caught in the same run. tests/faults/trim0_gate_on_trim1.patch drives the TRIM0 branch's switch from TRIM1, and trim_ratio reads 23.9 to 24.5 % at every corner. tests/faults/sampling_capacitor_short.patch draws both sampling capacitors 2.582 um long in place of 25.82 um, and model_sndr reads 53.0 dB at tt (see Behavioural model). tests/faults/channel_b_unsynchronised_enable.patch releases channel B's clock generator from the EN pin, and ti_channel_order reads 0 at every corner. The OTA core's own configuration reads ota_gain at 78.3 dB at tt and 72.8 dB at ss_hot (worst) on the same extraction, with an ideal bias, in the same CI run.
 
-CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, with 300 as the aim. The whole `bash .ci/run` of commit b4fb12b took 906 s (15.1 minutes) on 8 cores and 6038 s of CPU time (6011 + 27 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running). The yardstick read 19.5 and 20.2 s just before the run and 18.1 and 17.7 s just after it (mean 18.9 s), so the run cost about 320 yardsticks, between 299 and 341 over the four readings. The run of commit de7aa52 before it took 904 s and 6036 s, with the yardstick at 17.9, 18.1, 18.8 and 18.7 s, about 328 yardsticks. That meets the budget of 350 and misses the aim of 300. A run of commit b509544 earlier in the same session took 7830 s of CPU time with the yardstick at 19.9 s, about 393 yardsticks, while other simulations shared the machine. On a 2-core machine the CPU time alone comes to about 50 minutes. The largest parts are sfdr (nine runs, about 1470 s of run time), ti_timing (36 runs, about 1440 s) and the model testbench (four runs, about 850 s, with two simulations at a time). doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts and what each testbench costs.
+CI costs CPU time counted in yardsticks, the CPU seconds of one fixed single-threaded ngspice transient of a ring oscillator on the kit's devices, run alone in the same session, because CPU time differs by more than two times between machines of one kind. The budget is 350 yardsticks, with 300 as the aim. The whole `bash .ci/run` of commit d0569cc took 1004 s (16.7 minutes) on 8 cores and 6767 s of CPU time (6734 + 33 s by `/usr/bin/time` over `bash .ci/run` in a fresh clone with an empty HOME, nothing else running). The yardstick read 20.9 and 21.8 s just before the run and 18.2 and 19.3 s just after it (mean 20.05 s), so the run cost about 338 yardsticks, between 310 and 372 over the four readings. The run of commit b4fb12b before it took 906 s and 6038 s, with the yardstick at 19.5, 20.2, 18.1 and 17.7 s, about 320 yardsticks. That meets the budget of 350 by the mean reading, though not by the fastest, and misses the aim of 300. A run of commit b509544 earlier in the same session took 7830 s of CPU time with the yardstick at 19.9 s, about 393 yardsticks, while other simulations shared the machine. On a 2-core machine that CPU time alone comes to about 56 minutes. The largest parts are sfdr (nine runs, about 1470 s of run time), ti_timing (36 runs, about 1440 s) and the model testbench (four runs, about 850 s, with two simulations at a time). doc/failures.rst, "CI cost" and "Final CI cost", gives the cuts and what each testbench costs.
 
 ## Ports
 
